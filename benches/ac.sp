@@ -1,0 +1,33 @@
+ac: Pomna small-signal bench, 3.1-4.9 GHz, both gain modes, trim code 8
+* Writes ac_hg.raw and ac_lg.raw for the post (python3 -m pomna.measure ac): the source's
+* open-circuit voltage vsrc, the port voltage vport (S11 = 2 vport / vsrc - 1), the
+* outputs, and the inner nodes d1 and out for the per-node gains (DR-6).
+.include benches/harness.sp
+* 50 ohm source, 1 V open-circuit: the incident wave is 0.5 V
+vs vs 0 dc 0 ac 1
+rsrc vs port 50
+
+.control
+set num_threads=1
+* high gain
+ac lin 37 3.1e9 4.9e9
+let vsrc = v(vs)
+let vport = v(port)
+let voutp = v(outp)
+let voutn = v(outn)
+let vd1 = v(xdut.d1)
+let vout = v(xdut.out)
+write ac_hg.raw vsrc vport voutp voutn vd1 vout
+* low gain
+alterparam hg=0
+reset
+ac lin 37 3.1e9 4.9e9
+let vsrc = v(vs)
+let vport = v(port)
+let voutp = v(outp)
+let voutn = v(outn)
+let vd1 = v(xdut.d1)
+let vout = v(xdut.out)
+write ac_lg.raw vsrc vport voutp voutn vd1 vout
+.endc
+.end

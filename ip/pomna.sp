@@ -1,0 +1,27 @@
+* pomna: the top of the Pomna IP, wiring only (not drawn as a cell of its own).
+* A 3.1-4.9 GHz low-noise amplifier for an impulse-radio UWB energy-detection receiver:
+* single-ended rfin to differential outp/outn, one 1.14-1.26 V supply.
+* Ports: rfin outp outn hg t3 t2 t1 t0 vdd vss
+*   rfin     RF input, from the pad; DC-grounded through Ls
+*   outp/n   differential output, to the squarer's input pair
+*   hg       1 selects high gain (CMOS levels)
+*   t3..t0   LNA current trim code, nominal 8 (1000), set on the production tester
+* The three inductors are the specification's lumped models (Q = 10 at 4 GHz) and stay
+* outside the drawn core; their values come from the first-cut search at tt.
+.subckt pomna rfin outp outn hg t3 t2 t1 t0 vdd vss
+
+* Ls: M1's source inductor, 5.9 nH, resonates the input node's capacitance (M1, pad, ESD)
+* in the band; it carries M1's DC current, 14.8 ohm of DC resistance (DR-7)
+xls rfin vss inductor lval=5.9n
+* L1: the interstage inductor, 13.3 nH from d1 to s2, resonates d1 near the bottom of the
+* band; carries the stack current, 33.4 ohm of DC resistance (DR-3)
+xl1 d1 s2 inductor lval=13.3n
+* Ld: the load inductor, 2.6 nH from out to the core's supply island vddl, resonates out
+* (with the balun's 94 fF input) near the top of the band
+xld out vddl inductor lval=2.6n
+
+xcore rfin d1 s2 out vb1 vb2 vddl vdd vss lna_core
+xgsw vddl s2 vb2 hg vdd vss gain_switch
+xbal out outp outn vbn vbc vdd vss balun
+xbias t3 t2 t1 t0 vb1 vb2 vbn vbc vdd vss bias
+.ends pomna
