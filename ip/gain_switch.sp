@@ -6,7 +6,7 @@
 * bias, through a transmission gate: with 3.5 times M2's width at the same gate-source
 * voltage it takes about 3/4 of the stack current, so gm2 falls (gm about I^0.6) and the
 * gain steps down by about 7.5 dB. (Drain on out, as first planned, put 0.25 pF on the out
-* tank and cost 0.4 dB of noise figure at 4.9 GHz: docs/failures.md.) The ratio of widths
+* tank and cost 0.4 dB of noise figure at 4.9 GHz: design failures, F5.) The ratio of widths
 * holds over corners. M1 keeps its gate bias in both modes, so the input match holds; its
 * current rises 5-7% in low gain (s2 rises about 0.11 V and M1's vds with it, `make op`).
 * vb2 can sit within 0.05 V of vdd, which an NMOS pass device cannot carry: the PMOS of
@@ -18,7 +18,7 @@
 * tt, 8.5 dB at 4 x), four instances of 87.5 um (35 fingers of 2.5 um), M2's finger width.
 * rfmode=0: M3 lies between two AC grounds (s2 and vddl) with its gate held at AC ground,
 * so it carries no RF and needs no gate-resistance card; with the RF card the kit's model
-* held the transient to 30 fs steps at ss_cold (docs/failures.md, F16)
+* held the transient to 30 fs steps at ss_cold (design failures, F22)
 xm3a d gsw s vss sg13_lv_nmos w=87.5u l=0.13u ng=35 rfmode=0
 xm3b d gsw s vss sg13_lv_nmos w=87.5u l=0.13u ng=35 rfmode=0
 xm3c d gsw s vss sg13_lv_nmos w=87.5u l=0.13u ng=35 rfmode=0

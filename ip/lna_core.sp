@@ -9,9 +9,9 @@
 * vddl is a port that the first plan did not have: Ld's circulating current (v(out)/w Ld,
 * a quarter of v(out) per 8 ohm) made vdd ripple by 19% of v(out) at 3.1 GHz through the
 * bond wire and decoupling, which reached the balun's loads as common mode and read as
-* 2.4 dB / 30 deg of imbalance (docs/failures.md). The island keeps that current local.
+* 2.4 dB / 30 deg of imbalance (design failures, F3). The island keeps that current local.
 * Sizes come from a search on the whole IP's schematic at tt (noise figure, flatness in
-* both modes, S11, gain step), then checked at the four corners (docs/failures.md); each
+* both modes, S11, gain step), then checked at the four corners (design failures, F1-F5); each
 * comment gives the reason.
 .subckt lna_core in d1 s2 out vb1 vb2 vddl vdd vss
 

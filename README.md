@@ -90,7 +90,9 @@ Two commands do all the set-up on a fresh machine:
     make test        # the unit tests of the product's Python code
 
 While designing: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and
-`make op CORNER=ss_hot` prints the operating points. CI is `.ci/run`.
+`make op CORNER=ss_hot` prints the operating points. CI is `.ci/run`: it installs what it
+uses, runs `make test`, then `make signoff`, and prints `signoff/pending`; on a clean clone
+with an empty HOME it took 134 s on 8 cores on 2026-12-20 (72 s of it the spec check).
 
 ## Files
 

@@ -86,36 +86,69 @@ corners.
 current away from the 2.5 um-finger replica that sets vbn. Fix: keep 2.5 um fingers.
 Run: block bench, tt.
 
+**F11. The balun's first cut was too noisy.** In the whole IP at ss_hot, 4.9 GHz it gave
+0.56 of a noise factor excess of 1.8 (3.0 nV/sqrt(Hz) at its input, tt): one 25 um M4 with
+the RF card's 40 ohm of gate resistance, a 281 ohm Rg5 whose noise reaches outp through X,
+and a gain of 1.6 dB that left the loads' noise large. Fix: M4 split into four instances
+(gm4 15 mS), the input divider 0.83, loads 100 ohm (gain 7.3 dB), Rg5 115 ohm: 1.82
+nV/sqrt(Hz) at tt, 2.16 at ss 85 C; the whole IP's worst NF at ss_hot fell about 0.5 dB.
+Run: block bench noise list at tt and ss 85 C; scratch whole-IP runs, old against new.
+
+**F12. Single-finger instances add gate capacitance.** Splitting M4 into ten one-finger
+instances raised the input capacitance from 49 to 58.7 fF and cut the gain 0.6 dB: the
+kit's card gives 1- and 2-finger devices about 1.85 fF/um of gate against 1.44 for three
+fingers or more. Fix: instances of three or four fingers. Run: scratch scan of 25 um as
+n x ng at tt, and the block bench.
+
+**F13. Again a capacitor on outn for the DR-5 lag.** With the wider devices 69 fF at outn
+balanced the phase to 0.3 deg but tilted the gain 0.53 dB (tt) and 0.65 dB (ss 85 C); node
+Y's lag acts like a delay, while a pole at outn droops its amplitude. Fix: Rg5 alone
+(115 ohm). Run: block bench, four corners.
+
+**F14. A narrow M7 starved M6.** M7 at 16 um left M6 at -0.052 V of margin at ss -20 C with
+3.4 dB of amplitude imbalance: node Y sits at vbc - Vgs7, which rises as M7 narrows. Fix:
+M7 as wide as M6. Run: block bench, tt and ss -20 C.
+
 ## Bias (from the whole IP and benches/blk_bias.sp)
 
-**F11. A plain diode replica for vb1 ran the stack 16% low.** The replica sat at
+**F15. A plain diode replica for vb1 ran the stack 16% low.** The replica sat at
 vds = vgs = 0.64 V against M1's 0.24 V, and at L = 0.13 um the current differs by about
 20%. Fix: a cascoded replica branch that holds M1r's drain where M1's is (DR-7). Run:
 scratch stack comparison, tt.
 
-**F12. One start-up diode leaked.** A single 0.5/4 um diode leaked 0.95 uA at ff_cold and
+**F16. One start-up diode leaked.** A single 0.5/4 um diode leaked 0.95 uA at ff_cold and
 lifted the reference 20%. Fix: two 0.5/2 um diodes in series, leak 19 nA (0.4%). Run:
 block bench, ff_cold.
 
-**F13. The s2 target from one resistor.** A resistor makes V(s2) proportional to the
+**F17. The s2 target from one resistor.** A resistor makes V(s2) proportional to the
 current; M1 needs a constant part plus a part in I. With a mirror current for the constant
 part it tracked 1/(mu R) instead. Fix: a divider from vdd (a ratio of rppd) plus a series
 resistor. Runs: whole-IP runs at four corners.
 
+**F18. The rescaled vb1 replica ran the stack 2.4% high.** With M1 at 48 fingers, M2ra at
+M2's current density (2.08 um) sat at vds 0.23 V against M2's 0.73 V, which left M1r's
+drain 33 mV under M1's. Fix: M2ra 3 um; M1r's drain within 1 mV of M1's at tt code 8 and
+6.3 mV over codes and corners. Run: scratch whole-IP DC runs, tt.
+
+**F19. The first s2 target was low at the top code.** 0.185 vdd with a 3.55 kOhm Thevenin
+resistance gave M1 0.049 V at tt code 15. Fix: a grid over ratio and resistance in the
+whole IP, taking the largest smallest margin: 0.195 vdd and 3.95 kOhm. Run: scratch grid
+runs at four corners.
+
 ## Benches and product code
 
-**F14. The noise bench's raw file would not read.** The kit's resistor model names its
+**F20. The noise bench's raw file would not read.** The kit's resistor model names its
 noise sources with spaces ("nr1_body thermal noise"), and the reader split the header on
 white space; the same plot also repeats names (PSP's flicker entry). Fix: the reader
 splits the header on tabs (ngspice's separator), with a test; the noise deck writes only
 onoise_spectrum and onoise_rsrc. Run: `signoff sim ... noise --corner tt`.
 
-**F15. The stability bench's port 2 had no DC path.** Port 2 sits between two 1 nF
+**F21. The stability bench's port 2 had no DC path.** Port 2 sits between two 1 nF
 coupling capacitors; the matrix was singular and the operating point fell back to a
 transient one. Fix: 1 MOhm from each port node to ground. Run: `signoff sim ... stability
 --corner tt`.
 
-**F16. The transient crawled at ss_cold.**
+**F22. The transient crawled at ss_cold.**
 - Symptom: the tone and start-up benches at ss_cold ran for over ten minutes where tt
   took 11 s; 1 ns of the tone took 2 min 45 s, with a median step of 29 fs (tt: about
   250 fs), while every circuit node stayed at its operating point.
