@@ -1,6 +1,6 @@
 op: Pomna operating points, codes 0, 8, 15 in both gain modes (DR-2, DR-3, DR-7)
-* Prints, for each case <mode>_c<code>: the stack current (from Ls's DC drop: Ls is 5.9 nH
-* in ip/pomna.sp, 14.83 ohm, an ideal resistor in the inductor model), V(s2), vb2's distance below vdd, and
+* Prints, for each case <mode>_c<code>: the stack current (the current in Ls's series
+* resistor, so that no inductor value is copied here), V(s2), vb2's distance below vdd, and
 * vds - vdsat of M1, M2, M3 (low gain only, where it conducts) and the balun's M4-M7.
 * `make op CORNER=...` runs it with device names kept (signoff sim --schematic).
 .include benches/harness.sp
@@ -20,7 +20,7 @@ foreach mode 1 0
     else
       set case = lg_c{$code}
     end
-    let istack_ma = 1e3*v(rfin)/(2.5132741e9*5.9e-9)
+    let istack_ma = 1e3*@r.xdut.xls.rser[i]
     let vs2 = v(xdut.s2)
     let vb2_below_vdd = v(vdd) - v(xdut.vb2)
     let m1 = @n.xdut.xcore.xm1a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss]

@@ -6,8 +6,8 @@
 * Ports: in (M1's source, the RF input; Ls to vss outside), d1, s2, out, vb1 (M1's gate
 * bias), vb2 (M2's gate bias), vddl (the core's own supply island, where Ld's top and the
 * out damping return), vdd, vss.
-* vddl is a port that the first plan did not have: Ld's circulating current (v(out)/w Ld,
-* a quarter of v(out) per 8 ohm) made vdd ripple by 19% of v(out) at 3.1 GHz through the
+* vddl is a port that the first plan did not have: Ld's circulating current, v(out) / w Ld
+* (v(out) / 31 ohm at 3.1 GHz with the first 1.6 nH), made vdd ripple by 19% of v(out) through the
 * bond wire and decoupling, which reached the balun's loads as common mode and read as
 * 2.4 dB / 30 deg of imbalance (design failures, F3). The island keeps that current local.
 * Sizes come from a search on the whole IP's schematic at tt (noise figure, flatness in

@@ -20,6 +20,7 @@ xl1 d1 s2 inductor lval=13.3n
 * (with the balun's 94 fF input) near the top of the band
 xld out vddl inductor lval=2.6n
 
+* the blocks, one a file under ip/
 xcore rfin d1 s2 out vb1 vb2 vddl vdd vss lna_core
 xgsw vddl s2 vb2 hg vdd vss gain_switch
 xbal out outp outn vbn vbc vdd vss balun

@@ -42,7 +42,8 @@ high gain; `t3..t0` is the trim code, nominal 8. One block a file under `ip/`:
 
 ## Results
 
-From `signoff run signoff/pomna.toml` on 2026-12-20 (the run of record for this table),
+From `signoff run signoff/pomna.toml` on 2026-12-20 (the run of record for this table;
+the last CI run on a clean clone gave the same figures),
 on the **schematic** of every block (nothing is drawn yet), at the four locked corners:
 tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, wcs), ss_cold (1.14 V, -20 C, wcs), ff_cold
 (1.26 V, -20 C, bcs); the imbalance rows over 30 fixed-seed mismatch samples a corner.
@@ -92,7 +93,7 @@ Two commands do all the set-up on a fresh machine:
 While designing: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and
 `make op CORNER=ss_hot` prints the operating points. CI is `.ci/run`: it installs what it
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`; on a clean clone
-with an empty HOME it took 134 s on 8 cores on 2026-12-20 (72 s of it the spec check).
+with an empty HOME it took 132 s on 8 cores on 2026-12-20 (68 s of it the spec check).
 
 ## Files
 

@@ -24,5 +24,5 @@ schematic (no block is drawn yet) and name their run:
 | DR-9 the supply an undamped resonator | 10 pF beside 35 pF + 10 ohm in the core; stability bench prints the peak supply impedance seen from the core (run) | peak 6.1-7.5 ohm near 0.7-0.8 GHz at the four corners | answered |
 | DR-10 a start-up ratio that reads 100% with a dead reference | start-up bench: .nodeset (no .ic), ramp from 0 V; the post withholds iref_pct on a transient-op fallback or a forced-on current below half its hand value (tests/test_startup.py on a log with the fallback and on a low current) (run, tests) | iref_pct 100.0% at every corner; forced-on 18.99 uA at tt against the hand value 20.1 uA; ramp's reference current at t = 0 is 0.15 fA to 23 fA (the supply at 0 V); no fallback in any log; the tests pass | met on the schematic |
 | DR-11 rows in dB with one bound accept a sign slip | extractors print magnitudes; tests on droop-only and peak-only curves in both orders for flatness and imbalance (tests) | tests pass (tests/test_rf.py, tests/test_measure.py) | answered |
-| DR-12 no CI time budget | one stepped-amplitude transient per block later (model bench, not built); seconds per bench from the CI log; CI under 30 minutes | the whole signoff run took 69 s of wall time (403 CPU s) on 8 cores; CI on a clean clone took 134 s in all, set-up included (72 s the spec check) | answered for this issue's benches |
+| DR-12 no CI time budget | one stepped-amplitude transient per block later (model bench, not built); seconds per bench from the CI log; CI under 30 minutes | the whole signoff run took 69 s of wall time (403 CPU s) on 8 cores; CI on a clean clone took 132 s in all, set-up included (68 s the spec check) | answered for this issue's benches |
 | Second review, case 1: no planned run holds the binding rows on the extracted core | rule, for the drawn core: lna_core, gain_switch and balun get layout keys (parasitics "c") in signoff/pomna.toml, so that every section 3 row of the locked configuration runs on the whole IP with the extracted blocks and the lumped inductors re-attached, at every corner; each block's own analog configuration adds its DRC, LVS and one row | not built: no block is drawn yet | not built yet: listed in signoff/pending (extracted-core-rows) |
