@@ -34,15 +34,13 @@
 * reads; the LNA's tank current left about 4% of v(out) on vdd even with the core's island
 * (design failures, F3). 77 mV drop at 4.95 mA (tt); M5 and M7 keep 0.13 V of margin at ss.
 xrfb vdd vddb vss rsil w=10u l=21u
-xcfb vddb vss cap_cmim w=81.65u l=81.65u
+* (10 pF as two MIM devices of 57.74 um square: DRC rule MIM.g, design review R-3)
+xcfb vddb vss cap_cmim w=57.74u l=57.74u
+xcfbb vddb vss cap_cmim w=57.74u l=57.74u
 
 * --- input: AC coupling and bias of M4
 * 541 fF MIM: kin = 0.83 against M4's gate and its own bottom plate; 94 fF loads the LNA tank
 xcin in g4 cap_cmim w=19u l=19u
-* estimated wire load (2 fF a node, 0.5 fF for each further instance reached; the bottom
-* plate, 5 % of the MIM, sits on g4)
-cwin in vss 2f
-cwg4 g4 vss 30.6f
 * 39.2 kOhm rppd (260 ohm/sq x 154 sq): bias feed, corner about 6 MHz with g4's 0.65 pF
 xrb4 vbn g4 vss rppd w=0.5u l=77u
 * M4, common source: 16 fingers of 2.5 um (the replica's) at 2.14 mA, gm4 15.3 mS; four
@@ -59,8 +57,6 @@ xm5b outn g5 x vss sg13_lv_nmos w=20u l=0.13u ng=8 rfmode=1
 * Rg5, 115 ohm rppd: with M5's own 20 ohm it sets the lag (Rg5 + rg) Cgs5 that matches node
 * Y's C_Y/gm7' (DR-5); 115 ohm centres the phase over the four corners
 xrg5 vbc g5 vss rppd w=4u l=1.5u
-* estimated wire load
-cwg5 g5 vss 2.5f
 * RL, 100 ohm rppd: differential gain 7.3 dB at 2.14 mA (0.21 V drop); 20 um wide for
 * matching (30 mismatch seeds add 0.16 dB of imbalance at tt)
 xrln vddb outn vss rppd w=20u l=7.43u
@@ -68,10 +64,6 @@ xrln vddb outn vss rppd w=20u l=7.43u
 * --- second branch: M6 a replica of M4 (DR-4: gate AC-coupled from X, DC from vbn)
 * 541 fF MIM: kc = 0.83 against M6's gate; its bottom plate on the low-impedance node X
 xcc g6 x cap_cmim w=19u l=19u
-* estimated wire load (bottom plate, 5 % of the MIM, on X; 2 fF a node, 0.5 fF for each
-* further instance reached)
-cwx x vss 31.1f
-cwg6 g6 vss 5f
 * 39.2 kOhm rppd, as xrb4: M6 sits at M4's vbn, so it is a replica of M4 (DR-4)
 xrb6 vbn g6 vss rppd w=0.5u l=77u
 * M6, common source: 21 fingers of M4's 2.5 um at M4's density, gm6 = 1.31 gm4 (balance);
@@ -87,15 +79,10 @@ xm6g y g6 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=3 rfmode=1
 * 16 um took it below zero); two instances of 8 fingers to keep node Y small (DR-5)
 xm7 outp vbc y vss sg13_lv_nmos w=26u l=0.13u ng=8 rfmode=1
 xm7b outp vbc y vss sg13_lv_nmos w=26u l=0.13u ng=8 rfmode=1
-* estimated wire load on Y (M7 drawn next to M6; 0.5 fF for each further instance)
-cwy y vss 5.5f
 * RL, equal to outn's
 xrlp vddb outp vss rppd w=20u l=7.43u
 
 * --- outputs and cascode gate
-* estimated wire load on each output
-cwon outn vss 2.5f
-cwop outp vss 2.5f
 * 0.94 pF MIM: cascode gates at AC ground, 42 ohm at 4 GHz (a 2 pF bypass changed the noise
 * by +1 % and the imbalance by 0.05 dB)
 xcbyp vbc vss cap_cmim w=25u l=25u

@@ -40,8 +40,4 @@ xtgp gsw hgd vbias vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xtgn gsw hgb vbias vss sg13_lv_nmos w=2u l=0.13u ng=1
 * pull-down, on in high gain: holds M3's gate at vss
 xpd gsw hgd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* estimated wire loads (removed once drawn and extracted)
-cw_gsw gsw vss 20f
-cw_d d vss 15f
 .ends gain_switch

@@ -55,31 +55,34 @@ xm2b out g2 s2 vss sg13_lv_nmos w=25u l=0.13u ng=10 rfmode=1
 xm2c out g2 s2 vss sg13_lv_nmos w=25u l=0.13u ng=10 rfmode=1
 xm2d out g2 s2 vss sg13_lv_nmos w=25u l=0.13u ng=10 rfmode=1
 
-* s2 bypass: 10 pF to vss, 5 ohm at 3.1 GHz against 1/gm2 = 33 ohm
-xcb s2 vss cap_cmim w=81.65u l=81.65u
+* s2 bypass: 10 pF to vss, 5 ohm at 3.1 GHz against 1/gm2 = 33 ohm; two MIM devices of
+* 57.74 um square (DRC rule MIM.g: at most 75 x 75 um a device, design review R-3)
+xcb s2 vss cap_cmim w=57.74u l=57.74u
+xcbb s2 vss cap_cmim w=57.74u l=57.74u
 
 * out damping: 1.39 kOhm across Ld (out to the island): with M2's gds it sets the out
 * tank's Q for the stagger-tuned response
 xrd out vddl vss rppd w=1u l=5.11u
 
 * Supply decoupling (DR-9): 10 pF beside a damped branch of 35 pF in series with 10 ohm,
-* so that the 1 nH bond wire with the on-chip capacitance resonates with Q about 1
-xcdec vdd vss cap_cmim w=81.65u l=81.65u
-xcdd vdd dd cap_cmim w=152.75u l=152.75u
+* so that the 1 nH bond wire with the on-chip capacitance resonates with Q about 1; the
+* 10 pF as two and the 35 pF as five MIM devices of at most 75 um square (MIM.g, R-3)
+xcdec vdd vss cap_cmim w=57.74u l=57.74u
+xcdecb vdd vss cap_cmim w=57.74u l=57.74u
+xcdd vdd dd cap_cmim w=68.31u l=68.31u
+xcddb vdd dd cap_cmim w=68.31u l=68.31u
+xcddc vdd dd cap_cmim w=68.31u l=68.31u
+xcddd vdd dd cap_cmim w=68.31u l=68.31u
+xcdde vdd dd cap_cmim w=68.31u l=68.31u
 xrdd dd vss vss rsil w=5u l=6u
 
 * Supply island for Ld: 8 ohm rsil from vdd (24 mV at 3 mA) and 20 pF to vss (2.6 ohm at
 * 3.1 GHz), so the tank's circulating current closes through the island's capacitor and
 * the ripple that reaches vdd falls about 3 times
 xriso vdd vddl vss rsil w=10u l=11u
-xcisl vddl vss cap_cmim w=115.5u l=115.5u
+* (20 pF as three MIM devices of 66.68 um square, MIM.g, R-3)
+xcisl vddl vss cap_cmim w=66.68u l=66.68u
+xcislb vddl vss cap_cmim w=66.68u l=66.68u
+xcislc vddl vss cap_cmim w=66.68u l=66.68u
 
-* Estimated wire loads (removed once the block is drawn and extracted): 2 fF a node plus
-* the MIM bottom plates at about 8 aF/um2 over the substrate
-cw_d1 d1 vss 10f
-cw_g2 g2 vss 10f
-cw_out out vss 10f
-cw_in in vss 10f
-cw_s2 s2 vss 60f
-cw_g1 g1 vss 18f
 .ends lna_core
