@@ -4,6 +4,8 @@
 #   make signoff               signoff run on every configuration in signoff/
 #   make sim BENCH=ac CORNER=tt   one bench at one corner, while designing
 #   make op CORNER=ss_hot      the operating-point table of DR-2, DR-3 and DR-7
+#   make layout                the drawn blocks' GDS into build/layout/, from layout/*.py
+#   make layout-png            the layout pictures docs/layout_*.png (committed) from the GDS
 
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -13,9 +15,13 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 BENCH   ?= ac
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
+# one klayout.db script a drawn block; png.py draws the pictures
+LAYOUTS := $(filter-out layout/png.py,$(wildcard layout/*.py))
+BLOCKS  := $(patsubst layout/%.py,%,$(LAYOUTS))
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test signoff sim op clean
+.PHONY: venv test signoff sim op layout layout-png clean
 
 venv: $(VENV)/.done
 
@@ -27,7 +33,20 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-signoff: venv
+# every GDS is drawn again from its script on every call: CI builds from source
+layout:
+	@mkdir -p build/layout
+	@for b in $(BLOCKS); do echo "== layout $$b"; rm -f build/layout/$$b.gds; \
+	  $(KLAYOUT_RUN) -r layout/$$b.py || exit 1; \
+	  test -s build/layout/$$b.gds || { echo "layout/$$b.py wrote no build/layout/$$b.gds"; exit 1; }; \
+	done
+
+layout-png: layout
+	@for b in $(BLOCKS); do \
+	  $(KLAYOUT_RUN) -r layout/png.py -rd gds=build/layout/$$b.gds -rd png=docs/layout_$$b.png \
+	  || exit 1; done
+
+signoff: venv layout
 	@status=0; for c in $(RUNS); do echo "== signoff run $$c"; \
 	  signoff run $$c || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

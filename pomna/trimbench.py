@@ -1,0 +1,263 @@
+"""The trim benches: the tester's once-only trim, simulated on the whole IP at one corner.
+
+    python3 -m pomna.trimbench gain     bench `trim`: the trimmed gain
+    python3 -m pomna.trimbench check    bench `trimcheck`: NF, S11, margins, reach at the pick
+
+signoff runs each as a command bench once per corner, in $SIGNOFF_DIR, with the corner's
+models, temperature and supply in $SIGNOFF_HEADER and the blocks (extracted where drawn)
+in $SIGNOFF_NETLIST. Both start as the production tester does (specification, section 5;
+design review R-6): the part at the tester's condition, 27 C and 1.2 V with the corner's
+process, resistors and capacitors, is read at the two codes of pomna.trim.TESTER_CODES
+with a -40 dBm, 4 GHz tone in transient, and pomna.trim picks the code. Then:
+
+  gain   runs the same tone at the picked code at the corner's own temperature and
+         supply and prints gain_db (the locked rows gain_trimmed, gain_trimmed_tt and
+         gain_trimmed_top), code, both readings (p_out_lo_dbm, p_out_hi_dbm, at the
+         lower and higher tester code) and shortfall_db.
+  check  at the corner's own condition: the noise figure in high gain (worst over
+         3.1-4.9 GHz) and S11 in both modes (worst over the band) at the picked code;
+         M1's vds - vdsat and vb2's distance under vdd at every code in both modes; at
+         the tester's condition the gain at 4 GHz at every code (.ac). It prints
+         nf_max_db, s11_max_db, m1_margin_v and vb2_margin_v (worse mode, picked code),
+         top_code (the highest code whose margins hold, DR-2 and R-7, in both modes)
+         and reach_margin_db: how far the target lies inside the tester gains of code 0
+         and top_code (R-7), negative when outside; and the per-code table.
+
+The margins come from node voltages only (R-8: extracted devices are renumbered and split
+finger by finger, so no probe of the IP's own devices survives): M1's vds is
+v(xdut.d1) - v(rfin), and its vdsat is that of a bench-side copy of one M1 finger held at
+M1's gate, drain and source voltages by voltage-controlled sources (the gate at vb1: the
+core's 2 kOhm gate feed carries no DC current). `gain` computes nothing that can fail
+once its simulations have run, apart from a missing or garbled record.
+
+Each ngspice run that fails, and each record that is missing or garbled, fails the bench
+with exit 1 and no figure printed.
+"""
+
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pomna import rf, trim
+from pomna.measure import BAND_HZ, MeasureError, format_figures
+from pomna.raw import RawError, read_plot
+
+TESTER_TEMP_C = 27.0
+TESTER_VDD = 1.2
+MARGIN_V = 0.05              # DR-2, DR-3: M1 vds - vdsat and vdd - vb2 at least this
+NGSPICE_TIMEOUT_S = 1800
+TONE_DBM = -40.0
+TONE_OPEN_V = 6.325e-3       # 50 ohm source's open-circuit amplitude for -40 dBm available
+
+SOURCE = f"""vs vs 0 dc 0 ac 1 sin(0 {TONE_OPEN_V} 4e9 0 0 0)
+rsrc vs port 50
+"""
+
+# the bench-side copy of one M1 finger (2.5 um, l = 0.13 um; M1 is 48 such fingers),
+# held at M1's node voltages; plain card (rfmode=0): the RF card's gate resistance does
+# not move the DC operating point
+M1_COPY = """em1d m1d 0 xdut.d1 0 1
+em1g m1g 0 xdut.vb1 0 1
+em1s m1s 0 rfin 0 1
+xm1copy m1d m1g m1s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
+"""
+
+
+def _deck(title: str, tester: bool, body: str, control: str) -> str:
+    """A run deck: the corner's header, the tester's condition if asked, the blocks,
+    the whole-IP harness (benches/harness.sp), then the bench's own lines."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    override = (f"* the tester's condition: 27 C, 1.2 V, the corner's process\n"
+                f".temp {TESTER_TEMP_C:g}\n.param vdd={TESTER_VDD:g}\n") if tester else ""
+    return (f"{title}\n.include \"{header}\"\n{override}.include \"{netlist}\"\n"
+            f".include benches/harness.sp\n{body}\n.control\nset num_threads=1\n"
+            f"{control}.endc\n.end\n")
+
+
+def _tone_lines(code: int, raw: str) -> str:
+    return (f"alterparam code={code}\nreset\nsave v(vs) v(outp) v(outn)\n"
+            f"tran 1p 15n 0 4p\nlet vsrc = v(vs)\nlet voutp = v(outp)\nlet voutn = v(outn)\n"
+            f"write {raw} vsrc voutp voutn\n")
+
+
+def _run(folder: Path, name: str, text: str) -> None:
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                              capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice on {deck.name} ran over {NGSPICE_TIMEOUT_S} s") from None
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {deck.name} (exit {done.returncode}): "
+                           f"{'; '.join(bad[:3]) or done.stderr.strip()[-300:]}")
+
+
+def p_out_dbm(plot) -> float:
+    """The tester's reading: output power of the 4 GHz tone on 100 ohm, in dBm.
+
+    Also checks that the source's tone is the tester's -40 dBm (within 0.01 dB)."""
+    time = plot.vec("time")
+    x_src = rf.tone_phasor(time, plot.vec("vsrc"))
+    p_in = 10.0 * np.log10((abs(x_src) / 2.0) ** 2 / 2.0 / 50.0 / 1e-3)
+    if abs(p_in - TONE_DBM) > 0.01:
+        raise MeasureError(f"{plot.source}: the source's tone is {p_in:.3f} dBm, not -40 dBm")
+    x_od = rf.tone_phasor(time, np.asarray(plot.vec("voutp")) - np.asarray(plot.vec("voutn")))
+    return float(10.0 * np.log10(abs(x_od) ** 2 / 2.0 / 100.0 / 1e-3))
+
+
+def tester_pick(folder: Path, extra_control: str = "") -> tuple[trim.Pick, dict]:
+    """The tester's two readings at 27 C / 1.2 V, and the procedure's pick."""
+    lo, hi = sorted(trim.TESTER_CODES)
+    control = _tone_lines(lo, "tester_lo.raw") + _tone_lines(hi, "tester_hi.raw") + extra_control
+    _run(folder, "tester", _deck("trim tester: tones at the tester's two codes, 27 C, 1.2 V",
+                                 True, SOURCE, control))
+    readings = {code: p_out_dbm(read_plot(folder / f"tester_{tag}.raw", "Transient Analysis"))
+                for code, tag in ((lo, "lo"), (hi, "hi"))}
+    result = trim.pick(sorted(readings.items()), trim.TARGET_GAIN_DB, TONE_DBM)
+    return result, {"p_out_lo_dbm": readings[lo], "p_out_hi_dbm": readings[hi]}
+
+
+def bench_gain(folder: Path) -> dict:
+    result, readings = tester_pick(folder)
+    _run(folder, "trimmed", _deck("trim: the tone at the picked code, the corner's own condition",
+                                  False, SOURCE, _tone_lines(result.code, "trimmed.raw")))
+    plot = read_plot(folder / "trimmed.raw", "Transient Analysis")
+    gain = rf.tone_gain_db(plot.vec("time"), plot.vec("vsrc"), plot.vec("voutp"),
+                           plot.vec("voutn"))
+    return {"gain_db": gain, "code": result.code, **readings,
+            "shortfall_db": result.shortfall_db, "target_db": trim.TARGET_GAIN_DB}
+
+
+def _ac_tester_table() -> str:
+    lines = []
+    for code in trim.CODES:
+        lines.append(f"alterparam code={code}\nreset\nac lin 1 4e9 4e9\nlet vsrc = v(vs)\n"
+                     f"let voutp = v(outp)\nlet voutn = v(outn)\n"
+                     f"write ac4_c{code}.raw vsrc voutp voutn\n")
+    return "".join(lines)
+
+
+def _op_table() -> str:
+    lines = []
+    for mode in (1, 0):
+        for code in trim.CODES:
+            lines.append(f"alterparam hg={mode}\nalterparam code={code}\nreset\nop\n"
+                         f"let vds1 = v(xdut.d1) - v(rfin)\n"
+                         f"let vdsat1 = @n.xm1copy.nsg13_lv_nmos[vdss]\n"
+                         f"let vb2_under = v(vdd) - v(xdut.vb2)\n"
+                         f"write op_{mode}_c{code}.raw vds1 vdsat1 vb2_under\n")
+    return "".join(lines)
+
+
+def _picked_lines(code: int) -> str:
+    """AC in both modes and .noise in high gain at the picked code; first in its run, so
+    that the noise spectrum is the plot noise1."""
+    ac = ("ac lin 37 3.1e9 4.9e9\nlet vsrc = v(vs)\nlet vport = v(port)\n"
+          "let voutp = v(outp)\nlet voutn = v(outn)\n")
+    return (f"alterparam hg=1\nalterparam code={code}\nreset\n{ac}write ac_hg.raw vsrc vport voutp voutn\n"
+            f"noise v(outp,outn) vs lin 37 3.1e9 4.9e9 1\nsetplot noise1\n"
+            f"write noise.raw onoise_spectrum onoise_rsrc\n"
+            f"alterparam hg=0\nreset\n{ac}write ac_lg.raw vsrc vport voutp voutn\n")
+
+
+def margins(folder: Path) -> dict:
+    """Per code: the worse mode's M1 vds - vdsat and vdd - vb2, from the op records."""
+    table = {}
+    for code in trim.CODES:
+        m1, vb2 = [], []
+        for mode in (1, 0):
+            plot = read_plot(folder / f"op_{mode}_c{code}.raw", "Operating Point")
+            m1.append(float(np.real(plot.vec("vds1")[0] - plot.vec("vdsat1")[0])))
+            vb2.append(float(np.real(plot.vec("vb2_under")[0])))
+        table[code] = (min(m1), min(vb2))
+    return table
+
+
+def top_code(table: dict) -> int:
+    """The highest code at and below which every code keeps both margins; -1 if none."""
+    top = -1
+    for code in trim.CODES:
+        if min(table[code]) < MARGIN_V:
+            break
+        top = code
+    return top
+
+
+def reach_margin_db(gains: dict, top: int, target: float) -> float:
+    """How far the target lies inside the tester gains of code 0 and of `top` (R-7)."""
+    if top < 0:
+        raise MeasureError("no code keeps M1's and vb2's margins at this corner")
+    lo, hi = sorted((gains[0], gains[top]))
+    return min(target - lo, hi - target)
+
+
+def bench_check(folder: Path) -> dict:
+    result, readings = tester_pick(folder, _ac_tester_table())
+    gains = {}
+    for code in trim.CODES:
+        plot = read_plot(folder / f"ac4_c{code}.raw", "AC Analysis")
+        gains[code] = float(rf.gain_db(plot.vec("voutp"), plot.vec("voutn"), plot.vec("vsrc"))[0])
+    _run(folder, "corner", _deck("trimcheck: margins at every code, NF and S11 at the pick",
+                                 False, SOURCE + M1_COPY, _picked_lines(result.code) + _op_table()))
+    table = margins(folder)
+    top = top_code(table)
+    noise = read_plot(folder / "noise.raw", "Noise Spectral Density Curves")
+    f = np.real(noise.vec("frequency"))
+    band = rf.band_mask(f, *BAND_HZ)
+    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    nf = rf.noise_figure_db(noise.vec("onoise_spectrum"), noise.vec("onoise_rsrc"), temp_k)
+    s11 = []
+    for mode in ("hg", "lg"):
+        plot = read_plot(folder / f"ac_{mode}.raw", "AC Analysis")
+        band_ac = rf.band_mask(np.real(plot.vec("frequency")), *BAND_HZ)
+        s11.append(np.max(rf.s11_db(plot.vec("vport"), plot.vec("vsrc"))[band_ac]))
+    figures = {
+        "code": result.code,
+        "nf_max_db": np.max(nf[band]),
+        "s11_max_db": max(s11),
+        "m1_margin_v": table[result.code][0],
+        "vb2_margin_v": table[result.code][1],
+        "top_code": top,
+        "reach_margin_db": reach_margin_db(gains, top, trim.TARGET_GAIN_DB),
+    }
+    for code in trim.CODES:
+        figures[f"gain_tester_c{code}_db"] = gains[code]
+        figures[f"m1_margin_c{code}_v"] = table[code][0]
+        figures[f"vb2_margin_c{code}_v"] = table[code][1]
+    return figures
+
+
+BENCHES = {"gain": bench_gain, "check": bench_check}
+
+
+def main(argv=None) -> int:
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) != 1 or args[0] not in BENCHES:
+        print("usage: python3 -m pomna.trimbench {gain,check}", file=sys.stderr)
+        return 2
+    try:
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+            if not os.environ.get(name, "").strip():
+                raise MeasureError(f"environment variable {name} is not set")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        lines = format_figures(BENCHES[args[0]](folder))
+    except (MeasureError, RawError, rf.RfError, trim.TrimError, ValueError) as exc:
+        print(f"trimbench {args[0]}: {exc}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+"""Tests of the trim benches' own measurements (pomna.trimbench): the tester's output power
+reading, the margins table, the top code and the reach margin, on built records with known
+answers; and the command's refusal of a missing environment."""
+
+from __future__ import annotations
+
+import subprocess
+import sys
+from collections import OrderedDict
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from pomna import trimbench
+from pomna.measure import MeasureError
+from pomna.raw import Plot, RawError
+
+
+def _tone_plot(a_od: float, a_src: float = trimbench.TONE_OPEN_V, swap: bool = False) -> Plot:
+    t = np.arange(0.0, 15e-9, 1e-12)
+    w = 2 * np.pi * 4e9
+    vsrc = a_src * np.sin(w * t)
+    vp, vn = 0.6 + a_od / 2 * np.sin(w * t + 0.3), 0.6 - a_od / 2 * np.sin(w * t + 0.3)
+    if swap:
+        vp, vn = vn, vp
+    vectors = OrderedDict(time=t, vsrc=vsrc, voutp=vp, voutn=vn)
+    return Plot("built", "Transient Analysis", ("real",), vectors, source="built tone")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_output_power_known_answer(swap):
+    # 0.1 V peak across 100 ohm: 0.05 mW, -13.01 dBm, whichever output leads
+    assert trimbench.p_out_dbm(_tone_plot(0.1, swap=swap)) == pytest.approx(-13.0103, abs=2e-3)
+
+
+def test_output_power_tracks_amplitude_by_20_db_a_decade():
+    p1 = trimbench.p_out_dbm(_tone_plot(0.1))
+    p2 = trimbench.p_out_dbm(_tone_plot(0.01))
+    assert p1 - p2 == pytest.approx(20.0, abs=1e-6)
+
+
+def test_a_source_that_is_not_the_testers_tone_fails():
+    # twice the open-circuit voltage: +6 dB, -34 dBm, not the tester's -40 dBm
+    with pytest.raises(MeasureError, match="not -40 dBm"):
+        trimbench.p_out_dbm(_tone_plot(0.1, a_src=2 * trimbench.TONE_OPEN_V))
+
+
+def test_a_record_without_an_output_fails():
+    plot = _tone_plot(0.1)
+    del plot.vectors["voutn"]
+    with pytest.raises(RawError):
+        trimbench.p_out_dbm(plot)
+
+
+def _table(m1, vb2):
+    return {c: (m1[c], vb2[c]) for c in range(16)}
+
+
+def test_top_code_is_the_last_code_before_the_first_margin_miss():
+    m1 = [0.123 - 0.005 * c for c in range(16)]     # under 0.05 V from code 15 (0.048 V)
+    vb2 = [0.20 - 0.008 * c for c in range(16)]     # under 0.05 V from code 19: never
+    assert trimbench.top_code(_table(m1, vb2)) == 14
+    # vb2 the binding margin instead: under 0.05 V from code 11 (0.045 V)
+    m1, vb2 = [0.2] * 16, [0.155 - 0.01 * c for c in range(16)]
+    assert trimbench.top_code(_table(m1, vb2)) == 10
+
+
+def test_top_code_stops_at_a_miss_inside_the_range():
+    m1 = [0.1] * 16
+    m1[3] = 0.049
+    assert trimbench.top_code(_table(m1, [0.1] * 16)) == 2
+
+
+def test_top_code_when_every_code_holds_and_when_none_does():
+    assert trimbench.top_code(_table([0.1] * 16, [0.1] * 16)) == 15
+    assert trimbench.top_code(_table([0.04] * 16, [0.1] * 16)) == -1
+
+
+def test_reach_margin_known_answers_rising_and_falling():
+    rising = {c: 24.0 + 0.25 * c for c in range(16)}
+    # target 26.0: 2.0 dB above code 0 (24.0), 1.0 dB under code 12 (27.0)
+    assert trimbench.reach_margin_db(rising, 12, 26.0) == pytest.approx(1.0)
+    # the top code lower: 25.5 at code 6, so the target lies 0.5 dB outside
+    assert trimbench.reach_margin_db(rising, 6, 26.0) == pytest.approx(-0.5)
+    falling = {c: 28.0 - 0.25 * c for c in range(16)}
+    assert trimbench.reach_margin_db(falling, 12, 26.0) == pytest.approx(1.0)
+
+
+def test_reach_margin_without_a_usable_code_fails():
+    with pytest.raises(MeasureError, match="no code keeps"):
+        trimbench.reach_margin_db({c: 26.0 for c in range(16)}, -1, 26.0)
+
+
+def test_margins_read_the_worse_mode(tmp_path, monkeypatch):
+    plots = {}
+    for mode in (1, 0):
+        for code in range(16):
+            vds = 0.30 if mode == 1 else 0.40         # high gain has the lower vds
+            under = 0.10 if mode == 1 else 0.08       # low gain has vb2 nearer vdd
+            plots[f"op_{mode}_c{code}.raw"] = Plot(
+                "built", "Operating Point", ("real",),
+                OrderedDict(vds1=np.array([vds]), vdsat1=np.array([0.2 + 0.001 * code]),
+                            vb2_under=np.array([under])), source="built op")
+    monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
+    table = trimbench.margins(tmp_path)
+    assert table[0] == pytest.approx((0.10, 0.08))
+    assert table[15] == pytest.approx((0.085, 0.08))
+
+
+def test_command_without_its_environment_fails():
+    env = {"PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, "-m", "pomna.trimbench", "gain"], cwd=ROOT,
+                            env=env, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
