@@ -4,8 +4,8 @@ blk_balun: block bench of the active balun, squarer_load on outp/outn
 * Prints: gain_db (|v(outp) - v(outn)| / |v(in)| at 4 GHz), imb_db_max and imb_deg_max
 * (amplitude and phase imbalance, worst over 3.1-4.9 GHz), idd_ma (the block's supply
 * current), and flat_db, cin_ff, vn_in_nv (gain flatness, input capacitance at 4 GHz,
-* the balun's noise at 4 GHz referred to v(in)), m4_margin..m7_margin (vds - vdsat of the
-* first instance of M4, M5, M6 and M7, in V).
+* the balun's noise at 4 GHz referred to v(in)), m4_margin..m7_margin (vds - vdsat of one
+* finger of M4, M5, M6 and M7, in V, read from bench-side copies: see below).
 
 .include benches/squarer_load.sp
 
@@ -32,6 +32,26 @@ xmbn vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
 xrbc vddb vbc 0 rppd w=0.5u l=77u
 
 xb in outp outn vbn vbc vddblk 0 balun
+
+* margins (design review R-8): an extracted balun's devices are renumbered and split finger
+* by finger, so no device probe survives. A bench-side copy of one finger of each device is
+* held at the block's own node voltages by ideal buffers (no current drawn from the block)
+* and its vdsat read at the operating point.
+e4g r4g 0 xb.g4 0 1
+e4d r4d 0 xb.x 0 1
+xr4 r4d r4g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+e5g r5g 0 xb.g5 0 1
+e5d r5d 0 outn 0 1
+e5s r5s 0 xb.x 0 1
+xr5 r5d r5g r5s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+e6g r6g 0 xb.g6 0 1
+e6d r6d 0 xb.y 0 1
+xr6 r6d r6g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+e7g r7g 0 vbc 0 1
+e7d r7d 0 outp 0 1
+e7s r7s 0 xb.y 0 1
+xr7 r7d r7g r7s 0 sg13_lv_nmos w=3.25u l=0.13u ng=1 rfmode=1
+
 xsq outp outn vddb 0 squarer_load
 
 * the band, 50 MHz steps: point 18 is 4.0 GHz
@@ -42,10 +62,10 @@ set num_threads=1
 op
 let idd_ma = i(vmeas)*1e3
 echo "idd_ma = $&idd_ma"
-let m4_margin = @n.xb.xm4.nsg13_lv_nmos[vds] - @n.xb.xm4.nsg13_lv_nmos[vdss]
-let m5_margin = @n.xb.xm5.nsg13_lv_nmos[vds] - @n.xb.xm5.nsg13_lv_nmos[vdss]
-let m6_margin = @n.xb.xm6.nsg13_lv_nmos[vds] - @n.xb.xm6.nsg13_lv_nmos[vdss]
-let m7_margin = @n.xb.xm7.nsg13_lv_nmos[vds] - @n.xb.xm7.nsg13_lv_nmos[vdss]
+let m4_margin = @n.xr4.nsg13_lv_nmos[vds] - @n.xr4.nsg13_lv_nmos[vdss]
+let m5_margin = @n.xr5.nsg13_lv_nmos[vds] - @n.xr5.nsg13_lv_nmos[vdss]
+let m6_margin = @n.xr6.nsg13_lv_nmos[vds] - @n.xr6.nsg13_lv_nmos[vdss]
+let m7_margin = @n.xr7.nsg13_lv_nmos[vds] - @n.xr7.nsg13_lv_nmos[vdss]
 echo "m4_margin = $&m4_margin"
 echo "m5_margin = $&m5_margin"
 echo "m6_margin = $&m6_margin"

@@ -1,0 +1,354 @@
+# balun: layout of Pomna's active balun (ip/balun.sp), IHP SG13G2, one klayout.db script.
+# Run from the project root (the Makefile does):
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/balun.py
+# Writes build/layout/balun.gds, top cell "balun". Devices are the kit's SG13_dev PCells,
+# placed one at a time; the wiring is drawn here box by box. Units: um.
+#
+# Floorplan, bottom to top:
+#   bias feeds rb4 / rb6 (two equal 77 um rppd, side by side)
+#   gate buses g4, g6 (Metal3) under the input row
+#   input row: M4 (4 x 4 fingers) and M6 (7 x 3 fingers) interdigitated, every finger 2.5 um,
+#     in the symmetric order B A B A B B B A B A B (A = M4, B = M6): both centroids sit on the
+#     row's centre, so a gradient along the row moves gm4 and gm6 alike (balance gm6 kc Z_X)
+#   y bus (Metal4), x bus (Metal3)
+#   cascode row: M5 M5 | M7 M7 side by side, same orientation
+#   outn / outp buses (Metal3)
+#   loads: dummy, RL(outn), RL(outp), dummy, side by side, 20 um wide each, rsil beside them
+#   supply filter: cfb and cfbb (vddb on TopMetal1, vss on Metal5)
+#   Cin at the left of the rows (its top plate is the port in), Cc at the right of the rows
+#   (its bottom plate on x, right at the end of the x bus), cbyp right of Cc (vbc, which
+#   reaches it on Metal2 under Cc from Rg5, beside M7's gate strap).
+# The supply (vddb on TopMetal1 above the loads, the vss strap on Metal5 at the right edge)
+# stays clear of the RF nets; vss runs beside them only at the input row (its source band
+# and substrate tie) and where that band passes under Cc on its way to cbyp.
+# M5 and M7 cannot share one finger width without changing the circuit: M5 is 2 x 20 um in
+# 8 fingers (2.5 um) and M7 2 x 26 um in 8 fingers (3.25 um). 2.5 um fingers would make M7
+# 10.4 fingers and 3.25 um ones M5 6.15; the only common width that divides both is 2 um
+# (or less), which means 10 and 13 fingers and so other junction areas and another per-finger
+# gate resistance on the RF card. They are not a matched pair either: the balance depends on
+# gm6 against gm5, not on M7, which is only M6's cascode. So each keeps its own finger width,
+# and the two pairs sit side by side in one row, in the same orientation.
+import os
+import pya
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("balun")
+
+L = {n: ly.layer(*ld) for n, ld in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
+    "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0),
+    "TM1": (126, 0)}.items()}
+PIN = {"M1": (8, 2, 8, 25), "M2": (10, 2, 10, 25), "M3": (30, 2, 30, 25),
+       "M4": (50, 2, 50, 25), "TM1": (126, 2, 126, 25)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+VIAS = ["V1", "V2", "V3", "V4", "TV1"]
+# via size, space, enclosure by the metal below and above (kit rules V1.*, Vn.*, TV1.*)
+VRULE = {"V1": (0.19, 0.29, 0.05, 0.05), "V2": (0.19, 0.29, 0.05, 0.05),
+         "V3": (0.19, 0.29, 0.05, 0.05), "V4": (0.19, 0.29, 0.05, 0.05),
+         "TV1": (0.42, 0.42, 0.10, 0.42)}
+
+
+def g(v):
+    """Snap to the kit's 5 nm drawing grid."""
+    return round(v / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(pya.DBox(g(min(x1, x2)), g(min(y1, y2)),
+                                         g(max(x1, x2)), g(max(y1, y2))))
+
+
+PLACED = {}   # via layer -> {grid cell: [(x, y)]}: a via too close to one already placed
+              # (where two straps of one net overlap) is left out
+
+
+def free(v, x, y):
+    s, sp = VRULE[v][0], VRULE[v][1]
+    cells = PLACED.setdefault(v, {})
+    cx, cy = int(x // 2), int(y // 2)
+    for i in (cx - 1, cx, cx + 1):
+        for j in (cy - 1, cy, cy + 1):
+            for (px, py) in cells.get((i, j), []):
+                if abs(px - x) < s + sp - 1e-6 and abs(py - y) < s + sp - 1e-6:
+                    return False
+    cells.setdefault((cx, cy), []).append((x, y))
+    return True
+
+
+def vias(v, x1, y1, x2, y2):
+    """Fill the rectangle (already inside both metals' enclosure) with an array of vias."""
+    s, sp, e1, e2 = VRULE[v]
+    e = max(e1, e2)
+    x1, x2 = min(x1, x2) + e, max(x1, x2) - e
+    y1, y2 = min(y1, y2) + e, max(y1, y2) - e
+    nx = max(1, int((x2 - x1 + sp) // (s + sp)))
+    ny = max(1, int((y2 - y1 + sp) // (s + sp)))
+    ox = x1 + (x2 - x1 - (nx * s + (nx - 1) * sp)) / 2
+    oy = y1 + (y2 - y1 - (ny * s + (ny - 1) * sp)) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = g(ox + i * (s + sp)), g(oy + j * (s + sp))
+            if free(v, x, y):
+                box(v, x, y, x + s, y + s)
+
+
+def stack(a, b, x1, y1, x2, y2):
+    """Metal a to metal b over one rectangle: every metal between, vias at each step."""
+    i, j = METALS.index(a), METALS.index(b)
+    for k in range(i, j + 1):
+        box(METALS[k], x1, y1, x2, y2)
+    for k in range(i, j):
+        vias(VIAS[k], x1, y1, x2, y2)
+
+
+def label(metal, name, x1, y1, x2, y2):
+    lp, dp, lt, dt = PIN[metal]
+    top.shapes(ly.layer(lp, dp)).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(ly.layer(lt, dt)).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def pcell(name, params, x, y, rot=0):
+    c = ly.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(c.cell_index(), pya.DCplxTrans(1, rot, False, x, y)))
+    return c
+
+
+# ---------------------------------------------------------------------------------------
+# One MOS instance with its own straps. The kit's nmos PCell puts ng+1 Metal1 strips at
+# x = 0.07 + 0.51 k (0.16 wide) and gates at x = 0.34 + 0.51 k; the active is 0.51 ng + 0.3
+# wide and wf tall. Even strips are the source, odd strips the drain (with an even finger
+# count the drains are all inside, so an RF drain has no outer junction edge; an odd count
+# leaves one drain strip at the end). Sources rise on Via1 into a Metal2 band over the lower
+# half of the active, drains into a Metal2 bar over the upper half; the gate fingers are
+# joined by a poly bar at one end ("bot" or "top") and strapped in Metal1 over contacts.
+def mos(x, y, ng, wf, gate, pmos=False):
+    pcell("pmos" if pmos else "nmos",
+          {"w": f"{ng * wf:.2f}u", "l": "0.13u", "ng": ng}, x, y)
+    W = 0.51 * ng + 0.30
+    half = wf / 2
+    sv, dv = [], []
+    for k in range(ng + 1):
+        xc = x + 0.15 + 0.51 * k
+        box("M1", xc - 0.105, y, xc + 0.105, y + wf)          # strip widened to hold Via1
+        if k % 2 == 0:
+            vias("V1", xc - 0.105, y + 0.0, xc + 0.105, y + half - 0.1)
+            sv.append(xc)
+        else:
+            vias("V1", xc - 0.105, y + half + 0.1, xc + 0.105, y + wf)
+            dv.append(xc)
+    s_band = (y + 0.03, y + half - 0.1)       # Metal2 over the source vias
+    d_band = (y + half + 0.13, y + wf - 0.03)  # Metal2 over the drain vias
+    box("M2", dv[0] - 0.15, d_band[0], dv[-1] + 0.15, d_band[1])
+    gx1, gx2 = x + 0.34, x + 0.34 + 0.51 * (ng - 1) + 0.13
+    if gate == "bot":
+        gy = y - 0.62
+    else:
+        gy = y + wf + 0.14
+    box("GatPoly", gx1, gy, gx2, gy + 0.48)
+    return dict(x=x, y=y, W=W, wf=wf, s=sv, d=dv, sband=s_band, dband=d_band,
+                gx1=gx1, gx2=gx2, gy=gy)
+
+
+def gate_strap(gx1, gx2, gy):
+    """Contacts along a poly bar (gy..gy+0.48) and the Metal1 strap over them."""
+    n = int((gx2 - gx1 - 0.14 + 0.18) // 0.34)
+    ox = gx1 + (gx2 - gx1 - (n * 0.16 + (n - 1) * 0.18)) / 2
+    for i in range(n):
+        box("Cont", ox + i * 0.34, gy + 0.16, ox + i * 0.34 + 0.16, gy + 0.32)
+    box("M1", gx1, gy + 0.11, gx2, gy + 0.37)
+
+
+# ---------------------------------------------------------------------------------------
+# Input row: M4 (A, 4 fingers) and M6 (B, 3 fingers), all fingers 2.5 um, gates at the
+# bottom towards the gate buses, drains at the top towards x / y.
+GAP = 0.8
+ORDER = "BABABBBABAB"
+X0 = 40.0
+row1 = []
+x = X0
+for t in ORDER:
+    ng = 4 if t == "A" else 3
+    d = mos(x, 0.0, ng, 2.5, "bot")
+    d["t"] = t
+    row1.append(d)
+    x += d["W"] + GAP
+R1X1, R1X2 = X0, x - GAP
+# one poly bar per instance (separate gates g4 / g6), strapped in Metal1
+for d in row1:
+    gate_strap(d["gx1"], d["gx2"], d["gy"])
+# vss: one Metal2 band over every source, through the row and out at both ends
+box("M2", R1X1 - 3.0, 0.03, R1X2 + 3.0, 1.15)
+
+# gate buses: g4 (Metal3, upper), g6 (Metal3, lower, 1.6 um away: g4-g6 coupling feeds the
+# input straight to M6 and costs gain); each instance's gate strap drops on a narrow Metal2
+# stub, which lands on its own bus and passes under the other one (narrow where it crosses)
+YG4, YG6 = -2.6, -5.0
+for d in row1:
+    x1, x2 = d["gx1"], d["gx2"]
+    vias("V1", x1, d["gy"] + 0.11, x2, d["gy"] + 0.37)
+    box("M2", x1, d["gy"] + 0.06, x2, d["gy"] + 0.40)
+    yb = YG4 if d["t"] == "A" else YG6
+    xm = (x1 + x2) / 2
+    box("M2", xm - 0.25, yb, xm + 0.25, d["gy"] + 0.40)
+    vias("V2", xm - 0.25, yb, xm + 0.25, yb + 0.8)
+box("M3", R1X1 - 1.0, YG4, R1X2 + 1.0, YG4 + 0.8)
+box("M3", R1X1 - 1.0, YG6, R1X2 + 14.0, YG6 + 0.8)
+
+# drain stubs up: M4's drains (x) to the x bus (Metal3), M6's (y) to the y bus (Metal4)
+YY, YX = 3.3, 4.7
+for d in row1:
+    xm = (d["d"][0] + d["d"][-1]) / 2          # one narrow riser from the drain bar
+    if d["t"] == "A":
+        box("M2", xm - 0.25, d["dband"][0], xm + 0.25, YX + 0.8)
+        vias("V2", xm - 0.25, YX, xm + 0.25, YX + 0.8)
+    else:
+        box("M2", xm - 0.25, d["dband"][0], xm + 0.25, YY + 0.8)
+        stack("M2", "M4", xm - 0.25, YY, xm + 0.25, YY + 0.8)
+box("M4", R1X1 - 0.5, YY, R1X2 + 0.5, YY + 0.8)
+box("M3", R1X1 - 0.5, YX, R1X2 + 12.0, YX + 0.8)
+
+# substrate ties of the input row: a ptap strip under the gate straps, joined to the vss
+# band at both row ends
+pcell("ptap1", {"w": f"{R1X2 - R1X1 + 4.0:.2f}u", "l": "0.78u"}, R1X1 - 2.0, -1.8)
+for xe in (R1X1 - 3.0, R1X2 + 1.3):
+    box("M1", xe, -1.8, xe + 1.7, 1.15)
+    vias("V1", xe, 0.03, xe + 1.7, 1.15)
+
+# ---------------------------------------------------------------------------------------
+# Cascode row: M5 M5 (2.5 um fingers) on the left, M7 M7 (3.25 um) on the right; gates at
+# the top (one poly bar and strap a pair), sources down to x / y, drains up to outn / outp.
+YC = 7.2
+cw = 0.51 * 8 + 0.30
+xc0 = (R1X1 + R1X2) / 2 - (4 * cw + 3 * GAP) / 2
+m5 = [mos(xc0, YC, 8, 2.5, "top"), mos(xc0 + cw + GAP, YC, 8, 2.5, "top")]
+m7 = [mos(xc0 + 2 * (cw + GAP), YC, 8, 3.25, "top"), mos(xc0 + 3 * (cw + GAP), YC, 8, 3.25, "top")]
+for pair in (m5, m7):
+    a, b = pair
+    box("GatPoly", a["gx1"], a["gy"], b["gx2"], a["gy"] + 0.48)
+    gate_strap(a["gx1"], b["gx2"], a["gy"])
+    # source band of the pair
+    box("M2", a["x"] + 0.045, a["sband"][0], b["x"] + b["W"] - 0.045, a["sband"][1])
+# M5's sources (x) straight down on Metal2 to the x bus
+for d in m5:
+    xm = d["x"] + d["W"] / 2
+    box("M2", xm - 0.5, YX, xm + 0.5, d["sband"][1])
+    vias("V2", xm - 0.5, YX, xm + 0.5, YX + 0.8)
+# M7's sources (y) up to Metal4 on the band and down to the y bus (over the x bus)
+for d in m7:
+    xm = d["x"] + d["W"] / 2
+    stack("M2", "M4", xm - 0.5, d["sband"][0], xm + 0.5, d["sband"][1])
+    box("M4", xm - 0.5, YY, xm + 0.5, d["sband"][1])
+# drains up to the output buses (Metal3 plates under the loads' heads)
+YO = 12.0
+for pair in (m5, m7):
+    for d in pair:
+        x1, x2 = d["d"][0] - 0.15, d["d"][-1] + 0.15
+        box("M2", x1, d["dband"][0], x2, YO + 0.8)
+        vias("V2", x1, YO, x2, YO + 0.8)
+# M5's gate strap: right along Metal1 past the pair, up, and over M7's strap to Rg5;
+# M7's gate strap (vbc) right and down to Rg5's other head
+g5x = m5[1]["x"] + cw + GAP / 2 - 0.13      # in the gap between the pairs
+box("M1", m5[1]["gx2"] - 0.2, m5[1]["gy"] + 0.11, g5x + 0.26, m5[1]["gy"] + 0.37)
+box("M1", g5x, m5[1]["gy"] + 0.11, g5x + 0.26, 11.56)
+box("M1", g5x, 11.3, 70.6, 11.56)
+pcell("rppd", {"w": "4u", "l": "1.5u"}, 66.6, 9.3)            # Rg5, 115 ohm
+box("M1", 66.6, 10.93, 70.6, 11.56)
+vx = m7[1]["gx2"] + 0.8
+box("M1", m7[1]["gx2"] - 0.2, m7[1]["gy"] + 0.11, vx + 0.26, m7[1]["gy"] + 0.37)
+box("M1", vx, 8.87, vx + 0.26, m7[1]["gy"] + 0.37)
+box("M1", vx, 8.87, 72.0, 9.17)
+label("M1", "vbc", 70.6, 8.87, 72.0, 9.17)
+
+# ---------------------------------------------------------------------------------------
+# Loads: dummy, RL (outn), RL (outp), dummy; 20 um wide rppd side by side, same
+# orientation, heads outward to outn/outp below and vddb above. The dummies give both RL
+# the same neighbours; each dummy has both heads on vddb (a shorted dummy)
+YR = 15.0
+RX = [13.0, 34.4, 55.8, 77.2]
+for xr in RX:
+    pcell("rppd", {"w": "20u", "l": "7.43u"}, xr, YR)
+    box("M1", xr + 0.02, YR + 7.56, xr + 19.98, YR + 9.6)
+    stack("M1", "TM1", xr + 0.02, YR + 7.6, xr + 19.98, YR + 9.6)
+    box("M1", xr + 0.02, YR - 1.3, xr + 19.98, YR - 0.13)
+for xr in (RX[0], RX[3]):
+    stack("M1", "M2", xr + 0.02, YR - 1.3, xr + 19.98, YR - 0.5)
+    box("M2", xr + 0.02, YR - 1.3, xr + 19.98, YR + 9.6)
+# outn / outp: Metal3 plates from the cascode drains to the loads' lower heads
+stack("M1", "M3", RX[1] + 0.02, YR - 1.3, RX[1] + 19.98, YR - 0.5)
+stack("M1", "M3", RX[2] + 0.02, YR - 1.3, RX[2] + 19.98, YR - 0.5)
+box("M3", RX[1] + 0.02, YO, m5[1]["x"] + cw - 0.1, YR - 0.5)
+box("M3", m7[0]["x"] - 0.3, YO, RX[2] + 19.98, YR - 0.5)
+label("M3", "outn", RX[1] + 2.0, YO, RX[1] + 4.0, YO + 1.0)
+label("M3", "outp", RX[2] + 15.0, YO, RX[2] + 17.0, YO + 1.0)
+
+# supply filter: rsil (vdd -> vddb) beside the loads, turned so that its heads face left
+# (vddb, to the TopMetal1 strip) and right (the port vdd)
+pcell("rsil", {"w": "10u", "l": "21u"}, 120.5, 13.6, 90)
+stack("M1", "TM1", 97.7, YR + 7.6, 99.43, YR + 9.6)
+box("M1", 120.57, 13.62, 122.0, 14.6)
+label("M1", "vdd", 120.57, 13.62, 122.0, 14.6)
+# vddb: one TopMetal1 strip over the loads' upper heads, into both filter capacitors
+box("TM1", RX[0] + 0.02, YR + 7.6, 99.43, 27.0)
+YF = 26.0
+pcell("cmim", {"w": "57.74u", "l": "57.74u"}, -3.0, YF)           # cfb
+pcell("cmim", {"w": "57.74u", "l": "57.74u"}, -3.0 + 58.94, YF)   # cfbb: Metal5 (vss) shared
+
+# ---------------------------------------------------------------------------------------
+# Cin at the left of the rows: top plate is the port in, bottom plate (Metal5) g4
+pcell("cmim", {"w": "19u", "l": "19u"}, 17.6, -8.0)
+label("TM1", "in", 26.0, 0.0, 28.0, 2.0)
+box("M5", 36.6, YG4, 38.4, YG4 + 0.8)
+stack("M3", "M5", 37.4, YG4, 38.4, YG4 + 0.8)
+box("M3", 37.4, YG4, R1X2 + 1.0, YG4 + 0.8)
+# Cc at the right of the rows: bottom plate (Metal5) on x at the end of the x bus,
+# top plate (g6) down on a TopMetal1 tab to the g6 bus
+pcell("cmim", {"w": "19u", "l": "19u"}, 74.6, -8.0)
+box("M3", R1X2, YX, 74.6, YX + 0.8)
+box("M5", 72.9, YX, 74.6, YX + 0.8)
+stack("M3", "M5", 72.9, YX, 74.5, YX + 0.8)
+stack("M3", "TM1", 70.4, -4.6, 73.6, -2.9)
+box("TM1", 70.4, -4.6, 75.5, -2.9)
+box("M3", R1X2, YG6, 73.6, YG6 + 0.8)
+# cbyp right of Cc: vbc on its top plate, vss on its bottom plate
+pcell("cmim", {"w": "25u", "l": "25u"}, 98.2, -13.6)
+box("M1", 71.0, 8.5, 72.0, 9.3)
+stack("M1", "M2", 71.0, 8.5, 72.0, 9.3)
+box("M2", 71.0, 8.5, 96.84, 9.3)
+stack("M2", "TM1", 95.2, 8.0, 96.84, 10.0)
+box("TM1", 95.2, 8.0, 98.8, 10.0)
+
+# ---------------------------------------------------------------------------------------
+# vss: the input row's source band runs right, under Cc, to cbyp's bottom plate; a Metal5
+# strap at the right edge takes it up to the filter capacitors' bottom plates
+box("M2", R1X2, 0.03, 98.1, 1.15)
+box("M5", 96.3, 0.03, 98.1, 1.15)
+stack("M2", "M5", 96.3, 0.03, 98.1, 1.15)
+box("M5", 110.0, 11.9, 114.0, YF - 0.5)
+label("M2", "vss", R1X2 + 5.0, 0.03, R1X2 + 7.0, 1.15)
+
+# ---------------------------------------------------------------------------------------
+# bias feeds rb4 / rb6: two equal 77 um rppd side by side under everything, turned so
+# their heads face left (vbn, joined) and right (g4 and g6, next to the gate buses)
+pcell("rppd", {"w": "0.5u", "l": "77u"}, 77.0, -10.6, 90)     # rb4
+pcell("rppd", {"w": "0.5u", "l": "77u"}, 77.0, -12.0, 90)     # rb6
+box("M1", -1.2, -11.98, -0.13, -10.12)
+label("M1", "vbn", -1.2, -11.98, -0.2, -10.12)
+# g4: Metal1 back over rb4 to a Metal2 riser at x 72, up to the g4 bus
+box("M1", 71.8, -10.58, 77.43, -10.12)
+stack("M1", "M2", 71.8, -10.6, 72.4, -10.1)
+box("M2", 71.8, -10.6, 72.4, YG4 + 0.8)
+vias("V2", 71.8, YG4, 72.4, YG4 + 0.8)
+box("M3", R1X2, YG4, 72.4, YG4 + 0.8)
+# g6: Metal2 from rb6's head to a riser at x 73, up to the g6 bus's end
+box("M1", 77.13, -11.98, 78.0, -11.52)
+stack("M1", "M2", 77.13, -12.0, 78.0, -11.5)
+box("M2", 73.0, -12.0, 78.0, -11.5)
+box("M2", 73.0, -12.0, 73.6, -4.1)
+vias("V2", 73.0, -4.6, 73.6, -4.1)
+
+top_gds = "build/layout/balun.gds"
+os.makedirs("build/layout", exist_ok=True)
+ly.write(top_gds)

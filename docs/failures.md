@@ -159,3 +159,55 @@ transient one. Fix: 1 MOhm from each port node to ground. Run: `signoff sim ... 
   and carries no RF, so the RF card's gate resistance does not apply to it.
 - Run: the first whole `signoff run`, tone and startup at ss_cold; scratch copies of that
   run's deck with 20 ps of transient, rfmode=0 per block.
+
+## Layout of lna_core (layout/lna_core.py; runs of `signoff run signoff/lna_core.toml`)
+
+**F23. MIM wiring rules.** DRC MIM.e (10) and TM1.b (17), and LVS with isolated capacitor
+top plates: TopMetal1 wires joined each top plate at the PCell's edge, 0.04 um from the
+MIM. Fix: each unit's TopMetal1 grown to 0.6 um around the MIM, and wires attach there.
+Run: `signoff run signoff/lna_core.toml --only drc,lvs`, first layout.
+
+**F24. vdd shorted to vss.** LVS: "ports vdd and vss are shorted". A Metal5 bridge between
+two vss bottom plates ran through the supply island resistor's vdd via stack. Fix: the
+bottom-plate bridges moved to the lowest 5-15 um of each unit. Run: the second
+`--only drc,lvs`.
+
+**F25. Overlapping via arrays.** DRC V3.a (254), the Metal4 end-cap rule (210), V3.b1 (27)
+and V3.b (6): overlapping strap pads each placed their own Via3 array. Fix: strap segments
+meet end to end, joined by plain metal. Run: the whole run after Metal4 was added to the
+straps.
+
+**F26. Wiring capacitance cost gain.** The block row's worst corner fell from 21.88 to
+21.48 dB when all four source and drain straps got Metal4: d1 to in rose from 21 to 27 fF
+and out to s2 from 17 to 22 fF. Fix: the source straps moved below the transistor rows,
+the drain straps Metal3 only, Metal1 widened only where the vias sit: d1 to in 17.1 fF,
+worst corner 21.59 dB (extracted). Runs: whole runs and `signoff sim signoff/lna_core.toml
+blk_core` at each corner.
+
+**F27. Wasted area.** The first cut was 78,108 um2, about 10,000 um2 of it empty above the
+transistor column: C2 beside the M1 row set the column's width. Fix: C2 under the M1 row and
+M1's gate capacitor above the rows: 69,756 um2. Run: the final whole run.
+
+## Layout of balun and gain_switch (layout/balun.py, layout/gain_switch.py)
+
+**F28. The balun's block bench broke on the extracted block.** `blk_balun` stopped with "no
+such device or model name n.xb.xm4.nsg13_lv_nmos": extracted devices are renumbered and
+split finger by finger (design review R-8). Fix: the margins come from bench-side copies
+of one finger of M4-M7 held at the block's node voltages; on the schematic at tt they give
+the old probes' values exactly (0.18759, 0.21831, 0.18804, 0.14875 V). Run: `signoff sim
+signoff/balun.toml blk_balun --corner tt`.
+
+**F29. Layout wiring added phase imbalance to the balun.** The first layout's extracted
+phase imbalance was 2.88 deg at tt (0.58 deg on the schematic) and 4.35 deg at ss_hot.
+Cause, from the tt extraction rerun with groups of capacitors removed: with no wiring
+capacitance 1.02 deg (the finger-by-finger devices account for about 0.4 deg), node y to
+vss about 1.0 deg, the x-y coupling about 0.7 deg; the g4-g6 coupling cost 0.2 dB of gain.
+Fix: narrow 0.5-1 um risers where nets cross and the g6 bus 1.6 um further from g4: x-y
+from 3.8 to 2.5 fF, g4-g6 from 5.3 to 3.4 fF; 2.61 deg at tt and 4.04 deg at ss_hot
+(extracted block). Runs: `signoff extract signoff/balun.toml`, then ngspice on the tt
+deck with capacitors removed (scratch).
+
+**F30. A short in the gain switch's first draft.** LVS found hgb shorted to vss: the vss
+rail was drawn at the 2 um pull-down's height and ran over the 1 um inverter's drain bar.
+Fix: the rail at the 1 um devices' source height. Run: `signoff run
+signoff/gain_switch.toml --only drc,lvs`.
