@@ -2,7 +2,9 @@ blk_bias: block bench of the bias block, trim code 8, outputs loaded as in the I
 * The sign-off tool supplies the kit models, the cell (bias), the corner temperature and
 * the parameter vdd; this deck has no .lib or .include line of its own.
 * Prints: iref_ua (the reference current, MNa's drain current), vb1, vb2, vbn, vbc (the
-* outputs, V) and idd_ua (the block's supply current).
+* outputs, V), idd_ua (the block's supply current) and the reference's cascode conditions
+* (ip/bias.sp, section 1): vn (weak-inversion gate voltage), mnb_vds (MNb's drain-source
+* voltage, which must stay above 4 VT) and mp1_vsd_err (MP1's vsd less MP2's, near 0).
 
 vsup vsup 0 {vdd}
 * ammeter: the block's own supply current
@@ -52,5 +54,11 @@ echo "vb2 = $&vb2"
 echo "vbn = $&vbn"
 echo "vbc = $&vbc"
 echo "idd_ua = $&idd_ua"
+let vn = v(xb.vn)
+let mnb_vds = v(xb.nb) - v(xb.ns)
+let mp1_vsd_err = v(xb.vp) - v(xb.pa)
+echo "vn = $&vn"
+echo "mnb_vds = $&mnb_vds"
+echo "mp1_vsd_err = $&mp1_vsd_err"
 .endc
 .end

@@ -1,7 +1,9 @@
 op: Pomna operating points, codes 0, 8, 15 in both gain modes (DR-2, DR-3, DR-7)
 * Prints, for each case <mode>_c<code>: the stack current (the current in Ls's series
 * resistor, so that no inductor value is copied here), V(s2), vb2's distance below vdd, and
-* vds - vdsat of M1, M2, M3 (low gain only, where it conducts) and the balun's M4-M7.
+* vds - vdsat of M1, M2, M3 (low gain only, where it conducts) and the balun's M4-M7; once,
+* the bias reference's current iref_ua (MNa's drain current) and the balun's M4 current
+* i4_ma (its four instances), which the cascoded replica sets (ip/bias.sp, section 5).
 * `make op CORNER=...` runs it with device names kept (signoff sim --schematic).
 .include benches/harness.sp
 vs vs 0 dc 0 ac 1
@@ -44,5 +46,9 @@ foreach mode 1 0
     echo "m7_margin_$case = $&m7"
   end
 end
+let iref_ua = 1e6*@n.xdut.xbias.xmna.nsg13_lv_nmos[ids]
+let i4_ma = 4e3*@n.xdut.xbal.xm4.nsg13_lv_nmos[ids]
+echo "iref_ua = $&iref_ua"
+echo "i4_ma = $&i4_ma"
 .endc
 .end
