@@ -51,10 +51,10 @@ signoff: venv layout
 	  signoff run $$c || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-sim: venv
+sim: venv layout
 	signoff sim signoff/pomna.toml $(BENCH) --corner $(CORNER)
 
-op: venv
+op: venv layout
 	signoff sim signoff/pomna.toml op --corner $(CORNER) --schematic
 
 clean:
