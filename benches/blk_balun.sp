@@ -27,9 +27,12 @@ rs src in 100
 * and M6 are made of such fingers) fed with 150 uA from an ideal current source
 ibn vddb vbn 150u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
-* vbc: the block's vdd through a 40 kOhm rppd (the block draws gate current only; its own
-* 0.94 pF bypass completes the filter)
-xrbc vddb vbc 0 rppd w=0.5u l=77u
+* vbc: a copy of the bias block's vgs multiplier (ip/bias.sp, section 6), fed with 33 uA from
+* an ideal current source: about 1.0 V that does not follow vdd (R-6)
+ivc vddb vbc 33u
+xrv1 vbc gvm 0 rhigh w=0.5u l=22u
+xrv2 gvm 0 0 rhigh w=0.5u l=34u
+xmvm vbc gvm 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 xb in outp outn vbn vbc vddblk 0 balun
 
@@ -43,14 +46,14 @@ xr4 r4d r4g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e5g r5g 0 xb.g5 0 1
 e5d r5d 0 outn 0 1
 e5s r5s 0 xb.x 0 1
-xr5 r5d r5g r5s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
+xr5 r5d r5g r5s 0 sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 e6g r6g 0 xb.g6 0 1
 e6d r6d 0 xb.y 0 1
 xr6 r6d r6g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e7g r7g 0 vbc 0 1
 e7d r7d 0 outp 0 1
 e7s r7s 0 xb.y 0 1
-xr7 r7d r7g r7s 0 sg13_lv_nmos w=3.25u l=0.13u ng=1 rfmode=1
+xr7 r7d r7g r7s 0 sg13_lv_nmos w=6.5u l=0.13u ng=1 rfmode=1
 
 xsq outp outn vddb 0 squarer_load
 

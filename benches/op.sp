@@ -3,7 +3,8 @@ op: Pomna operating points, codes 0, 8, 15 in both gain modes (DR-2, DR-3, DR-7)
 * resistor, so that no inductor value is copied here), V(s2), vb2's distance below vdd, and
 * vds - vdsat of M1, M2, M3 (low gain only, where it conducts) and the balun's M4-M7; once,
 * the bias reference's current iref_ua (MNa's drain current) and the balun's M4 current
-* i4_ma (its four instances), which the cascoded replica sets (ip/bias.sp, section 5).
+* i4_ma (its four instances), which the cascoded replica sets (ip/bias.sp, section 5), and
+* vbc_v, x_v, y_v (ip/bias.sp, section 6).
 * `make op CORNER=...` runs it with device names kept (signoff sim --schematic).
 .include benches/harness.sp
 vs vs 0 dc 0 ac 1
@@ -46,6 +47,14 @@ foreach mode 1 0
     echo "m7_margin_$case = $&m7"
   end
 end
+* vbc (the balun's cascode gate, from the bias block's vgs multiplier) and the balun's
+* nodes X and Y that it sets (R-6), at the last case
+let vbc_v = v(xdut.vbc)
+let x_v = v(xdut.xbal.x)
+let y_v = v(xdut.xbal.y)
+echo "vbc_v = $&vbc_v"
+echo "x_v = $&x_v"
+echo "y_v = $&y_v"
 let iref_ua = 1e6*@n.xdut.xbias.xmna.nsg13_lv_nmos[ids]
 let i4_ma = 4e3*@n.xdut.xbal.xm4.nsg13_lv_nmos[ids]
 echo "iref_ua = $&iref_ua"

@@ -5,7 +5,7 @@
 *   vb1     gate bias of M1 (the core's common-gate device), through the core's 2 kOhm
 *   vb2     gate bias of M2 (the core's common-source device) and, in low gain, of M3
 *   vbn     the balun's bias: gate of a cascoded replica of one M4 finger, 133 uA at tt
-*   vbc     the balun's cascode gate: vdd through 40 kOhm
+*   vbc     the balun's cascode gate: about 1.0 V from a vgs multiplier, not following vdd
 * No DC current is drawn from any output by the other blocks.
 *
 * Why this reference (R-6). The part is trimmed once, at 27 C and 1.2 V, and must then hold
@@ -63,14 +63,27 @@
 *    that M1 needs. M2rb carries about M2's current density at M2's source voltage, so
 *    vb2 = v(s2b) + vgs2 includes M2's body effect. The feed is a PMOS mirror, which carries
 *    vb2 to within 0.05 V of vdd (an NMOS follower could not); below about 0.15 V across it,
-*    it gives less current, which holds vb2 down near vdd.
-* 5. vbn: a cascoded replica of one finger of M4 and M5 (R-6). The balun's cascode gate vbc
-*    is vdd, so M4's drain X = vdd - vgs5 moves with the supply (0.38 / 0.43 / 0.49 V at
-*    1.14 / 1.2 / 1.26 V, tt); a diode-connected replica at vds = vgs (0.72 V) had let M4's
-*    current move +-5 % with it. Now M5r, at vbc, holds the replica M4r's drain where M5
-*    holds M4's, and M4r's gate (vbn) is tied to M5r's drain: M4 carries 16 x the branch
-*    current at any supply (+-1.4 % over 1.14..1.26 V at tt, what is left of the mirror's own).
-*    57 units (133 uA at tt) give M4 2.17 mA, as the balun was sized for (2.14 mA).
+*    it gives less current, which holds vb2 down near vdd. That costs gain at low vdd: at
+*    1.14 V, tt, code 8, vb2 sits 0.10 V under vdd, branch B carries 5 % less than at 1.2 V,
+*    and s2 sits 13 mV under where an ideal current in place of the feed holds it, about
+*    0.05 dB of gain (whole-IP runs, extracted core, R-6).
+* 5. vbn: a cascoded replica of one finger of M4 and M5 (R-6). M5r, at vbc, holds the
+*    replica M4r's drain where M5 holds M4's drain X, and M4r's gate (vbn) is tied to M5r's
+*    drain: M4 carries 16 x the branch current whatever X is (a diode-connected replica at
+*    vds = vgs had let M4's current move +-5 % with X). 57 units (133 uA at tt) give M4
+*    2.14 mA, as the balun was sized for.
+* 6. vbc (R-6): the balun's cascode gate was vdd through 39.2 kOhm, so X = vdd - vgs5 moved
+*    with the supply (0.38 / 0.43 / 0.49 V at 1.14 / 1.2 / 1.26 V, tt) and with it M4's gain:
+*    the balun took 0.31 dB of the 0.47 dB that the whole IP lost from 1.2 to 1.14 V
+*    (extracted, tt, code 8). Now vbc is a vgs multiplier, vbc = vgs(MVM) (1 + R1 / R2),
+*    with MVM at M5's current density (its vgs follows vgs5 over process and temperature)
+*    and R1, R2 of one material (the ratio holds over temperature and resistor corners).
+*    vbc is 1.01 V at tt and 0.96 / 1.05 / 1.08 V at ff_cold / ss_hot / ss_cold, and
+*    X = vbc - vgs5 stays at 0.35-0.38 V at the four corners (whole IP, extracted balun);
+*    vbc falls about 0.3 mV/K (ss, 1.2 V: 1.085 V at 27 C, 1.066 V at 85 C). Its feed is
+*    a PMOS mirror of 14 units with 0.09 V across it at ss_hot and 0.06 V at ss_cold
+*    (1.14 V), where it runs short: at ss, 27 C, vbc is 1.064 V at 1.14 V against 1.085 V
+*    at 1.2 V, so X still falls 20 mV there (0.006 V at tt).
 * Limit (DR-2, DR-3): with an ideal vb2, M1 vds - vdsat >= 0.05 V and vb2 <= vdd - 0.05 V
 * together allow at most 3.57 mA at tt, 2.70 mA at ss_hot, 2.56 mA at ss_cold and 4.57 mA
 * at ff_cold (high gain).
@@ -131,17 +144,23 @@ xsu vn sdet vp vdd sg13_lv_pmos w=1u l=1u ng=1
 * --- vbn: the balun's M4 bias, a cascoded replica of one finger of M4 and of M5 ----------
 * 57 units from the reference mirror (138 uA at tt; M4's 16 fingers carry 16 x that)
 xmpbn vbn vp vdd vdd sg13_lv_pmos w=456u l=1u ng=57
-* M5r: one 2.5 um finger of M5 at M5's current density, gate at vbc as M5's: it holds
-* M4r's drain xr where M5 holds M4's drain X (within 10-30 mV over the corners)
-xm5r vbn vbc xr vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+* M5r: one 5 um finger of M5 (80 um at 2.14 mA, 16 x this branch) at M5's current density,
+* gate at vbc as M5's: it holds M4r's drain xr where M5 holds M4's drain X
+xm5r vbn vbc xr vss sg13_lv_nmos w=5u l=0.13u ng=1
 * M4r: one 2.5 um finger of M4, l = 0.13 um; its gate (vbn) on M5r's drain
 xmbn xr vbn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
-* --- vbc: the balun's cascode gate, vdd through 39.2 kOhm rppd ----------------------------
-* (the balun draws gate current only; its own 0.94 pF completes the filter). A vbc below
-* vdd would take M4's margin at ss_hot (0.09 V, X = 0.35 V) under its vdsat + 0.05 V: see
-* the report on R-6 for the balun change that would let vbc come from a replica
-xrbc vdd vbc vss rppd w=0.5u l=77u
+* --- vbc: the balun's cascode gate, a vgs multiplier that does not follow vdd (R-6) -------
+* feed: 14 reference units (33 uA at tt, by hand): 27 uA into MVM, 6 uA into R1 + R2
+xpvc vbc vp vdd vdd sg13_lv_pmos w=112u l=1u ng=14
+* R1 (65 kOhm) and R2 (100 kOhm), rhigh 0.5 um wide: R1 / R2 = 0.65 sets vbc = 1.65 vgs(MVM),
+* 1.01 V at tt (R1 of 21 um, X 14 mV lower, left the gain's fall from 1.2 to 1.14 V within
+* 0.01 dB of this one at tt and ss, 27 C); rhigh for its area (165 kOhm in 56 um)
+xrv1 vbc gvm vss rhigh w=0.5u l=22u
+xrv2 gvm vss vss rhigh w=0.5u l=34u
+* MVM: 1 um at 27 uA, M5's current density (80 um at 2.14 mA), so that its vgs follows
+* vgs5 over process and temperature (source at vss: M5's body effect at X is not copied)
+xmvm vbc gvm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * --- trim: bit k switches the gate gk of the 2^k-unit legs between vp and vdd ------------
 * minimum inverters make tkb from each pin (the pins see only these gates and the pull-ups)

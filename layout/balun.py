@@ -7,27 +7,29 @@
 # Floorplan, bottom to top:
 #   bias feeds rb4 / rb6 (two equal 77 um rppd, side by side)
 #   gate buses g4, g6 (Metal3) under the input row
-#   input row: M4 (4 x 4 fingers) and M6 (7 x 3 fingers) interdigitated, every finger 2.5 um,
-#     in the symmetric order B A B A B B B A B A B (A = M4, B = M6): both centroids sit on the
-#     row's centre, so a gradient along the row moves gm4 and gm6 alike (balance gm6 kc Z_X)
+#   input row: M4 (4 x 4 fingers) and M6 (9 x 3 fingers) interdigitated, every finger 2.5 um,
+#     in the symmetric order B A B B A B B B A B B A B (A = M4, B = M6): both centroids sit on
+#     the row's centre, so a gradient along the row moves gm4 and gm6 alike (balance gm6 kc Z_X)
 #   y bus (Metal4), x bus (Metal3)
 #   cascode row: M5 M5 | M7 M7 side by side, same orientation
 #   outn / outp buses (Metal3)
 #   loads: dummy, RL(outn), RL(outp), dummy, side by side, 20 um wide each, rsil beside them
 #   supply filter: cfb and cfbb (vddb on TopMetal1, vss on Metal5)
 #   Cin at the left of the rows (its top plate is the port in), Cc at the right of the rows
-#   (its bottom plate on x, right at the end of the x bus), cbyp right of Cc (vbc, which
-#   reaches it on Metal2 under Cc from Rg5, beside M7's gate strap).
+#   (its bottom plate on x, right at the end of the x bus; 19 um wide and 26 um tall, it
+#   reaches down beside the bias feeds), cbyp right of Cc (vbc, which reaches it on Metal2
+#   under Cc from Rg5, beside M7's gate strap).
 # The supply (vddb on TopMetal1 above the loads, the vss strap on Metal5 at the right edge)
 # stays clear of the RF nets; vss runs beside them only at the input row (its source band
 # and substrate tie) and where that band passes under Cc on its way to cbyp.
-# M5 and M7 cannot share one finger width without changing the circuit: M5 is 2 x 20 um in
-# 8 fingers (2.5 um) and M7 2 x 26 um in 8 fingers (3.25 um). 2.5 um fingers would make M7
-# 10.4 fingers and 3.25 um ones M5 6.15; the only common width that divides both is 2 um
-# (or less), which means 10 and 13 fingers and so other junction areas and another per-finger
-# gate resistance on the RF card. They are not a matched pair either: the balance depends on
-# gm6 against gm5, not on M7, which is only M6's cascode. So each keeps its own finger width,
-# and the two pairs sit side by side in one row, in the same orientation.
+# M5 and M7 cannot share one finger width without changing the circuit: M5 is 2 x 40 um in
+# 8 fingers (5 um) and M7 2 x 52 um in 8 fingers (6.5 um), twice their first widths (R-6)
+# with the finger count kept, so the row keeps its length and grows in height. A common
+# width would be 0.5 um or less (many more fingers, other junction areas and another
+# per-finger gate resistance on the RF card). They are not a matched pair either: the
+# balance depends on gm6 against gm5, not on M7, which is only M6's cascode. So each keeps
+# its own finger width, and the two pairs sit side by side in one row, in the same
+# orientation.
 import os
 import pya
 
@@ -165,8 +167,8 @@ def gate_strap(gx1, gx2, gy):
 # Input row: M4 (A, 4 fingers) and M6 (B, 3 fingers), all fingers 2.5 um, gates at the
 # bottom towards the gate buses, drains at the top towards x / y.
 GAP = 0.8
-ORDER = "BABABBBABAB"
-X0 = 40.0
+ORDER = "BABBABBBABBAB"
+X0 = 34.74          # the row ends at x 70.17, left of the risers to g4 and g6
 row1 = []
 x = X0
 for t in ORDER:
@@ -223,8 +225,8 @@ for xe in (R1X1 - 3.0, R1X2 + 1.3):
 YC = 7.2
 cw = 0.51 * 8 + 0.30
 xc0 = (R1X1 + R1X2) / 2 - (4 * cw + 3 * GAP) / 2
-m5 = [mos(xc0, YC, 8, 2.5, "top"), mos(xc0 + cw + GAP, YC, 8, 2.5, "top")]
-m7 = [mos(xc0 + 2 * (cw + GAP), YC, 8, 3.25, "top"), mos(xc0 + 3 * (cw + GAP), YC, 8, 3.25, "top")]
+m5 = [mos(xc0, YC, 8, 5.0, "top"), mos(xc0 + cw + GAP, YC, 8, 5.0, "top")]
+m7 = [mos(xc0 + 2 * (cw + GAP), YC, 8, 6.5, "top"), mos(xc0 + 3 * (cw + GAP), YC, 8, 6.5, "top")]
 for pair in (m5, m7):
     a, b = pair
     box("GatPoly", a["gx1"], a["gy"], b["gx2"], a["gy"] + 0.48)
@@ -242,7 +244,7 @@ for d in m7:
     stack("M2", "M4", xm - 0.5, d["sband"][0], xm + 0.5, d["sband"][1])
     box("M4", xm - 0.5, YY, xm + 0.5, d["sband"][1])
 # drains up to the output buses (Metal3 plates under the loads' heads)
-YO = 12.0
+YO = 15.3
 for pair in (m5, m7):
     for d in pair:
         x1, x2 = d["d"][0] - 0.15, d["d"][-1] + 0.15
@@ -252,21 +254,22 @@ for pair in (m5, m7):
 # M7's gate strap (vbc) right and down to Rg5's other head
 g5x = m5[1]["x"] + cw + GAP / 2 - 0.13      # in the gap between the pairs
 box("M1", m5[1]["gx2"] - 0.2, m5[1]["gy"] + 0.11, g5x + 0.26, m5[1]["gy"] + 0.37)
-box("M1", g5x, m5[1]["gy"] + 0.11, g5x + 0.26, 11.56)
-box("M1", g5x, 11.3, 70.6, 11.56)
-pcell("rppd", {"w": "4u", "l": "1.5u"}, 66.6, 9.3)            # Rg5, 115 ohm
-box("M1", 66.6, 10.93, 70.6, 11.56)
+box("M1", g5x, m5[1]["gy"] + 0.11, g5x + 0.26, 14.86)
+box("M1", g5x, 14.6, 70.6, 14.86)
+pcell("rppd", {"w": "4u", "l": "1.1u"}, 66.6, 12.6)           # Rg5
+box("M1", 66.6, 13.83, 70.6, 14.86)
 vx = m7[1]["gx2"] + 0.8
 box("M1", m7[1]["gx2"] - 0.2, m7[1]["gy"] + 0.11, vx + 0.26, m7[1]["gy"] + 0.37)
-box("M1", vx, 8.87, vx + 0.26, m7[1]["gy"] + 0.37)
-box("M1", vx, 8.87, 72.0, 9.17)
-label("M1", "vbc", 70.6, 8.87, 72.0, 9.17)
+box("M1", vx, 12.17, vx + 0.26, m7[1]["gy"] + 0.37)
+box("M1", vx, 12.17, 72.0, 12.47)
+box("M1", 71.0, 8.5, 72.0, 12.47)       # down to the Metal2 link to cbyp
+label("M1", "vbc", 70.6, 12.17, 72.0, 12.47)
 
 # ---------------------------------------------------------------------------------------
 # Loads: dummy, RL (outn), RL (outp), dummy; 20 um wide rppd side by side, same
 # orientation, heads outward to outn/outp below and vddb above. The dummies give both RL
 # the same neighbours; each dummy has both heads on vddb (a shorted dummy)
-YR = 15.0
+YR = 18.3
 RX = [13.0, 34.4, 55.8, 77.2]
 for xr in RX:
     pcell("rppd", {"w": "20u", "l": "7.43u"}, xr, YR)
@@ -280,32 +283,35 @@ for xr in (RX[0], RX[3]):
 stack("M1", "M3", RX[1] + 0.02, YR - 1.3, RX[1] + 19.98, YR - 0.5)
 stack("M1", "M3", RX[2] + 0.02, YR - 1.3, RX[2] + 19.98, YR - 0.5)
 box("M3", RX[1] + 0.02, YO, m5[1]["x"] + cw - 0.1, YR - 0.5)
-box("M3", m7[0]["x"] - 0.3, YO, RX[2] + 19.98, YR - 0.5)
+# outp's plate keeps under YR - 1.6 where it passes RX[1]'s head stack (which reaches
+# x 54.4): a first draft without that step shorted outp to outn
+box("M3", m7[0]["x"] - 0.3, YO, RX[2] + 19.98, YR - 1.6)
+box("M3", RX[2] + 0.02, YO, RX[2] + 19.98, YR - 0.5)
 label("M3", "outn", RX[1] + 2.0, YO, RX[1] + 4.0, YO + 1.0)
 label("M3", "outp", RX[2] + 15.0, YO, RX[2] + 17.0, YO + 1.0)
 
 # supply filter: rsil (vdd -> vddb) beside the loads, turned so that its heads face left
 # (vddb, to the TopMetal1 strip) and right (the port vdd)
-pcell("rsil", {"w": "10u", "l": "21u"}, 120.5, 13.6, 90)
+pcell("rsil", {"w": "10u", "l": "21u"}, 120.5, 16.9, 90)
 stack("M1", "TM1", 97.7, YR + 7.6, 99.43, YR + 9.6)
-box("M1", 120.57, 13.62, 122.0, 14.6)
-label("M1", "vdd", 120.57, 13.62, 122.0, 14.6)
+box("M1", 120.57, 16.92, 122.0, 17.9)
+label("M1", "vdd", 120.57, 16.92, 122.0, 17.9)
 # vddb: one TopMetal1 strip over the loads' upper heads, into both filter capacitors
-box("TM1", RX[0] + 0.02, YR + 7.6, 99.43, 27.0)
-YF = 26.0
+box("TM1", RX[0] + 0.02, YR + 7.6, 99.43, 30.3)
+YF = 29.3
 pcell("cmim", {"w": "57.74u", "l": "57.74u"}, -3.0, YF)           # cfb
 pcell("cmim", {"w": "57.74u", "l": "57.74u"}, -3.0 + 58.94, YF)   # cfbb: Metal5 (vss) shared
 
 # ---------------------------------------------------------------------------------------
 # Cin at the left of the rows: top plate is the port in, bottom plate (Metal5) g4
-pcell("cmim", {"w": "19u", "l": "19u"}, 17.6, -8.0)
-label("TM1", "in", 26.0, 0.0, 28.0, 2.0)
-box("M5", 36.6, YG4, 38.4, YG4 + 0.8)
-stack("M3", "M5", 37.4, YG4, 38.4, YG4 + 0.8)
-box("M3", 37.4, YG4, R1X2 + 1.0, YG4 + 0.8)
+pcell("cmim", {"w": "19u", "l": "19u"}, 12.34, -8.0)
+label("TM1", "in", 20.74, 0.0, 22.74, 2.0)
+box("M5", 31.34, YG4, 33.14, YG4 + 0.8)
+stack("M3", "M5", 32.14, YG4, 33.14, YG4 + 0.8)
+box("M3", 32.14, YG4, R1X2 + 1.0, YG4 + 0.8)
 # Cc at the right of the rows: bottom plate (Metal5) on x at the end of the x bus,
 # top plate (g6) down on a TopMetal1 tab to the g6 bus
-pcell("cmim", {"w": "19u", "l": "19u"}, 74.6, -8.0)
+pcell("cmim", {"w": "19u", "l": "26u"}, 74.6, -15.0)
 box("M3", R1X2, YX, 74.6, YX + 0.8)
 box("M5", 72.9, YX, 74.6, YX + 0.8)
 stack("M3", "M5", 72.9, YX, 74.5, YX + 0.8)
