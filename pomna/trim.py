@@ -40,16 +40,22 @@ CODES = range(16)                # the 4-bit trim code t3..t0
 P_IN_DBM = -40.0                 # the tester's tone: available power of its 50 ohm source
 LOAD_OVER_SOURCE_DB = 3.01       # 10 log10 (100 ohm / 50 ohm): P_out on 100, P_in on 50
 TESTER_CODES = (4, 12)           # the two codes that the tester reads (see below)
-# The two codes sit a quarter in from each end: the gain against code bends (the stack
-# current is linear in code, the gain about logarithmic in it), so a line through codes
-# 4 and 12 stays within about 0.1 dB of the gain over the codes that the corners pick,
-# where a line through 0 and 15 misses the middle by about 0.3 dB (the trim bench's
-# per-code table, tt and ss_cold).
-TARGET_GAIN_DB = 26.0
-# The target: the tt part's gain at about code 6 on the tester (extracted core), so that
-# every corner reaches it within its headroom with at least 0.5 dB to spare (R-7) and the
-# trimmed gain holds within the 1.0 dB window at every corner's own temperature and
-# supply (R-6); the trim bench's reach_margin_db and the gain window goals hold it.
+# The two codes sit a quarter in from each end: the gain bends against code (the stack
+# current is linear in code, the gain about logarithmic in it), so a line through codes 4
+# and 12 stays within about 0.1 dB of the tester's gains over codes 2 to 8, where the
+# corners pick, where a line through codes 0 and 15 misses the middle by 0.3 dB (extracted
+# core, tt, the trimcheck bench's per-code table).
+TARGET_GAIN_DB = 27.9
+# The target, one number for every part, set on the extracted core from the trimcheck
+# bench's per-code gains at the tester's condition and at each corner's own (design review
+# R-2, R-6, R-7). At the tester an ss part reads about 0.45 dB above a tt part at one code
+# and an ff part about 0.4 dB below, one code is 0.2-0.3 dB, and an ss part then loses
+# 0.7-0.9 dB at 1.14 V (ss_hot, ss_cold) that a tt part at 27 C and 1.2 V does not. 27.9 dB
+# puts the tt part on code 4 (the line's 4.3) and the ss part on code 2 (2.1): the
+# nearest-code rounding then keeps the ss corners within 0.8 dB under tt, where targets
+# that round tt up or ss down leave them 1.04-1.06 dB under, outside the 1.0 dB window.
+# It lies 0.6 dB above the ss part's gain at code 0 on the tester and 1.2 dB under its gain
+# at code 7, the highest that keeps M1's margin at ss_hot (reach, R-7).
 
 
 class TrimError(ValueError):
