@@ -15,8 +15,9 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 BENCH   ?= ac
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
-# one klayout.db script a drawn block; png.py draws the pictures
-LAYOUTS := $(filter-out layout/png.py,$(wildcard layout/*.py))
+# one klayout.db script a drawn block; png.py draws the pictures, kit.py holds the layers,
+# via rules and drawing steps that the balun and gain-switch scripts share
+LAYOUTS := $(filter-out layout/png.py layout/kit.py,$(wildcard layout/*.py))
 BLOCKS  := $(patsubst layout/%.py,%,$(LAYOUTS))
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
