@@ -211,3 +211,120 @@ deck with capacitors removed (scratch).
 rail was drawn at the 2 um pull-down's height and ran over the 1 um inverter's drain bar.
 Fix: the rail at the 1 um devices' source height. Run: `signoff run
 signoff/gain_switch.toml --only drc,lvs`.
+
+## Bias rework for the gain's hold over temperature and supply (design review R-6)
+
+Runs named "scratch" here are whole-IP ngspice runs of the schematic outside the project.
+
+**F31. The first cut's reference made the gain follow temperature and supply.** At a fixed
+code the gain moved 2.2 dB from 27 C / 1.2 V to -20 C / 1.14 V at ss, and 26.8 / 28.3 /
+29.1 dB at -20 / 27 / 85 C at tt (design review R-6). Cause: the strong-inversion
+constant-gm loop sets I = 0.5 / (beta Rs^2), which follows the long device's mobility
+(+0.41 %/K), falls about 17 % with high-resistance poly, and moved 0.5 % per % of vdd.
+Runs with an ideal current in place of the reference showed what the gain needs: about
++0.2 %/K, about 1/R over process (at one current ss reads 1.1 dB above tt and ff 1.0 dB
+below, through the load resistors), and no supply term. Fix: a cascoded beta multiplier in
+weak inversion, I = n VT ln(K') / Rs, with a fifth of Rs in rsil for the temperature slope;
+the s2 target from a fixed current into an rppd instead of a divider of vdd; a cascoded
+vbn replica. Result at tt, code 8, schematic: 28.96 / 29.53 / 29.42 dB at -20 / 27 / 85 C
+and 29.05 / 29.90 dB at 1.14 / 1.26 V (tone bench), about +-1.0 dB over the whole box.
+Runs: scratch runs with an ideal reference current; `signoff sim signoff/pomna.toml tone
+--corner tt --at temp=-20,27,85`.
+
+**F32. A cascoded strong-inversion loop drifted.** Iref fell to 13.9 uA and drifted
+0.44 %/K: MNb's and MP1's drain voltages differed from the diodes', an error that changes
+with temperature. Fix: weak inversion, with the cascode gates taken from the diode nodes
+themselves. Run: scratch block runs.
+
+**F33. The start-up diodes conducted in the weak-inversion loop.** Iref moved -2.7 / +3.3 %
+over the supply: vp - vn is 0.53-0.65 V with vn at a weak-inversion 0.1-0.26 V, so the two
+diodes from vp to vn conducted while running. Fix: a detector start-up (a weak long NMOS
+holds a node low until four reference units pull it up and turn the start-up PMOS off).
+Run: scratch block runs over 1.14-1.26 V.
+
+**F34. Quarter-unit feeds for the cascode gates.** +-1.7 % of supply drift, and the
+operating point failed at ss -20 C (gmin stepping, source stepping and transient op all
+failed): channel-length modulation in the small feeds, and sub-uA nodes. Fix: a long NMOS
+off vn for the PMOS cascode's diode and one full unit for the NMOS one; the 81-point grid
+(3 processes x 3 temperatures x 3 supplies x codes 0, 8, 15) then solved. Run: scratch
+grid.
+
+**F35. MNb's drain held at vn starved the loop at ff, 85 C.** The loop lost its current and
+the gain fell about 2 dB: vn drops to 0.10 V there, leaving MNb 0.04 V. Fix: the NMOS
+cascode's diode at about 9 times the cascode's current density, nb 0.18 V above vn. Run:
+scratch grid.
+
+**F36. A supply feed-forward in the vbn replica, tried and dropped.** A resistor diverting
+X/R from the replica took M4's margin to 0.05 V at ss_hot and cost ff_cold about 0.9 dB of
+gain: X varies more across corners than across the supply. Run: scratch grid.
+
+**F37. The rsil share of Rs.** A third of Rs in rsil balanced tt but left ss_hot 0.2 dB
+below ss_cold: ss needs a steeper rise of current with temperature than tt. Fix: a fifth.
+Run: scratch grid.
+
+## The tanks on the extracted core (design review R-4)
+
+**F38. Wiring capacitance and the stagger-tuned tanks: nothing to retune.** The design
+review expected the extracted wiring on d1 and out to pull both tanks down and tilt the
+gain and the noise figure towards 4.9 GHz. Removing the estimated wire capacitors from
+the schematics (R-3's step) first raised the gain at tt from 28.3 to 29.5 dB and the
+flatness from 1.79 to 2.12 dB (schematic, ac bench); the extracted core then put back
+about 0.5 dB and flattened the response: at tt, code 8, gain 28.97 dB, flatness 1.37 dB,
+S11 -10.2 dB, NF 3.04 / 3.15 dB at 3.1 / 4.9 GHz; at ss_hot 28.14 dB, 1.32 dB, -8.8 dB and
+3.59 / 3.74 dB. A sweep of each inductor on the extracted core (L1 12.3 and 14.3 nH, Ld 2.4
+and 2.8 nH, Ls 5.4 and 6.4 nH, one at a time) moved the worst NF by at most 0.07 dB and
+traded gain against flatness and S11 (L1 12.3 nH: +0.6 dB, flatness +0.25 dB, S11 +0.26 dB
+at ss_hot; Ld 2.8 nH: +0.7 dB, flatness +0.14 dB, S11 +0.26 dB at ss_hot), with no row near
+its limit either way; the first-cut values (Ls 5.9, L1 13.3, Ld 2.6 nH) and dampings stay.
+Runs: scratch whole-IP ac and noise runs at tt and ss_hot from the extracted blocks of
+`signoff sim signoff/pomna.toml trimcheck trim` (bias of the R-6 rework, before the supply
+hold of F39 onwards).
+
+## Holding the gain over the supply (design review R-6, second attempt)
+
+**F39. The balun's cascode gate followed the supply.** After the bias rework the gain at
+code 8 still moved -0.47 / +0.36 dB from 1.2 V to 1.14 / 1.26 V (tt, extracted core), 0.31
+dB of the -0.47 in the balun: vbc was vdd through 39.2 kOhm, so M4's and M6's drains
+(vbc - vgs5, vbc - vgs7) followed the supply, and vbc could not sit lower with vgs5 at
+0.79 V and M4's margin at 0.08 V at ss_hot. Fix: M5 and M7 twice as wide (vgs5 0.1 V
+lower) and vbc from a vgs multiplier in the bias block (about 1.0 V, not following vdd):
+-0.29 / +0.23 dB at tt, -0.37 / +0.26 dB at ss, -0.26 / +0.22 dB at ff. Against each
+process's tester reading at code 8: ss_hot -0.92 dB (was -1.02), ss_cold -0.69 (-0.89),
+ff_cold -0.19 (-0.35). Runs: `signoff sim signoff/pomna.toml ac --corner tt --samples 0
+--at vdd=1.14,1.2,1.26` (and at ss and ff), extracted core; the trimcheck bench's
+per-code table at the four corners.
+
+**F40. Widening M5 unbalanced the balun.** The wider M5 lowered the impedance at node X,
+and outp fell 0.5-0.75 dB under outn: nominal imbalance 0.67 / 0.87 / 0.36 / 0.85 dB at
+tt / ss_hot / ss_cold / ff_cold. Fix: M6 from 21 to 27 fingers, Cc from 19 x 19 to 19 x 26
+um, Rg5 shortened to about 90 ohm; with Cc at 19 x 28 um ss_cold reached 0.90 dB over 30
+samples, at 19 x 26 um 0.80 dB. Runs: `signoff sim signoff/pomna.toml ac` at the four
+corners, extracted core, with and without mismatch.
+
+**F41. Rg5's best length differs between the schematic and the extracted block.** The
+schematic's best was 0.8 um; on the extracted netlist it gave 2.5 deg at tt and 4.5 deg at
+ss_hot, where 1.1 um gives 0.7-2.2 deg (nominal, four corners). Runs: the extracted netlist
+with Rg5's length edited (scratch), then the ac bench at the four corners.
+
+**F42. The first vbc generator followed temperature.** A fixed current through an rppd
+plus a diode rose about 1 mV/K, and X fell to 0.24 V, leaving M4's and M6's margins at or
+under 0.01 V at ss_cold and ff_cold. Fix: the vgs multiplier (a diode-connected device at
+M5's current density with rhigh feedback). Run: scratch whole-IP runs.
+
+**F43. The redrawn cascode row shorted outp to outn.** LVS: outp's Metal3 plate overlapped
+a load resistor's head stack once the wider cascode row moved left. Fix: the plate stays
+below that head. Run: the first `signoff run signoff/balun.toml` after the redraw.
+
+**F44. What is left of R-6.** At a fixed code the gain still moves -0.29 / +0.23 dB over
+the supply at tt; about 0.2 dB of it is the bias block's own supply sensitivity (with the
+bias alone on a fixed 1.2 V the stack's and M4's currents move about +-1.2 %: half of it
+the reference, through its cascode feed's current and the drain of its PMOS cascode's
+feed, the rest channel-length modulation in the 1 um PMOS output units), about 0.05 dB
+branch B's PMOS feed, which loses current with vb2 0.1 V under vdd at 1.14 V. ss_hot reads
+0.92 dB under its tester reading, 0.37 dB of it the supply and 0.45 dB the temperature
+(27 to 85 C at 1.2 V), the latter in the balun (outp -0.67, outn -0.25 dB). Tried and
+dropped: a 16 um long reference cascode feed (Iref from 21 to 28 uA), a 4 um long PMOS
+cascode feed (the stack from 2.62 to 2.43 mA), every PMOS 2 um long (-0.26 / +0.21 dB,
+against -0.29 / +0.23). The trim's window holds (0.80 dB under tt at the worst corner, with
+the target of pomna.trim), but not with the +-0.5 dB that the review asked for. Runs:
+scratch tt supply sweeps; the trimcheck bench at the four corners.

@@ -1,28 +1,55 @@
 # Pomna's review table
 
 Each finding of the design review of the plan (DR-1 to DR-12, held on the plan by
-reading) and of the second review of the plan and specification (case 1), with the test
-or run in this project that answers it and the result so far. Figures are from the
-schematic (no block is drawn yet) and name their run:
+reading), of the second review of the plan and specification (case 1) and of the review of
+the first cut (R-1 to R-9), with the test or run in this project that answers it and its
+result. Each figure names its run and its netlist:
 
-- "run": `signoff run signoff/pomna.toml` on 2026-12-20, schematic at the four locked
-  corners (tt 1.2 V 27 C, ss_hot 1.14 V 85 C, ss_cold 1.14 V -20 C, ff_cold 1.26 V -20 C),
-  30 fixed-seed mismatch samples a corner for the imbalance rows.
-- "op": `make op CORNER=...` (signoff sim of benches/op.sp) at the same four corners.
+- "extracted run": `make signoff` on 2026-12-20 at this issue's end: `signoff run` on
+  signoff/pomna.toml with lna_core, gain_switch and balun simulated from their extracted
+  layouts (capacitance) and the lumped inductors re-attached outside the core, bias a
+  schematic, at the four locked corners (tt 1.2 V 27 C, ss_hot 1.14 V 85 C, ss_cold
+  1.14 V -20 C, ff_cold 1.26 V -20 C), 30 fixed-seed mismatch samples a corner for the
+  imbalance rows; and on signoff/lna_core.toml, signoff/balun.toml and
+  signoff/gain_switch.toml (each block's DRC, LVS and row, at tt, ss_hot and ff_cold).
+  signoff's table says "on the schematic" for these rows because bias and the inductors
+  stay schematics; the three drawn blocks are extracted.
+- "trim table": the per-code figures that the trimcheck bench printed in the extracted run
+  (gain at 4 GHz at the tester's 27 C / 1.2 V, M1's and vb2's margins at the corner's own
+  condition, codes 0 to 15).
+- "first-cut run": `signoff run signoff/pomna.toml` on 2026-12-20 before this issue, the
+  whole circuit on the schematic with the first bias block, at the same corners.
+- "op": `make op CORNER=...` (benches/op.sp on the schematic, device probes), first cut.
 - "tests": `make test` (pytest on the product's Python code).
+
+## Design review of the plan
 
 | Finding | Test or run that answers it | Result | Status |
 |---|---|---|---|
-| DR-1 noise worst at 4.9 GHz | noise bench prints NF at 3.1, 4.0 and 4.9 GHz and the worst over the band (run) | worst point is 4.9 GHz at every corner: 3.41/3.36/3.66 dB at tt, 3.96/3.90/4.24 dB at ss_hot, 3.39/3.42/3.78 dB at ss_cold, 2.99/2.94/3.19 dB at ff_cold (3.1/4.0/4.9 GHz); limit 5.5 dB | answered; met on the schematic |
-| DR-2 headroom and trim reach at the wrong corner and code | op table at ss_hot and ss_cold, codes 0, 8, 15, both modes (op); the ac bench at codes 0 and 15 (`signoff sim signoff/pomna.toml ac --corner C --at code=N`, schematic) | M1 vds - vdsat at ss_hot, high gain: 0.085 V (code 0), 0.038 V (code 8), -0.011 V (code 15); every other point at least 0.084 V (M1), 0.43 V (M2, M3); vb2 at least 0.052 V under vdd everywhere. No vb2 holds M1 at 0.05 V above about 2.7 mA at ss_hot; there S11 reaches -6.3 dB at code 15. Gain at codes 0 / 8 / 15: tt 26.4 / 28.3 / 29.4 dB, ss_hot 26.1 / 27.8 / 28.6, ss_cold 23.5 / 25.6 / 26.9, ff_cold 26.4 / 28.3 / 29.4: reach -1.9 / +1.1 dB at tt, not 2.5 dB each way; the ranges still overlap at every corner near 26.5-26.9 dB | open: listed in signoff/pending (dr2-headroom); the reach is judged with the trim procedure (next issue) |
-| DR-3 headroom left out the inductors' drops and M2's body effect | the inductor model carries its DC resistance into every run; vb2 made by a replica of M2 with body effect on a PMOS feed; the gain switch's transmission gate passes vb2 through its PMOS (op) | vb2 comes within 0.052 V of vdd at most (ss_hot code 15), within the 0.05 V rule; M3's margin in low gain at least 0.44 V | answered |
-| DR-4 balun M6 without its own bias | M6 AC-coupled from node X and biased from vbn as a replica of M4 (ip/balun.sp); imbalance rows at every corner with 30 mismatch samples (run) | amplitude imbalance worst 0.53 dB, phase worst 3.3 deg over all corners and samples; without mismatch 0.21-0.34 dB and 0.7-2.4 deg | met on the schematic |
-| DR-5 a pole only on outp | Rg5 in series with M5's gate gives outn the same lag as node Y (ip/balun.sp); ac bench prints imbalance_deg at 3.1 and 4.9 GHz (run) | 0.68 / 0.33 deg (tt), 0.11 / 1.47 (ss_hot), 0.70 / 2.38 (ss_cold), 1.32 / 0.47 (ff_cold) at 3.1 / 4.9 GHz | answered |
-| DR-6 gain chain against the balun's sizing | ac bench prints the gain to d1, out, outp and outn at 4 GHz against the incident wave (run) | tt: d1 15.7 dB, out 21.1 dB, outp 22.3 dB, outn 22.2 dB, differential 28.3 dB. The balun was re-sized for noise (gain +7 dB, 1.8 nV/sqrt(Hz) at its input) after its first cut (+1.6 dB, 3.0 nV) gave 0.56 of the noise factor at ss_hot | answered; chain differs from the plan's (CG +15.7 dB to d1, CS +5.4, balun +7.2) |
-| DR-7 Ls's DC resistance degenerates M1 | vb1 from a cascoded 1/48 replica of M1 with 48 x R_Ls and 48 x R_L1 (ip/bias.sp); a 1 nF DC block in the bench's source (benches/rf_pad.sp); stack current at every corner (op) | tt code 8: 2.59 mA against the intended 2.6 mA (48 x the branch); the stack follows the constant-gm reference: 2.79 mA ss_hot, 1.78 mA ss_cold, 2.55 mA ff_cold at code 8 | answered at tt; the corner currents follow the reference by design |
-| DR-8 stability at code 8 only | stability bench: lowest Rollett K over both modes and codes 0, 8, 15, 0.1-20 GHz, with the bond wire (run) | K at least 656 (ss_hot, low gain, code 15), mu at least 1.51, at every corner | met on the schematic |
-| DR-9 the supply an undamped resonator | 10 pF beside 35 pF + 10 ohm in the core; stability bench prints the peak supply impedance seen from the core (run) | peak 6.1-7.5 ohm near 0.7-0.8 GHz at the four corners | answered |
-| DR-10 a start-up ratio that reads 100% with a dead reference | start-up bench: .nodeset (no .ic), ramp from 0 V; the post withholds iref_pct on a transient-op fallback or a forced-on current below half its hand value (tests/test_startup.py on a log with the fallback and on a low current) (run, tests) | iref_pct 100.0% at every corner; forced-on 18.99 uA at tt against the hand value 20.1 uA; ramp's reference current at t = 0 is 0.15 fA to 23 fA (the supply at 0 V); no fallback in any log; the tests pass | met on the schematic |
-| DR-11 rows in dB with one bound accept a sign slip | extractors print magnitudes; tests on droop-only and peak-only curves in both orders for flatness and imbalance (tests) | tests pass (tests/test_rf.py, tests/test_measure.py) | answered |
-| DR-12 no CI time budget | one stepped-amplitude transient per block later (model bench, not built); seconds per bench from the CI log; CI under 30 minutes | the whole signoff run took 69 s of wall time (403 CPU s) on 8 cores; CI on a clean clone took 132 s in all, set-up included (68 s the spec check) | answered for this issue's benches |
-| Second review, case 1: no planned run holds the binding rows on the extracted core | rule, for the drawn core: lna_core, gain_switch and balun get layout keys (parasitics "c") in signoff/pomna.toml, so that every section 3 row of the locked configuration runs on the whole IP with the extracted blocks and the lumped inductors re-attached, at every corner; each block's own analog configuration adds its DRC, LVS and one row | not built: no block is drawn yet | not built yet: listed in signoff/pending (extracted-core-rows) |
+| DR-1 noise worst at 4.9 GHz | noise bench prints NF at 3.1, 4.0 and 4.9 GHz and the worst over the band (extracted run) | worst point 4.9 GHz at every corner: 3.06 / 2.96 / 3.18 dB at tt, 3.61 / 3.50 / 3.76 dB at ss_hot, 2.81 / 2.76 / 2.99 dB at ss_cold, 2.72 / 2.61 / 2.80 dB at ff_cold (3.1 / 4.0 / 4.9 GHz), code 8; at the trimmed codes the worst is 4.13 dB (ss_hot, code 2); limit 5.5 dB | met, extracted |
+| DR-2 headroom and trim reach at the wrong corner and code | the trimcheck bench: M1's vds - vdsat and vb2's distance under vdd at every code in both modes at every corner, from node voltages and a bench-side copy of one M1 finger (trim table); the project's rows trim_m1_margin and trim_vb2_margin at the picked code; the reach row (R-7) | at the trimmed codes M1 keeps 0.069-0.088 V and vb2 0.086-0.289 V (limit 0.05 V). ss_hot: M1 0.053 V at code 7, 0.046 V at code 8, -0.003 V at code 15, so its usable codes stop at 7 (top_code); ss_cold stops at 13 (M1 0.049 V at 14); tt and ff_cold keep every code. The trim picks codes 4 / 2 / 2 / 6 at tt / ss_hot / ss_cold / ff_cold | answered: codes above the top code are never picked (R-7); the first cut's dr2-headroom row is closed |
+| DR-3 headroom left out the inductors' drops and M2's body effect | the inductor model carries its DC resistance into every run; vb2 from a replica of M2 with body effect on a PMOS feed; the gain switch's transmission gate passes vb2 through its PMOS (trim table) | vb2 at least 0.051 V under vdd at every code and corner (ss_hot, code 15), 0.086 V at the picked codes | answered |
+| DR-4 balun M6 without its own bias | M6 AC-coupled from node X and biased from vbn as a replica of M4 (ip/balun.sp); imbalance rows at every corner with 30 mismatch samples (extracted run) | amplitude imbalance worst 0.80 dB, phase worst 2.64 deg over all corners and samples (limits 1.0 dB, 8 deg); the balun's own block rows 0.21-0.35 dB and 0.71-2.63 deg nominal (balun block run) | met, extracted |
+| DR-5 a pole only on outp | Rg5 in series with M5's gate gives outn the same lag as node Y (ip/balun.sp), its length set on the extracted block (failures F41); ac bench prints imbalance_deg at 3.1 and 4.9 GHz (extracted run) | 0.88 / 0.36 deg (tt), 0.35 / 2.18 (ss_hot), 0.72 / 0.58 (ss_cold), 1.58 / 0.43 (ff_cold) at 3.1 / 4.9 GHz, code 8, no mismatch | answered, extracted |
+| DR-6 gain chain against the balun's sizing | ac bench prints the gain to d1, out, outp and outn at 4 GHz against the incident wave (extracted run) | tt, code 8: d1 16.5 dB, out 21.4 dB, outp 22.8 dB, outn 22.9 dB, differential 28.9 dB: CG +16.5, CS +4.9, balun +7.5 dB | answered; the chain differs from the plan's (the balun was re-sized for noise in the first cut) |
+| DR-7 Ls's DC resistance degenerates M1 | vb1 from a cascoded 1/48 replica of M1 with 48 x R_Ls and 48 x R_L1 (ip/bias.sp); a 1 nF DC block in the bench's source (benches/rf_pad.sp); stack current (op, first cut) | first cut, tt code 8: 2.59 mA against the intended 2.6 mA. The reference was reworked in this issue (R-6); the replica is unchanged, and the stack carries 2.62 mA at tt, code 8 (whole-IP runs of the schematic quoted in ip/bias.sp) | answered at tt |
+| DR-8 stability at code 8 only | stability bench: lowest Rollett K over both modes and codes 0, 8, 15, 0.1-20 GHz, with the bond wire (extracted run) | K at least 497 (ss_hot), mu at least 1.51, at every corner | met, extracted |
+| DR-9 the supply an undamped resonator | 10 pF beside 35 pF + 10 ohm in the core (split into MIM devices of at most 75 um square, R-3); stability bench prints the peak supply impedance seen from the core (extracted run) | peak 6.1-7.5 ohm near 0.68-0.81 GHz at the four corners | answered, extracted |
+| DR-10 a start-up ratio that reads 100% with a dead reference | start-up bench: .nodeset (no .ic), ramp from 0 V; the post withholds iref_pct on a transient-op fallback or a forced-on current below half its hand value (tests/test_startup.py; hand values for the reworked reference in pomna/startup.py) (extracted run, tests) | iref_pct 100.0 % at every corner; forced-on 21.06 uA at tt against the hand value 20.0 uA (17.01 against 15.8 at ss_cold); the ramp's current at t = 0 is 4e-12 to 5e-10 uA; no fallback in any log | met, extracted core with the bias schematic |
+| DR-11 rows in dB with one bound accept a sign slip | extractors print magnitudes; tests on droop-only and peak-only curves in both orders (tests) | tests pass (tests/test_rf.py, tests/test_measure.py) | answered |
+| DR-12 no CI time budget | seconds per configuration from the CI log; CI under 30 minutes | see the README (CI time of the last clean clone) | answered |
+| Second review, case 1: no planned run held the binding rows on the extracted core | lna_core, gain_switch and balun have layout keys (parasitics "c") in signoff/pomna.toml, so every section 3 row runs on the whole IP with the extracted blocks and the lumped inductors re-attached, at every corner; each block's own analog configuration adds its DRC, LVS and one row (extracted run, block runs) | every binding row met on the extracted core; DRC clean and LVS matched on all three blocks | answered |
+
+## Review of the first cut
+
+| Finding | Test or run that answers it | Result | Status |
+|---|---|---|---|
+| R-1 rows measured at code 8, parts ship at their trimmed code | the trimcheck bench (pomna/trimbench.py) repeats the tester's pick and runs .noise, .ac in both modes and the margins at the picked code, at the corner's own condition; the project's rows trim_nf, trim_s11, trim_m1_margin, trim_vb2_margin (extracted run) | at the picked codes: NF worst 3.41 / 4.13 / 3.37 / 2.90 dB, S11 -10.5 / -9.4 / -10.4 / -10.5 dB, M1 margin 0.088 / 0.084 / 0.080 / 0.069 V at tt / ss_hot / ss_cold / ff_cold | met, extracted |
+| R-2 the trim's common reach 0.5 dB wide | the reference now tracks what the gain needs over process (1/R of the poly; failures F31), so the tester gains of the three processes lie within 0.9 dB at one code (trim table: code 0 reads 26.84 / 27.30 / 26.44 dB at tt / ss / ff); the row trim_reach (extracted run) | the target 27.9 dB lies 0.60 dB inside the reach at ss (above its code-0 gain), 1.06 at tt, 1.46 at ff_cold (limit 0.5 dB) | met, extracted |
+| R-3 five MIM capacitors larger than the kit's largest device | every cap_cmim above 75 x 75 um split into parallel devices in the schematic (lna_core: xcb, xcdec two each, xcdd five, xcisl three; balun: xcfb two), drawn as such; DRC of the drawn blocks (block runs) | zero DRC errors on lna_core, balun and gain_switch | answered |
+| R-4 flatness and the NF corner after extraction | flatness and NF at 4.9 GHz on the extracted core at every corner (extracted run); a sweep of each inductor on the extracted core (failures F38) | flatness 1.19-1.35 dB, NF at 4.9 GHz 2.80-3.76 dB (code 8); the sweep moved NF by at most 0.07 dB, so the inductors and dampings stay as they were | answered, extracted; nothing retuned |
+| R-5 outputs 60-66 mV apart at DC | the datasheet's pin table with each output's DC level and the AC-coupling requirement | not written: the datasheet is the next issue | open, in signoff/pending (datasheet) |
+| R-6 trimmed once on the tester, planned at each corner's own temperature and supply | the trim bench takes its two readings at 27 C / 1.2 V with the corner's process and runs the tone at the picked code at the corner's own condition; the rows gain_trimmed, gain_trimmed_tt, gain_trimmed_top and both window goals (extracted run); the reworked bias (failures F31-F37) and balun cascode bias (F39-F43) | trimmed gain 27.87 dB at tt (code 4), 27.07 at ss_hot (code 2), 27.07 at ss_cold (code 2), 27.69 at ff_cold (code 6): window 0.00 dB above and 0.80 dB under tt (limit 1.0 dB). At a fixed code the gain against the same process's tester reading: ss_hot -0.92 dB, ss_cold -0.69, ff_cold -0.19 (code 8); -0.29 / +0.23 dB over 1.14 / 1.26 V at tt (failures F44). The review's "about +-0.5 dB" is not reached at ss_hot | window met, extracted; the +-0.5 dB hold open after recorded attempts, in signoff/pending (r6-gain-hold) |
+| R-7 the reach counted codes that the headroom forbids | trimcheck prints top_code, the highest code below which every code keeps M1's and vb2's margins in both modes at the corner's own condition, and reach_margin_db against the tester gains of code 0 and of top_code (trim table); tests of top_code and the reach in tests/test_trimbench.py | top_code 15 / 7 / 13 / 15 at tt / ss_hot / ss_cold / ff_cold; reach margin at least 0.60 dB (ss) | met, extracted |
+| R-8 device probes do not survive extraction | every figure of the trim and trimcheck benches comes from node voltages (M1's vdsat from a bench-side copy of one M1 finger held at v(d1), v(vb1), v(rfin)); the trim bench prints the trimmed gain from tones alone, the margins and NF sit in the separate trimcheck bench; the balun's block bench reads its margins from bench-side copies too (failures F28) | both benches ran at every corner with the layout keys set (extracted run) | answered |
+| R-9 the model row cannot catch a circuit slip; a drawn block's schematic is no longer simulated | the gain-mode fault moved to the top's wiring, which stays a schematic: the gain switch's bias joined to vb1 instead of vb2 (tests/faults/gain_switch_on_vb1.patch, [[fault]] in signoff/pomna.toml, caught by gain_step); the layout fault: the last M6 instance's gate strap left unjoined in layout/balun.py (tests/faults/balun_gate_unjoined.patch, [[fault]] in signoff/balun.toml, caught by LVS) (extracted run, balun block run) | both faults caught; the gain step reads 0.005-0.02 dB with the first | circuit and layout faults answered; the model's own row and its fault come with the model (next issue), in signoff/pending |
