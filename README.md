@@ -108,8 +108,9 @@ docs/layout_lna_core.png, docs/layout_balun.png, docs/layout_gain_switch.png.
 
 The run's last line is SIGNOFF OPEN: what fails is on `signoff/pending` (the model, its
 fault, the datasheet, and the design review's R-6 hold of about 0.5 dB, which three
-recorded attempts have not reached at ss_hot: 0.92 dB under the tester's reading at code 8,
-while the specification's 1.0 dB window holds). Per-corner figures, the design review's
+recorded attempts have not reached at the ss corners: 0.73 dB (ss_hot) and 0.72 dB (ss_cold)
+under their tester readings at the picked codes, while the specification's 1.0 dB window
+holds). Per-corner figures, the design review's
 answers and the failures met on the way are in `docs/review.md` and `docs/failures.md`;
 `make op CORNER=...` prints the operating-point table of the schematic (design review
 DR-2, DR-3, DR-7).

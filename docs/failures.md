@@ -328,3 +328,25 @@ cascode feed (the stack from 2.62 to 2.43 mA), every PMOS 2 um long (-0.26 / +0.
 against -0.29 / +0.23). The trim's window holds (0.80 dB under tt at the worst corner, with
 the target of pomna.trim), but not with the +-0.5 dB that the review asked for. Runs:
 scratch tt supply sweeps; the trimcheck bench at the four corners.
+
+**F45. The third attempt at R-6: nothing beat the present state.** At the codes that the
+trim picks, ss_hot reads 0.73 dB and ss_cold 0.72 dB under their tester readings (ff_cold
+0.21 dB), and in every variant tried the two ss deviations added to about -1.45 dB (-1.41
+at best): the loss at 85 C is in the balun (outp -0.67, outn -0.25 dB at ss, code 2,
+1.2 V) and the loss at -20 C in the core (d1 -0.23, out -0.18 dB), so any change of how the
+current follows temperature trades one against the other. Tried, each in scratch copies on
+the extracted netlists, none kept: the balun's 15 ohm supply-filter rsil halved or removed
+(ss_hot at code 8 from -0.92 to -0.87 / -0.84 dB, but the ss pick moved from code 2 to 1
+and the window's lower side widened to 1.11 / 0.87 dB); the reference's cascode feed
+xmncs a quarter as wide (its supply shift from -1.03 % to -0.38 % of Iref, but Iref fell
+12 %, and with Rs re-cut the ss corners read -0.53 / -0.92 dB with a fifth of Rs in rsil and
+-0.77 / -0.64 dB with a third), xmncs longer at the same W/L (worse: -1.30 and -3.20 %); a
+double vbc feed (X's fall at ss_cold from 20 to 14 mV, at ss_hot from 18 to 20.5 mV); the
+balun's current 12 % lower (ss_hot -0.61, ss_cold -0.78, ff_cold -0.32 dB; the lowest
+corner 0.84 dB under tt). With the whole bias block on an ideal 1.2 V supply the supply
+part at code 2 shrinks from -0.38 to -0.12 dB (ss_hot) and from -0.33 to -0.06 dB
+(ss_cold): a fourth attempt would need a bias block whose vbc feed, branch B's feed and the
+reference's PMOS cascode feed hold their currents at 1.14 V, not another temperature slope.
+Runs: `signoff sim signoff/pomna.toml trimcheck trim` and `ac noise stability startup` in
+a scratch copy of the project, and whole-IP AC runs at 4 GHz, codes 0-15, at the tester's
+and each corner's condition on that run's extracted netlists with each edit applied.

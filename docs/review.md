@@ -49,7 +49,7 @@ result. Each figure names its run and its netlist:
 | R-3 five MIM capacitors larger than the kit's largest device | every cap_cmim above 75 x 75 um split into parallel devices in the schematic (lna_core: xcb, xcdec two each, xcdd five, xcisl three; balun: xcfb two), drawn as such; DRC of the drawn blocks (block runs) | zero DRC errors on lna_core, balun and gain_switch | answered |
 | R-4 flatness and the NF corner after extraction | flatness and NF at 4.9 GHz on the extracted core at every corner (extracted run); a sweep of each inductor on the extracted core (failures F38) | flatness 1.19-1.35 dB, NF at 4.9 GHz 2.80-3.76 dB (code 8); the sweep moved NF by at most 0.07 dB, so the inductors and dampings stay as they were | answered, extracted; nothing retuned |
 | R-5 outputs 60-66 mV apart at DC | the datasheet's pin table with each output's DC level and the AC-coupling requirement | not written: the datasheet is the next issue | open, in signoff/pending (datasheet) |
-| R-6 trimmed once on the tester, planned at each corner's own temperature and supply | the trim bench takes its two readings at 27 C / 1.2 V with the corner's process and runs the tone at the picked code at the corner's own condition; the rows gain_trimmed, gain_trimmed_tt, gain_trimmed_top and both window goals (extracted run); the reworked bias (failures F31-F37) and balun cascode bias (F39-F43) | trimmed gain 27.87 dB at tt (code 4), 27.07 at ss_hot (code 2), 27.07 at ss_cold (code 2), 27.69 at ff_cold (code 6): window 0.00 dB above and 0.80 dB under tt (limit 1.0 dB). At a fixed code the gain against the same process's tester reading: ss_hot -0.92 dB, ss_cold -0.69, ff_cold -0.19 (code 8); -0.29 / +0.23 dB over 1.14 / 1.26 V at tt (failures F44). The review's "about +-0.5 dB" is not reached at ss_hot | window met, extracted; the +-0.5 dB hold open after recorded attempts, in signoff/pending (r6-gain-hold) |
+| R-6 trimmed once on the tester, planned at each corner's own temperature and supply | the trim bench takes its two readings at 27 C / 1.2 V with the corner's process and runs the tone at the picked code at the corner's own condition; the rows gain_trimmed, gain_trimmed_tt, gain_trimmed_top and both window goals (extracted run); the reworked bias (failures F31-F37) and balun cascode bias (F39-F43) | trimmed gain 27.87 dB at tt (code 4), 27.07 at ss_hot (code 2), 27.07 at ss_cold (code 2), 27.69 at ff_cold (code 6): window 0.00 dB above and 0.80 dB under tt (limit 1.0 dB). At a fixed code the gain against the same process's tester reading: ss_hot -0.92 dB, ss_cold -0.69, ff_cold -0.19 at code 8, and -0.73 / -0.72 / -0.21 dB at the picked codes; -0.29 / +0.23 dB over 1.14 / 1.26 V at tt (failures F44, F45). The review's "about +-0.5 dB" is not reached at the ss corners after three recorded attempts (F31; F39-F44; F45, which kept nothing) | window met, extracted; the +-0.5 dB hold open, in signoff/pending (r6-gain-hold) with its best figures |
 | R-7 the reach counted codes that the headroom forbids | trimcheck prints top_code, the highest code below which every code keeps M1's and vb2's margins in both modes at the corner's own condition, and reach_margin_db against the tester gains of code 0 and of top_code (trim table); tests of top_code and the reach in tests/test_trimbench.py | top_code 15 / 7 / 13 / 15 at tt / ss_hot / ss_cold / ff_cold; reach margin at least 0.60 dB (ss) | met, extracted |
 | R-8 device probes do not survive extraction | every figure of the trim and trimcheck benches comes from node voltages (M1's vdsat from a bench-side copy of one M1 finger held at v(d1), v(vb1), v(rfin)); the trim bench prints the trimmed gain from tones alone, the margins and NF sit in the separate trimcheck bench; the balun's block bench reads its margins from bench-side copies too (failures F28) | both benches ran at every corner with the layout keys set (extracted run) | answered |
 | R-9 the model row cannot catch a circuit slip; a drawn block's schematic is no longer simulated | the gain-mode fault moved to the top's wiring, which stays a schematic: the gain switch's bias joined to vb1 instead of vb2 (tests/faults/gain_switch_on_vb1.patch, [[fault]] in signoff/pomna.toml, caught by gain_step); the layout fault: the last M6 instance's gate strap left unjoined in layout/balun.py (tests/faults/balun_gate_unjoined.patch, [[fault]] in signoff/balun.toml, caught by LVS) (extracted run, balun block run) | both faults caught; the gain step reads 0.005-0.02 dB with the first | circuit and layout faults answered; the model's own row and its fault come with the model (next issue), in signoff/pending |
