@@ -2,9 +2,9 @@
 * findings DR-4 and DR-5), lower-noise revision. Single-ended in (the LNA core's tank node
 * `out`) to differential outp/outn.
 * Ports: in outp outn vbn vbc vdd vss
-*   vbn  gate voltage of a diode-connected replica of one M4 finger (l = 0.13 um, one
-*        2.5 um finger, 150 uA); no DC current is drawn from it. M4 and M6 are built of the
-*        same 2.5 um fingers, so their current density is the replica's
+*   vbn  gate voltage of the bias block's cascoded replica of one M4 finger (l = 0.13 um,
+*        one 2.5 um finger, about 133 uA at tt); no DC current is drawn from it. M4 and M6
+*        are built of the same 2.5 um fingers, so their current density is the replica's
 *   vbc  cascode gate voltage from the bias block, about 1.0 V and not following vdd (R-6);
 *        only gate current is drawn; it needs vbc - Vgs5 >= vdsat4 + 0.05 V
 *
@@ -26,8 +26,9 @@
 * is made by Rg5 in series with M5's gate: M5's current then follows v(X) through
 * 1/(1 + s Rg5 Cgs5), and the source of M5 looks inductive, which also flattens node X.
 * Rg5's noise reaches outp through X and M6 (input-referred about gm5 vn/(2 gm4 kin)), so it
-* is kept at 115 ohm (plus M5's own 20 ohm); a 69 fF capacitor at outn matched the phase
-* with no resistor but tilted the gain 0.44-0.65 dB over the band.
+* is kept small: about 90 ohm with the wider M5, set on the extracted block (design
+* failures, F41); a 69 fF capacitor at outn matched the phase with no resistor but tilted
+* the gain 0.44-0.65 dB over the band.
 .subckt balun in outp outn vbn vbc vdd vss
 
 * --- supply filter for the loads: 15 ohm rsil and 10 pF, corner 1 GHz. The loads pass any
