@@ -27,7 +27,7 @@ result. Each figure names its run and its netlist:
 | Finding | Test or run that answers it | Result | Status |
 |---|---|---|---|
 | DR-1 noise worst at 4.9 GHz | noise bench prints NF at 3.1, 4.0 and 4.9 GHz and the worst over the band (extracted run) | worst point 4.9 GHz at every corner: 3.06 / 2.96 / 3.18 dB at tt, 3.61 / 3.50 / 3.76 dB at ss_hot, 2.81 / 2.76 / 2.99 dB at ss_cold, 2.72 / 2.61 / 2.80 dB at ff_cold (3.1 / 4.0 / 4.9 GHz), code 8; at the trimmed codes the worst is 4.13 dB (ss_hot, code 2); limit 5.5 dB | met, extracted |
-| DR-2 headroom and trim reach at the wrong corner and code | the trimcheck bench: M1's vds - vdsat and vb2's distance under vdd at every code in both modes at every corner, from node voltages and a bench-side copy of one M1 finger (trim table); the project's rows trim_m1_margin and trim_vb2_margin at the picked code; the reach row (R-7) | at the trimmed codes M1 keeps 0.069-0.088 V and vb2 0.086-0.289 V (limit 0.05 V). ss_hot: M1 0.053 V at code 7, 0.046 V at code 8, -0.003 V at code 15, so its usable codes stop at 7 (top_code); ss_cold stops at 13 (M1 0.049 V at 14); tt and ff_cold keep every code. The trim picks codes 4 / 2 / 2 / 6 at tt / ss_hot / ss_cold / ff_cold | answered: codes above the top code are never picked (R-7); the first cut's dr2-headroom row is closed |
+| DR-2 headroom and trim reach at the wrong corner and code | the trimcheck bench: M1's vds - vdsat and vb2's distance under vdd at every code in both modes at every corner, from node voltages and a bench-side copy of one M1 finger (trim table); the project's rows trim_m1_margin and trim_vb2_margin at the picked code; the reach row (R-7) | at the trimmed codes M1 keeps 0.069-0.088 V and vb2 0.086-0.289 V (limit 0.05 V). ss_hot: M1 0.053 V at code 7, 0.046 V at code 8, -0.003 V at code 15, so its usable codes stop at 7 (top_code); ss_cold stops at 13 (M1 0.049 V at 14); tt and ff_cold keep every code. The trim picks codes 4 / 2 / 2 / 6 at tt / ss_hot / ss_cold / ff_cold | answered: with the target of pomna.trim every corner's pick lies at least 0.5 dB of gain under its top code (R-7), and the rows at the picked code hold; the first cut's dr2-headroom row is closed |
 | DR-3 headroom left out the inductors' drops and M2's body effect | the inductor model carries its DC resistance into every run; vb2 from a replica of M2 with body effect on a PMOS feed; the gain switch's transmission gate passes vb2 through its PMOS (trim table) | vb2 at least 0.051 V under vdd at every code and corner (ss_hot, code 15), 0.086 V at the picked codes | answered |
 | DR-4 balun M6 without its own bias | M6 AC-coupled from node X and biased from vbn as a replica of M4 (ip/balun.sp); imbalance rows at every corner with 30 mismatch samples (extracted run) | amplitude imbalance worst 0.80 dB, phase worst 2.64 deg over all corners and samples (limits 1.0 dB, 8 deg); the balun's own block rows 0.21-0.35 dB and 0.71-2.63 deg nominal (balun block run) | met, extracted |
 | DR-5 a pole only on outp | Rg5 in series with M5's gate gives outn the same lag as node Y (ip/balun.sp), its length set on the extracted block (failures F41); ac bench prints imbalance_deg at 3.1 and 4.9 GHz (extracted run) | 0.88 / 0.36 deg (tt), 0.35 / 2.18 (ss_hot), 0.72 / 0.58 (ss_cold), 1.58 / 0.43 (ff_cold) at 3.1 / 4.9 GHz, code 8, no mismatch | answered, extracted |
