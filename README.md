@@ -45,7 +45,8 @@ high gain; `t3..t0` is the trim code, nominal 8. One block a file under `ip/`:
 
 ## Results
 
-From `make signoff` on 2026-12-20 (the run of record for this table): `signoff run
+From `make signoff` on 2026-12-20 (the run of record for this table; the last CI run on a
+clean clone printed the same table): `signoff run
 signoff/pomna.toml` with **lna_core, gain_switch and balun extracted** from their layouts
 (capacitance; the lumped inductors re-attached outside the core) and the bias block and
 inductors as schematics, at the four locked corners: tt (1.2 V, 27 C), ss_hot (1.14 V,
@@ -135,7 +136,8 @@ While designing: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corn
 GDS into build/layout/ from their scripts (make signoff does so first), and `make
 layout-png` redraws the layout pictures in docs/. CI is `.ci/run`: it installs what it
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`; on a clean clone
-with an empty HOME it took 132 s on 8 cores on 2026-12-20 (68 s of it the spec check).
+with an empty HOME it took 245 s on 8 cores on 2026-12-20 (206 s of it the whole IP's spec
+check; drawing, DRC, LVS and extraction of the three blocks a few seconds each).
 
 ## Files
 
