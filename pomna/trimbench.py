@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 from pomna import rf, trim
-from pomna.measure import BAND_HZ, MeasureError, format_figures
+from pomna.measure import MeasureError, format_figures, post_ac, post_noise
 from pomna.raw import RawError, read_plot
 
 TESTER_TEMP_C = 27.0
@@ -163,12 +163,15 @@ def _op_table() -> str:
 def _picked_lines(code: int) -> str:
     """AC in both modes and .noise in high gain at the picked code; first in its run, so
     that the noise spectrum is the plot noise1."""
+    # the vectors of the ac bench's records, read by the same post (pomna.measure.post_ac)
     ac = ("ac lin 37 3.1e9 4.9e9\nlet vsrc = v(vs)\nlet vport = v(port)\n"
-          "let voutp = v(outp)\nlet voutn = v(outn)\n")
-    return (f"alterparam hg=1\nalterparam code={code}\nreset\n{ac}write ac_hg.raw vsrc vport voutp voutn\n"
+          "let voutp = v(outp)\nlet voutn = v(outn)\nlet vd1 = v(xdut.d1)\n"
+          "let vout = v(xdut.out)\n")
+    vectors = "vsrc vport voutp voutn vd1 vout"
+    return (f"alterparam hg=1\nalterparam code={code}\nreset\n{ac}write ac_hg.raw {vectors}\n"
             f"noise v(outp,outn) vs lin 37 3.1e9 4.9e9 1\nsetplot noise1\n"
             f"write noise.raw onoise_spectrum onoise_rsrc\n"
-            f"alterparam hg=0\nreset\n{ac}write ac_lg.raw vsrc vport voutp voutn\n")
+            f"alterparam hg=0\nreset\n{ac}write ac_lg.raw {vectors}\n")
 
 
 def margins(folder: Path) -> dict:
@@ -212,20 +215,14 @@ def bench_check(folder: Path) -> dict:
                                  False, SOURCE + M1_COPY, _picked_lines(result.code) + _op_table()))
     table = margins(folder)
     top = top_code(table)
-    noise = read_plot(folder / "noise.raw", "Noise Spectral Density Curves")
-    f = np.real(noise.vec("frequency"))
-    band = rf.band_mask(f, *BAND_HZ)
-    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    nf = rf.noise_figure_db(noise.vec("onoise_spectrum"), noise.vec("onoise_rsrc"), temp_k)
-    s11 = []
-    for mode in ("hg", "lg"):
-        plot = read_plot(folder / f"ac_{mode}.raw", "AC Analysis")
-        band_ac = rf.band_mask(np.real(plot.vec("frequency")), *BAND_HZ)
-        s11.append(np.max(rf.s11_db(plot.vec("vport"), plot.vec("vsrc"))[band_ac]))
+    noise = post_noise(read_plot(folder / "noise.raw", "Noise Spectral Density Curves"),
+                       float(os.environ["SIGNOFF_TEMP"]))
+    ac = post_ac(read_plot(folder / "ac_hg.raw", "AC Analysis"),
+                 read_plot(folder / "ac_lg.raw", "AC Analysis"))
     figures = {
         "code": result.code,
-        "nf_max_db": np.max(nf[band]),
-        "s11_max_db": max(s11),
+        "nf_max_db": noise["nf_max_db"],
+        "s11_max_db": ac["s11_max_db"],
         "m1_margin_v": table[result.code][0],
         "vb2_margin_v": table[result.code][1],
         "top_code": top,

@@ -350,3 +350,11 @@ reference's PMOS cascode feed hold their currents at 1.14 V, not another tempera
 Runs: `signoff sim signoff/pomna.toml trimcheck trim` and `ac noise stability startup` in
 a scratch copy of the project, and whole-IP AC runs at 4 GHz, codes 0-15, at the tester's
 and each corner's condition on that run's extracted netlists with each edit applied.
+
+## The trim benches (pomna/trimbench.py)
+
+**F46. The trimcheck run could not find its noise plot.** ngspice stopped with "no such
+plot named noise1" and wrote no noise record: the margins' 32 operating points ran first
+in the same run, so the noise spectrum was no longer the plot noise1. Fix: the picked
+code's .ac and .noise run first, the operating points after them. Run: `make sim
+BENCH=trimcheck CORNER=tt`, first version of the bench.
