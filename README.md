@@ -136,7 +136,7 @@ While designing: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corn
 GDS into build/layout/ from their scripts (make signoff does so first), and `make
 layout-png` redraws the layout pictures in docs/. CI is `.ci/run`: it installs what it
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`; on a clean clone
-with an empty HOME it took 245 s on 8 cores on 2026-12-20 (206 s of it the whole IP's spec
+with an empty HOME it took 252 s on 8 cores on 2026-12-20 (212 s of it the whole IP's spec
 check; drawing, DRC, LVS and extraction of the three blocks a few seconds each).
 
 ## Files
