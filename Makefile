@@ -6,6 +6,12 @@
 #   make op CORNER=ss_hot      the operating-point table of DR-2, DR-3 and DR-7
 #   make layout                the drawn blocks' GDS into build/layout/, from layout/*.py
 #   make layout-png            the layout pictures docs/layout_*.png (committed) from the GDS
+#   make schematic-runs        the ac, noise and trim benches on the schematic (run R2 of the
+#                              datasheet), into build/signoff/pomna.sim.BENCH/
+#   make plots                 the datasheet's plots docs/plot_*.png from the last make signoff
+#   make datasheet             the datasheet's generated tables and the README's results
+#                              table from the last make signoff (R1) and make
+#                              schematic-runs (R2), and the plots
 
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -22,7 +28,7 @@ BLOCKS  := $(patsubst layout/%.py,%,$(LAYOUTS))
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test signoff sim op layout layout-png clean
+.PHONY: venv test signoff sim op layout layout-png schematic-runs plots datasheet clean
 
 venv: $(VENV)/.done
 
@@ -57,6 +63,21 @@ sim: venv layout
 
 op: venv layout
 	signoff sim signoff/pomna.toml op --corner $(CORNER) --schematic
+
+SCHEMATIC_BENCHES := ac noise trim
+schematic-runs: venv layout
+	@for b in $(SCHEMATIC_BENCHES); do echo "== schematic $$b"; \
+	  signoff sim signoff/pomna.toml $$b --schematic --samples 0 -j 4 || exit 1; done
+
+plots: venv
+	$(PY) -m pomna.plots build/signoff/pomna docs
+
+datasheet: venv plots
+	$(PY) -m pomna.sheet --run build/signoff/pomna --label "R1 (section 10)" \
+	  $(foreach b,$(SCHEMATIC_BENCHES),--schematic build/signoff/pomna.sim.$(b)) \
+	  --schematic-label "R2 (section 10)" docs/datasheet.md
+	$(PY) -m pomna.sheet --run build/signoff/pomna --label "R1 (the datasheet, section 10)" \
+	  --sections rows README.md
 
 clean:
 	rm -rf build

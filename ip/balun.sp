@@ -7,28 +7,11 @@
 *        are built of the same 2.5 um fingers, so their current density is the replica's
 *   vbc  cascode gate voltage from the bias block, about 1.0 V and not following vdd (R-6);
 *        only gate current is drawn; it needs vbc - Vgs5 >= vdsat4 + 0.05 V
-*
-* How it works: M4 turns v(in) into a current that flows up through the cascode M5 into RL
-* (outn, inverted). Node X, M5's source, sits at -i4/gm5': an inverted copy of the input.
-* M6, a replica of M4 biased from the same vbn, takes X through the divider
-* kc = Cc/(Cc + Cg6) and drives its own cascode M7 into an equal RL (outp, in phase).
-* Balance: gm6 * kc * Z_X = 1 with Z_X = 1/(gm5 + gmb5 + gds4). With kc = 0.83, M5's body
-* term and the share of M6's current lost in gds6 and C_Y, that took gm6 = 1.31 gm4 (21 fingers
-* of M6 against 16 of M4) with M5 as wide as M4; with M5 twice as wide (R-6), gm5 is higher
-* and Z_X lower, and it takes 27 fingers (gm6 = 1.69 gm4) with kc about 0.84.
-* Noise (input-referred, 4 GHz, tt): M4's channel sets the floor, 4kT gamma/gm4 over kin^2
-* (kin = Cin/(Cin + Cg4), 0.83); the loads add 4kT/(2 RL (gm4 kin)^2), M5 and M6 add their
-* channel noise at outp only. Hence 16 fingers of M4 (gm4 15 mS) behind a 541 fF Cin, which
-* puts 94 fF on the LNA's tank (100 fF allowed), RL 100 ohm (gain 7.3 dB), and every gate
-* that carries signal split into several instances: the kit's RF card puts 40 ohm (rgo) on
-* each instance, which on one 25 um M4 had been 0.84 of the old 9.1 nV^2/Hz.
-* DR-5: node Y (M6 drain, M7 source) adds the lag C_Y/gm7' on outp only. The equal lag on outn
-* is made by Rg5 in series with M5's gate: M5's current then follows v(X) through
-* 1/(1 + s Rg5 Cgs5), and the source of M5 looks inductive, which also flattens node X.
-* Rg5's noise reaches outp through X and M6 (input-referred about gm5 vn/(2 gm4 kin)), so it
-* is kept small: about 90 ohm with the wider M5, set on the extracted block (design
-* failures, F41); a 69 fF capacitor at outn matched the phase with no resistor but tilted
-* the gain 0.44-0.65 dB over the band.
+* Job: M4 turns v(in) into a current through the cascode M5 into RL (outn, inverted); node
+* X, M5's source, carries an inverted copy of the input, which Cc takes to M6, a replica of
+* M4 biased from vbn, whose cascode M7 drives an equal RL (outp, in phase). Rg5 in series
+* with M5's gate puts on outn the lag that node Y (M6 drain, M7 source) puts on outp (DR-5).
+* Derivation: the datasheet, Design notes, Balun.
 .subckt balun in outp outn vbn vbc vdd vss
 
 * --- supply filter for the loads: 15 ohm rsil and 10 pF, corner 1 GHz. The loads pass any

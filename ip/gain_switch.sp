@@ -1,17 +1,13 @@
-* gain_switch: Pomna's gain-mode switch (a block to be drawn; the schematic for now).
+* gain_switch: Pomna's gain-mode switch (a drawn block: LVS compares its layout with this
+* subcircuit).
 * M3 sits beside the LNA core's common-source M2: source on s2 with M2's, drain on the
-* core's supply island vddl, an AC ground, so that it steers current away from M2 and
-* puts none of its own capacitance on the out tank. In high gain (hg = 1) its gate is held
-* at vss and it carries nothing. In low gain (hg = 0) its gate goes to vb2, M2's own gate
-* bias, through a transmission gate: with 3.5 times M2's width at the same gate-source
-* voltage it takes about 3/4 of the stack current, so gm2 falls (gm about I^0.6) and the
-* gain steps down by about 7.5 dB. (Drain on out, as first planned, put 0.25 pF on the out
-* tank and cost 0.4 dB of noise figure at 4.9 GHz: design failures, F5.) The ratio of widths
-* holds over corners. M1 keeps its gate bias in both modes, so the input match holds; its
-* current rises 5-7% in low gain (s2 rises about 0.11 V and M1's vds with it, `make op`).
-* vb2 can sit within 0.05 V of vdd, which an NMOS pass device cannot carry: the PMOS of
-* the gate passes it (design review DR-3).
-* Ports: d (vddl, the core's supply island), s (s2), vbias (vb2), hg (pin, CMOS levels), vdd, vss.
+* core's supply island vddl, an AC ground. In high gain (hg = 1) its gate is held at vss
+* and it carries nothing. In low gain (hg = 0) its gate goes to vb2, M2's own gate bias,
+* through a transmission gate: with 3.5 times M2's width it takes about 3/4 of the stack
+* current, and the gain steps down by about 7.5 dB.
+* Ports: d (vddl, the core's supply island), s (s2), vbias (vb2), hg (pin, CMOS levels),
+* vdd, vss.
+* Derivation: the datasheet, Design notes, Gain switch.
 .subckt gain_switch d s vbias hg vdd vss
 
 * M3: 350 um / 0.13 um, 3.5 x M2 at M2's gate bias (step 7.0 dB at 3.05 x in the search at

@@ -1,18 +1,14 @@
-* lna_core: Pomna's amplifying core (a block to be drawn; the schematic for now).
+* lna_core: Pomna's amplifying core (a drawn block: LVS compares its layout with this
+* subcircuit).
 * A common-gate input stage M1 carrying a stacked common-source stage M2 on one DC current
 * (current reuse): vss - Ls - M1 - L1 - M2 - Ld - vddl - vdd. The two stages are
 * stagger-tuned: L1 (outside, between d1 and s2) resonates d1 near the bottom of the band,
-* Ld (outside, out to the island vddl) resonates out near the top. s2 is M2's source, held at AC ground by cb.
+* Ld (outside, out to the island vddl) resonates out near the top. s2 is M2's source, held
+* at AC ground by cb.
 * Ports: in (M1's source, the RF input; Ls to vss outside), d1, s2, out, vb1 (M1's gate
 * bias), vb2 (M2's gate bias), vddl (the core's own supply island, where Ld's top and the
-* out damping return), vdd, vss.
-* vddl is a port that the first plan did not have: Ld's circulating current, v(out) / w Ld
-* (v(out) / 31 ohm at 3.1 GHz with the first 1.6 nH), made vdd ripple by 19% of v(out) through the
-* bond wire and decoupling, which reached the balun's loads as common mode and read as
-* 2.4 dB / 30 deg of imbalance (design failures, F3). The island keeps that current local.
-* Sizes come from a search on the whole IP's schematic at tt (noise figure, flatness in
-* both modes, S11, gain step), then checked at the four corners (design failures, F1-F5); each
-* comment gives the reason.
+* out damping return; it keeps Ld's circulating current off vdd), vdd, vss.
+* Derivation: the datasheet, Design notes, LNA core.
 .subckt lna_core in d1 s2 out vb1 vb2 vddl vdd vss
 
 * M1, common gate, 120 um / 0.13 um in all (48 fingers of 2.5 um), 2.6 mA: gm1 about

@@ -358,3 +358,38 @@ plot named noise1" and wrote no noise record: the margins' 32 operating points r
 in the same run, so the noise spectrum was no longer the plot noise1. Fix: the picked
 code's .ac and .noise run first, the operating points after them. Run: `make sim
 BENCH=trimcheck CORNER=tt`, first version of the bench.
+
+## The model bench (pomna/modelbench.py)
+
+**F47. The first compression transient ran ten minutes and failed its own check.** The
+pad's stepped transient at tt took about 10 minutes (77,000 time points) and its first step
+read +0.22 dB off the pad's AC gain. Cause: the pad drove the whole IP behind it, so from
+its first step (-17 dBm at the input) the core and the balun were deep in compression: the
+time step fell to 1.7 ps, and the pad's "gain" to rfin carried the core's input
+nonlinearity. Fix: each block's transient has its next stage's small-signal input impedance
+(from the block runs) as its load, the pad alone on the core's, the core on the balun's,
+the balun on the squarer's pair itself, and each block's steps are set by its own output
+swing. Run: `signoff sim signoff/pomna.toml model --corner tt`, first version of the bench.
+The same first version changed code by `alterparam` and `reset` (34 resets, 90 s for the
+core's run); the pins' sources are now set by `alter` without a reset (one case checked
+against a reset: the same v(out) within 4e-8).
+
+**F48. A floating input held the operating point for ten minutes.** A scratch deck of the
+core's run without the balun's DC path stayed in gmin stepping for over 10 minutes: the
+balun's input `bin`, cut from `out`, touches only its input capacitor. Fix: a noiseless
+1 MOhm from bin to ground in every block run that does not drive it (rbin, `noisy=0`).
+Run: scratch deck of the core block, tt.
+
+**F49. The compression steps read 0.3 dB low at a 12 ps time step.** The core's first step
+read 15.06 dB against its AC gain of 15.45 dB; the same transient at 8 ps read 15.27 dB and
+at 4 ps 15.38 dB. Cause: gear integration damps the tanks numerically at 20 points a cycle.
+Fix: a 4 ps maximum step, as the tone bench has. Runs: the core's transient deck of the
+model bench at tt, at 12, 8 and 4 ps.
+
+**F50. The first model-moving fault was not caught at every corner.** A decimal slip in the
+bias block's fixed mirror of branch A (xmpa 13.68 um instead of 136.8 um, the stack at a
+third of its current) put the model's NF at 4 GHz at 5.60 dB at tt but 4.92 dB at ff_cold,
+under the 5.5 dB of the row model_nf_4g. The fault kept is a decimal slip in Ls (0.59 nH
+for 5.9 nH in the top), which reads 8.30 dB at tt and 7.61 dB at ff_cold. Runs: the model
+bench outside signoff on the extracted core's tt and ff_cold corners, each slip applied to
+a scratch copy.
