@@ -40,8 +40,8 @@ from pomna.trimbench import TESTER_TEMP_C, TESTER_VDD
 
 SECTIONS = ("rows", "corners", "modes", "trim", "sources", "pins", "printed", "model")
 NOMINAL = 8                       # the nominal trim code of the untrimmed rows
-DECIMALS = {"dB": 2, "dBm": 2, "V": 2, "level": 3, "deg": 1, "mW": 2, "mA": 2, "%": 1,
-            "": 2, "code": 0, "um2": 0}
+DECIMALS = {"dB": 2, "dBm": 2, "V": 3, "level": 3, "deg": 1, "mW": 2, "mA": 2, "%": 1,
+            "": 2, "code": 0, "codes": 0, "um2": 0}
 PARASITICS = {"c": "capacitance", "rc": "resistance and capacitance"}
 MARKER = re.compile(r"^<!-- (/?)sheet:([a-z_]+) -->$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
