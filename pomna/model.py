@@ -6,8 +6,9 @@ described by what its own run measured with its real source impedance in front o
 its real next stage behind it (pomna.modelbench makes the runs at each corner; no
 parameter is typed in here):
 
-    pad    the 50 ohm source and the pad (ESD diodes, plate, DC block), open at rfin:
-           H_pad = V_oc(rfin) / V_inc, Z_pad = its Thevenin impedance at rfin, F_pad
+    pad    the 50 ohm source and the pad (ESD diodes, plate, DC block), open at the
+           pad's output (the node that feeds rfin): H_pad = V_oc / V_inc there, Z_pad its
+           Thevenin impedance, F_pad
     core   lna_core with Ls, L1 and Ld, the gain switch in either mode and the bias, driven
            by the pad's Thevenin source, open at out:
            H_core(code, mode) = V_oc(out) / V_th,pad, Z_core(code, mode), F_core

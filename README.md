@@ -125,7 +125,13 @@ answers and the failures met on the way are in `docs/review.md` and `docs/failur
 `make op CORNER=...` prints the operating-point table of the schematic (design review
 DR-2, DR-3, DR-7).
 
-RELEASE_NOTE
+**Release.** `signoff run signoff/pomna.toml --release` (the release bars: nothing may be
+open), run on a clean clone of commit f630b5c (R1's circuits, benches and model, with the
+datasheet) on 2026-12-21, printed as its last line `SIGNOFF PASS pomna: 4 passed; not
+applicable: logic, liberty, arcs, reference, rebuilt`, with R1's figures (8 min 36 s on 8
+cores, 196 s of it the two circuit faults). signoff does not read the project's own item in
+`signoff/pending`, r6-gain-hold: a design review target, not a row of the specification,
+which stays listed with its best figure after three recorded attempts.
 
 ## Tools and commands
 

@@ -47,7 +47,7 @@ the squarer's input pair. Its chain:
 | Pin | Direction | Description | Levels |
 |---|---|---|---|
 | rfin | input, RF | The amplifier's input, from the pad (ESD diodes and plate) and the board's 50 ohm line through a DC block. DC-grounded inside the IP through Ls. | A few tens of mV DC (table below); signal up to the input 1 dB compression point (section 4.5). |
-| outp, outn | output, RF, differential | The balun's two outputs (outp in phase with rfin), each on its 100 ohm-class load from the IP's filtered supply. **The squarer's input pair must be AC-coupled to them** (design review R-5): the two outputs sit tens of mV apart at DC, because M6 carries more current than M4 into an equal load. | DC levels in the table below; swing a few hundred mV differential at the 1 dB compression point. |
+| outp, outn | output, RF, differential | The balun's two outputs (outp in phase with the balun's input, the core's output; outn inverted), each on its 100 ohm load from the IP's filtered supply. **The squarer's input pair must be AC-coupled to them** (design review R-5): outp sits 0.13-0.16 V under outn at DC (table below), because M6 carries more current than M4 into an equal load. | DC levels in the table below; about 0.35 V peak differential at the input 1 dB compression point (tt: the model's ip1db and gain, R1). |
 | hg | input, CMOS | 1 selects high gain, 0 low gain. Drives transistor gates only (no DC current). | 0 / vdd |
 | t3, t2, t1, t0 | input, CMOS | The trim code of the amplifier's current, t3 the most significant bit; nominal 8 (1000); set once by the production tester (section 5). Gates only. | 0 / vdd |
 | vdd | supply | 1.14-1.26 V. The benches feed it through a bond wire of 1 nH and 0.2 ohm. | 1.2 V nominal |
@@ -328,7 +328,7 @@ differs, so no step count is given.
 real source impedance in front of it and its real next stage behind it (`pomna/modelbench.py`
 makes the runs at each corner; no parameter is typed in):
 
-- **pad**: the 50 ohm source and the pad, open at rfin: its Thevenin gain H_pad and
+- **pad**: the 50 ohm source and the pad alone, open at its output: its Thevenin gain H_pad and
   impedance Z_pad, and its noise factor F_pad.
 - **core**: lna_core with Ls, L1 and Ld, the gain switch in either mode and the bias, driven
   by the pad's Thevenin source and open at out: H_core and Z_core at every code in high
