@@ -156,8 +156,11 @@ schematic-runs` runs the ac, noise and trim benches on the schematic, and `make 
 fills the datasheet's generated tables and this README's results table from the two
 (`pomna.sheet`) and redraws the plots (`make plots`, `pomna.plots`). CI is `.ci/run`: it installs what it
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`; on a clean clone
-with an empty HOME it took 252 s on 8 cores on 2026-12-20 (212 s of it the whole IP's spec
-check; drawing, DRC, LVS and extraction of the three blocks a few seconds each).
+of commit 2331d70 with an empty HOME it took 535 s on 8 cores on 2026-12-21 and ended
+green, every configuration SIGNOFF PASS (the whole IP's spec check 312 s; its two circuit
+faults 180 s; drawing, DRC, LVS and extraction of the three blocks a few seconds each). The
+model bench alone took 3 min 6 s at tt on an otherwise idle machine (run outside signoff on
+the extracted tt netlists of a `signoff sim` run of the same circuits).
 
 ## Files
 
