@@ -575,5 +575,6 @@ them an earlier version of this loop moved -2.7 / +3.3 % over 1.14..1.26 V.
 | R2 | `make schematic-runs`: the ac, noise and trim benches at the four corners, no mismatch | every block from its schematic | 2026-12-21, on the same sources |
 
 The plots (section 7) and the generated tables come from R1 (and R2 for the schematic
-column of section 4.4). Figures in the design notes (section 9) name their own runs,
+column of section 4.4). The clean-clone CI run of commit 2331d70 (same circuits, benches and
+model, 2026-12-21) printed every row's value at every corner and sample equal to R1's. Figures in the design notes (section 9) name their own runs,
 made while each block was designed; they are not R1's.
