@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -243,6 +244,29 @@ def format_figures(figures: dict) -> list[str]:
             raise MeasureError(f"figure {name} is not a finite number: {value}")
         lines.append(f"{name} = {value!r}")
     return lines
+
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def parse_figures(text: str, where: str) -> dict:
+    """The figures of a post.log or command.log, as format_figures writes them: every
+    non-blank line is `name = number`, the number finite, each name once; else fails."""
+    figures = {}
+    for i, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}, line {i}: not `name = finite number`: {line!r}")
+        if match.group(1) in figures:
+            raise MeasureError(f"{where}, line {i}: {match.group(1)} printed twice")
+        figures[match.group(1)] = value
+    return figures
 
 
 def main(argv=None) -> int:

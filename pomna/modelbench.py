@@ -58,7 +58,7 @@ import numpy as np
 from pomna import model, rf, trim
 from pomna.measure import MeasureError, format_figures
 from pomna.raw import RawError, read_plot
-from pomna.trimbench import TESTER_TEMP_C, TESTER_VDD, _run
+from pomna.trimbench import TESTER_TEMP_C, TESTER_VDD, _run, deck_text
 
 F_HZ = rf.F_REF_HZ
 W = 2.0 * math.pi * F_HZ
@@ -115,20 +115,16 @@ class Cond:
 
 def _deck(folder: Path, title: str, cond: Cond, body: str, control: str,
           ip: str = "blocks") -> str:
-    """A run deck: the corner's header, the tester's condition if asked, the blocks, then
-    `ip`: "blocks" (the surroundings and the top with the balun's input on bin), "whole"
-    (benches/harness.sp: the whole IP on its pad) or "pad" (the pad alone on vdd)."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    override = (f"* the tester's condition: 27 C, 1.2 V, the corner's process\n"
-                f".temp {TESTER_TEMP_C:g}\n.param vdd={TESTER_VDD:g}\n") if cond.tester else ""
+    """A run deck (pomna.trimbench.deck_text) with `ip`: "blocks" (the surroundings and
+    the top with the balun's input on bin), "whole" (benches/harness.sp: the whole IP on
+    its pad) or "pad" (the pad alone on vdd)."""
     parts = {
         "blocks": (f".include benches/surroundings.sp\n.include {folder / 'pomna_blocks.sp'}\n"
                    f"xdut rfin out bin outp outn hg t3 t2 t1 t0 vdd 0 pomna_blocks\n"),
         "whole": ".include benches/harness.sp\n",
         "pad": ".include benches/rf_pad.sp\nvsup vdd 0 {vdd}\n",
     }
-    return (f"{title}\n.include \"{header}\"\n{override}.include \"{netlist}\"\n{parts[ip]}"
-            f"{body}\n.control\nset num_threads=1\n{control}.endc\n.end\n")
+    return deck_text(title, cond.tester, parts[ip], body, control)
 
 
 def _series(a: str, b: str, z: complex, name: str) -> str:

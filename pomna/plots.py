@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import io
 import math
-import re
 import sys
 import textwrap
 import tomllib
@@ -48,7 +47,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pomna.limits.toml"
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 MARKERS = {"tt": "o", "ss_hot": "s", "ss_cold": "^", "ff_cold": "D"}
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 SIZE_IN, DPI = (6.4, 4.2), 100          # 640 x 420 px
 
 
@@ -71,16 +69,7 @@ def need(path: Path) -> Path:
 
 def figures(log: Path) -> dict:
     """Every `name = number` line of a post.log or command.log; any other line fails."""
-    out = {}
-    for line in need(log).read_text().splitlines():
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        try:
-            out[match.group(1)] = float(match.group(2))
-        except (AttributeError, ValueError):
-            raise PlotError(f"{log}: not a `name = number` line: {line!r}") from None
-    return out
+    return measure.parse_figures(need(log).read_text(), str(log))
 
 
 def figure(figs: dict, name: str, log: Path) -> float:

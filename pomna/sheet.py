@@ -36,6 +36,7 @@ import tomllib
 from pathlib import Path
 
 from pomna import trim
+from pomna.measure import MeasureError, parse_figures
 from pomna.trimbench import TESTER_TEMP_C, TESTER_VDD
 
 SECTIONS = ("rows", "corners", "modes", "trim", "sources", "pins", "printed", "model")
@@ -44,7 +45,6 @@ DECIMALS = {"dB": 2, "dBm": 2, "V": 3, "level": 3, "deg": 1, "mW": 2, "mA": 2, "
             "": 2, "code": 0, "codes": 0, "um2": 0}
 PARASITICS = {"c": "capacitance", "rc": "resistance and capacitance"}
 MARKER = re.compile(r"^<!-- (/?)sheet:([a-z_]+) -->$")
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 SAMPLE = re.compile(r"^(\w+?)[ _]sample[ _](\d+)$")
 
 
@@ -119,17 +119,10 @@ class Run:
     def figures(self, bench: str, corner: str) -> dict:
         path = self.log_path(bench, corner)
         if path not in self.logs:
-            figs = {}
-            for i, line in enumerate(read_text(path).splitlines(), 1):
-                if not line.strip():
-                    continue
-                m = FIGURE.match(line.strip())
-                if not m:
-                    raise SheetError(f"{path}, line {i}: not `name = number`: {line!r}")
-                if m.group(1) in figs:
-                    raise SheetError(f"{path}, line {i}: {m.group(1)} printed twice")
-                figs[m.group(1)] = number(m.group(2), f"{path}, line {i}")
-            self.logs[path] = figs
+            try:
+                self.logs[path] = parse_figures(read_text(path), str(path))
+            except MeasureError as exc:
+                raise SheetError(str(exc)) from None
         return self.logs[path]
 
     def fig(self, bench: str, corner: str, name: str) -> float:

@@ -68,15 +68,20 @@ xm1copy m1d m1g m1s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
 """
 
 
-def _deck(title: str, tester: bool, body: str, control: str) -> str:
-    """A run deck: the corner's header, the tester's condition if asked, the blocks,
-    the whole-IP harness (benches/harness.sp), then the bench's own lines."""
+def deck_text(title: str, tester: bool, ip: str, body: str, control: str) -> str:
+    """A run deck: the corner's header, the tester's condition if asked (later lines win:
+    27 C and 1.2 V with the corner's process), the blocks, the lines `ip` that place the
+    IP in its surroundings, then the bench's own lines."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     override = (f"* the tester's condition: 27 C, 1.2 V, the corner's process\n"
                 f".temp {TESTER_TEMP_C:g}\n.param vdd={TESTER_VDD:g}\n") if tester else ""
-    return (f"{title}\n.include \"{header}\"\n{override}.include \"{netlist}\"\n"
-            f".include benches/harness.sp\n{body}\n.control\nset num_threads=1\n"
-            f"{control}.endc\n.end\n")
+    return (f"{title}\n.include \"{header}\"\n{override}.include \"{netlist}\"\n{ip}"
+            f"{body}\n.control\nset num_threads=1\n{control}.endc\n.end\n")
+
+
+def _deck(title: str, tester: bool, body: str, control: str) -> str:
+    """A run deck of the whole IP in the harness (benches/harness.sp)."""
+    return deck_text(title, tester, ".include benches/harness.sp\n", body, control)
 
 
 def _tone_lines(code: int, raw: str) -> str:
