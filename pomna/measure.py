@@ -174,6 +174,12 @@ def _env(name: str) -> str:
     return value
 
 
+def require_env(*names: str) -> None:
+    """Fail when any of these environment variables (signoff's bench variables) is unset."""
+    for name in names:
+        _env(name)
+
+
 def _env_float(name: str) -> float:
     text = _env(name)
     try:

@@ -56,7 +56,7 @@ from pathlib import Path
 import numpy as np
 
 from pomna import model, rf, trim
-from pomna.measure import MeasureError, format_figures
+from pomna.measure import MeasureError, format_figures, require_env
 from pomna.raw import RawError, read_plot
 from pomna.trimbench import TESTER_TEMP_C, TESTER_VDD, _run, deck_text
 
@@ -427,10 +427,8 @@ def main(argv=None) -> int:
         print("usage: python3 -m pomna.modelbench", file=sys.stderr)
         return 2
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
-                     "SIGNOFF_VDD"):
-            if not os.environ.get(name, "").strip():
-                raise MeasureError(f"environment variable {name} is not set")
+        require_env("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
+                    "SIGNOFF_VDD")
         lines = format_figures(bench(Path(os.environ["SIGNOFF_DIR"])))
     except (MeasureError, RawError, rf.RfError, model.ModelError, trim.TrimError,
             ValueError, OSError) as exc:

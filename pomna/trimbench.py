@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 from pomna import rf, trim
-from pomna.measure import MeasureError, format_figures, post_ac, post_noise
+from pomna.measure import MeasureError, format_figures, post_ac, post_noise, require_env
 from pomna.raw import RawError, read_plot
 
 TESTER_TEMP_C = 27.0
@@ -249,9 +249,7 @@ def main(argv=None) -> int:
         print("usage: python3 -m pomna.trimbench {gain,check}", file=sys.stderr)
         return 2
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
-            if not os.environ.get(name, "").strip():
-                raise MeasureError(f"environment variable {name} is not set")
+        require_env("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
         folder = Path(os.environ["SIGNOFF_DIR"])
         lines = format_figures(BENCHES[args[0]](folder))
     except (MeasureError, RawError, rf.RfError, trim.TrimError, ValueError) as exc:
