@@ -23,7 +23,7 @@ foreach mode 1 0
     else
       set case = lg_c{$code}
     end
-    let istack_ma = 1e3*@r.xdut.xls.rser[i]
+    let istack_ma = 1e3*@r.xdut.xls.rdc[i]
     let vs2 = v(xdut.s2)
     let vb2_below_vdd = v(vdd) - v(xdut.vb2)
     let m1 = @n.xdut.xcore.xm1a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss]

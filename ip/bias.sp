@@ -1,19 +1,23 @@
 * bias: Pomna's bias block (architecture, section 2; design review findings DR-2, DR-3,
-* DR-7, DR-10, R-6). It stays a schematic until the specification stands (architecture).
-* Ports: t3 t2 t1 t0 vb1 vb2 vbn vbc vdd vss
+* DR-7, DR-10, R-6, R-11, R-13). It stays a schematic until the specification stands
+* (architecture).
+* Ports: t3 t2 t1 t0 vb1 vb2 vbn vbc vddl vdd vss
 *   t3..t0  LNA current trim, CMOS levels, t3 the MSB, a pin high = 1; nominal code 8
 *   vb1     gate bias of M1 (the core's common-gate device), through the core's 2 kOhm
 *   vb2     gate bias of M2 (the core's common-source device) and, in low gain, of M3
 *   vbn     the balun's bias: gate of a cascoded replica of one M4 finger, 133 uA at tt
 *   vbc     the balun's cascode gate: about 1.0 V from a vgs multiplier, not following vdd
-* No DC current is drawn from any output by the other blocks.
+*   vddl    sense input: the core's supply island, below the island resistor xriso that
+*           carries the stack current (a PMOS source draws I_b, about 2.6 uA, from it)
+* No DC current is drawn from vb1..vbc by the other blocks.
 * Job: a cascoded beta multiplier in weak inversion, I = n VT ln(K') / Rs, with its
-* start-up, sets one reference current; mirror units from it feed the outputs: vb1 and vb2
-* through replicas of the stack at 1/48 with the 4-bit trim's binary legs (code 0: 0.75x,
-* code 8: 1.00x, code 15: 1.22x of nominal), vbn through a cascoded replica of M4 and M5,
-* vbc through a vgs multiplier.
+* start-up, sets one reference current; mirror units from it feed the outputs: vb1 from a
+* loop that holds the stack current at 47.4 times a trimmed current through a copy of the
+* island resistor (the 4-bit trim's binary legs: code 0 0.75x, code 8 1.00x, code 15 1.22x
+* of nominal), vb2 through a replica of M2 at 1/48 with the same legs, vbn through a
+* cascoded replica of M4 and M5, vbc through a vgs multiplier.
 * Derivation: the datasheet, Design notes, Bias block.
-.subckt bias t3 t2 t1 t0 vb1 vb2 vbn vbc vdd vss
+.subckt bias t3 t2 t1 t0 vb1 vb2 vbn vbc vddl vdd vss
 
 * --- reference: weak-inversion beta multiplier, cascoded ------------------------------
 * PMOS mirror, 8 units each (18.7 uA at tt); L = 1 um as every unit it mirrors to
@@ -71,13 +75,15 @@ xm5r vbn vbc xr vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmbn xr vbn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
 * --- vbc: the balun's cascode gate, a vgs multiplier that does not follow vdd (R-6) -------
-* feed: 14 reference units (33 uA at tt, by hand): 27 uA into MVM, 6 uA into R1 + R2
-xpvc vbc vp vdd vdd sg13_lv_pmos w=112u l=1u ng=14
-* R1 (65 kOhm) and R2 (100 kOhm), rhigh 0.5 um wide: R1 / R2 = 0.65 sets vbc = 1.65 vgs(MVM),
-* 1.01 V at tt (R1 of 21 um, X 14 mV lower, left the gain's fall from 1.2 to 1.14 V within
-* 0.01 dB of this one at tt and ss, 27 C); rhigh for its area (165 kOhm in 56 um)
-xrv1 vbc gvm vss rhigh w=0.5u l=22u
-xrv2 gvm vss vss rhigh w=0.5u l=34u
+* feed: 22 reference units (51 uA at tt, by hand): 27 uA into MVM, 24 uA into R1 + R2
+xpvc vbc vp vdd vdd sg13_lv_pmos w=176u l=1u ng=22
+* R1 (16.2 kOhm) and R2 (25.0 kOhm), rppd 0.5 um wide (508 ohm/um and 134 ohm of heads at
+* tt): R1 / R2 = 0.65 sets vbc = 1.65 vgs(MVM), 1.01 V at tt. rppd, one of the
+* specification's resistors (R-13), at 24 uA, four times the 6 uA of the rhigh divider it
+* replaces, so that the divider stays 81 um long; both poly of one kind, so the ratio holds
+* over the resistor corners and temperature
+xrv1 vbc gvm vss rppd w=0.5u l=31.7u
+xrv2 gvm vss vss rppd w=0.5u l=48.9u
 * MVM: 1 um at 27 uA, M5's current density (80 um at 2.14 mA), so that its vgs follows
 * vgs5 over process and temperature (source at vss: M5's body effect at X is not copied)
 xmvm vbc gvm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -103,46 +109,75 @@ xi3n t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xs3 g3 t3b vp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xu3 g3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* --- branch A: vb1, I_stack / 48 through the replica of M1, L1 and M2 --------------------
-* fixed 24 units (0.75x) plus the binary legs, units of 5.7 um / 1 um: about 55 uA at code
-* 8, so that the stack carries 48 times that, 2.62 mA at tt (whole IP)
-xmpa vb1 vp vdd vdd sg13_lv_pmos w=136.8u l=1u ng=24
-xmpa0 vb1 g0 vdd vdd sg13_lv_pmos w=5.7u l=1u ng=1
-xmpa1 vb1 g1 vdd vdd sg13_lv_pmos w=11.4u l=1u ng=2
-xmpa2 vb1 g2 vdd vdd sg13_lv_pmos w=22.8u l=1u ng=4
-xmpa3 vb1 g3 vdd vdd sg13_lv_pmos w=45.6u l=1u ng=8
-* M2ra: the cascode at vb2 that holds M1r's drain where M1's is. M2's density at I/48 would
-* be 2.08 um, but M2ra's drain sits at vb1 (vds about 0.23 V against M2's 0.73 V) and at
-* L = 0.13 um that costs 30 mV of vgs (with 2.08 um: M1r's drain 33 mV under M1's, the
-* stack 2.4 % over 48 x the branch, tt, code 8). 3 um puts M1r's drain on M1's within
-* 1 mV at tt code 8 and within 6.3 mV over codes 0, 8, 15 at the four corners (runs of
-* the first cut's reference; this branch did not change).
-xm2ra vb1 vb2 s2a vss sg13_lv_nmos w=3u l=0.13u ng=1
-* 48 x R_L1 = 1605 ohm (L1's 33.43 ohm of DC resistance; rppd 257 ohm/um + 70 ohm of ends
-* at 1 um width). rppd spreads -9 % (ff_cold) to +9 % (ss_hot) against the specification's
-* fixed inductor resistance: with R_Ls's copy below, the stack is 2.6 % over 48 x the
-* branch at ss_hot and 2.6 % under at ff_cold (code 8)
-xrl1a s2a d1a vss rppd w=1u l=5.94u
-* M1r: one 2.5 um finger of M1 (48 fingers, eight instances of 6), gate tied to the
-* branch's top (vb1)
-xm1r d1a vb1 sa vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-* 48 x R_Ls = 712 ohm (Ls's 14.83 ohm of DC resistance, DR-7)
-xrlsa sa vss vss rppd w=1u l=2.48u
+* --- branch A: vb1 from a loop on the core's island resistor (design review R-11) -------
+* The core's xriso (rsil 10 um x 11 um, 8.58 ohm at tt) from vdd to vddl carries exactly
+* the stack current in both modes (Ld's and M3's currents both return through L1, M1 and
+* Ls). The loop drives M1's gate so that its drop equals the drop of I_t + I_b on R_ref,
+* 47.4 copies of xriso: I_stack = 47.4 (I_t + I_b) - I_b, whatever the inductors' DC
+* resistance, which no replica can copy (the datasheet, Design notes, Bias block).
+* I_t: fixed 24 units (0.75x) plus the binary legs, units of 5.7 um / 1 um: about 55 uA at
+* code 8 (code 0: 0.75x, code 15: 1.22x of code 8's I_t)
+xmpa nt vp vdd vdd sg13_lv_pmos w=118.8u l=1u ng=24
+xmpa0 nt g0 vdd vdd sg13_lv_pmos w=4.95u l=1u ng=1
+xmpa1 nt g1 vdd vdd sg13_lv_pmos w=9.9u l=1u ng=2
+xmpa2 nt g2 vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
+xmpa3 nt g3 vdd vdd sg13_lv_pmos w=39.6u l=1u ng=8
+* MNt, MNs: 1:1 NMOS mirror that pulls I_t through R_ref from vdd, cascoded by MNtc and
+* MNsc at vcn so that both drains sit at one voltage (MNs's own drain would sit near vdd:
+* uncascoded, it read 8-14 % over MNt, more at the higher supply; the datasheet, Design
+* notes, Bias block); MNt's gate on the cascode's drain (a low-voltage cascode)
+xmnt ntx nt vss vss sg13_lv_nmos w=20u l=4u ng=2
+xmntc nt vcn ntx vss sg13_lv_nmos w=20u l=1u ng=2
+xmns nsx nt vss vss sg13_lv_nmos w=20u l=4u ng=2
+xmnsc vref vcn nsx vss sg13_lv_nmos w=20u l=1u ng=2
+* R_ref: six rsil of 1.25 um x 11 um in series, each 1/7.9 of xriso's 10 um x 11 um at the
+* same length, so that body and heads scale alike and the ratio 47.4 holds over the
+* resistor corners and temperature; 25 mV at code 8 (tt)
+xrr1 vdd rr1 vss rsil w=1.25u l=11u
+xrr2 rr1 rr2 vss rsil w=1.25u l=11u
+xrr3 rr2 rr3 vss rsil w=1.25u l=11u
+xrr4 rr3 rr4 vss rsil w=1.25u l=11u
+xrr5 rr4 rr5 vss rsil w=1.25u l=11u
+xrr6 rr5 vref vss rsil w=1.25u l=11u
+* MLb, MLa: a common-gate PMOS pair, sources on vref and on vddl, both near vdd (an NMOS or
+* PMOS differential pair has no room there); MLb diode-connected on a sink I_b, MLa into an
+* equal sink at vb1. When vddl falls under vref (stack current high) MLa carries less than
+* I_b and vb1 falls: negative feedback. l = 2 um for matching and output resistance
+xmlb gl gl vref vdd sg13_lv_pmos w=16u l=4u ng=2
+xmla vb1 gl vddl vdd sg13_lv_pmos w=16u l=4u ng=2
+* the two sinks I_b: one reference unit (2.3 uA at tt) into the diode MLd, copied 1:1;
+* l = 4 um for their output resistance. The loop's DC gain is gm(MLa) (ro(MLa) || ro(MLsa))
+* times M1's gm over its degeneration times xriso; the pole at vb1 (this output resistance
+* with xcb1 and the core's 3 pF gate capacitor) is the loop's dominant pole (the
+* datasheet, Design notes, Bias block)
+xmpl ld vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1
+xmld ld ld vss vss sg13_lv_nmos w=8u l=4u ng=1
+xmlsb lsb ld vss vss sg13_lv_nmos w=8u l=4u ng=1
+xmlsa lsa ld vss vss sg13_lv_nmos w=8u l=4u ng=1
+* their cascodes at vcn (the reference's cascode gate), so that both sinks sit at one
+* drain voltage whatever vb1 is, and the output resistance at vb1 is MLa's alone
+xmlcb gl vcn lsb vss sg13_lv_nmos w=8u l=1u ng=1
+xmlca vb1 vcn lsa vss sg13_lv_nmos w=8u l=1u ng=1
 
 * --- branch B: vb2, I_stack / 48 through a replica of M2 on the s2 target ---------------
 * fixed 24 units plus the binary legs, as branch A
-xmpb vb2 vp vdd vdd sg13_lv_pmos w=136.8u l=1u ng=24
-xmpb0 vb2 g0 vdd vdd sg13_lv_pmos w=5.7u l=1u ng=1
-xmpb1 vb2 g1 vdd vdd sg13_lv_pmos w=11.4u l=1u ng=2
-xmpb2 vb2 g2 vdd vdd sg13_lv_pmos w=22.8u l=1u ng=4
-xmpb3 vb2 g3 vdd vdd sg13_lv_pmos w=45.6u l=1u ng=8
+xmpb vb2 vp vdd vdd sg13_lv_pmos w=118.8u l=1u ng=24
+xmpb0 vb2 g0 vdd vdd sg13_lv_pmos w=4.95u l=1u ng=1
+xmpb1 vb2 g1 vdd vdd sg13_lv_pmos w=9.9u l=1u ng=2
+xmpb2 vb2 g2 vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
+xmpb3 vb2 g3 vdd vdd sg13_lv_pmos w=39.6u l=1u ng=8
 * M2rb: 2.08 um = 2.5 um x 40/48, M2's current density at I_stack / 48, diode-connected,
 * its source at the s2 target (its vds = vgs, 0.6-0.7 V, is near M2's: no correction)
 xm2rb vb2 vb2 s2b vss sg13_lv_nmos w=2.08u l=0.13u ng=1
-* s2 target: 27 reference units (63 uA at tt) and I_B into 3.46 kOhm rppd (1 um wide):
-* 0.22 V + 72 ohm x I_stack at tt, with no vdd in it (R-6)
-xpfix s2b vp vdd vdd sg13_lv_pmos w=216u l=1u ng=27
-xrbot s2b vss vss rppd w=1u l=13.2u
+* s2 target: 4 reference units (9 uA at tt) and I_B into Rbot (4.17 kOhm) with Rtop
+* (20.4 kOhm) from vdd, both rppd: 0.17 vdd + 3.46 kOhm x (I_fix + I_B), about 0.39 V at
+* tt. The 0.17 vdd share gives M1 the headroom that the higher supply brings: with the
+* inductors' full 4 GHz loss at DC (the spread bench's upper end) M1 kept only 0.038 V at
+* ff_cold (1.26 V) with a target that held no vdd, while ss_hot (1.14 V) has no room to
+* raise s2 under vb2's margin (the datasheet, Design notes, Bias block)
+xpfix s2b vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xrbot s2b vss vss rppd w=1u l=15.95u
+xrtop vdd s2b vss rppd w=0.5u l=39.9u
 
 * --- bypass (whole-IP runs at tt, code 8: noise with and without each capacitor) ---------
 * vb1: 2 pF. With it the bias block adds 4e-5 to the noise factor at 3.1 GHz; without it

@@ -187,9 +187,10 @@ def ip1db_dbm(chain: Chain, v1db_pad: float, v1db_core: float, v1db_bal: float,
 
 
 def tester_pick(gain_lo_db: float, gain_hi_db: float) -> trim.Pick:
-    """The tester's procedure on two gains at the tester's codes: readings as it reads
-    them, P_out = G + P_in - 3.01 dB."""
+    """The tester's procedure on two product gains at the tester's codes, given as readings
+    that the de-embedding returns unchanged (S22 = 0 on the tester's 100 ohm: P_out =
+    G + P_in - 3.01 dB - 6.02 dB, pomna.trim.p_out_for_gain)."""
     lo, hi = sorted(trim.TESTER_CODES)
-    to_p_out = trim.P_IN_DBM - trim.LOAD_OVER_SOURCE_DB
-    return trim.pick([(lo, gain_lo_db + to_p_out), (hi, gain_hi_db + to_p_out)],
+    return trim.pick([(lo, trim.p_out_for_gain(gain_lo_db), 0.0),
+                      (hi, trim.p_out_for_gain(gain_hi_db), 0.0)],
                      trim.TARGET_GAIN_DB, trim.P_IN_DBM)

@@ -1,31 +1,48 @@
-"""The once-only trim procedure of the production tester (specification, section 5).
+"""The once-only trim procedure of the production tester (specification, section 5;
+design review R-10).
 
 The tester drives the part's input with a -40 dBm, 4 GHz tone from its 50 ohm source
-and reads the differential output power P_out (dBm, on the 100 ohm of the squarer's
-input) at two trim codes, at 27 C and 1.2 V. Each reading is a gain,
+and reads the output at two trim codes, at 27 C and 1.2 V. Its observable is a port that
+exists (the datasheet, Tester): a GSSG probe on the macro's outp and outn pins, each
+into a 50 ohm tester channel through the probe's bias-tee DC block, the squarer's input
+pair on the die beside them; the probe's calibration puts the reference plane at its tips.
+At each code the tester reads two things at 4 GHz: the differential-mode output power
+P_out = |V(outp) - V(outn)|^2 / (2 x 100 ohm) on its channels (dBm), and the
+differential-mode reflection S22 of the die's output port (its vector analyser, 100 ohm
+differential reference). The channels load the outputs, which drive only the squarer's
+gates in the product; the reflection gives the output's impedance Z = 100 (1 + S22) /
+(1 - S22), and the product's voltage, with the tester's load taken away, is the
+measured one times (Z + 100) / 100 = 2 / (1 - S22). Each reading is so the product's gain
+against the tone's available power (the architecture's definition, |V(outp) - V(outn)|
+against the incident wave, the squarer alone on the outputs):
 
-    G = P_out - P_in + 3.01 dB,
+    G = P_out - P_in + 3.01 dB + 20 log10 |2 / (1 - S22)|
 
-the gain of the architecture's definitions (|V(outp) - V(outn)| against the incident
-wave: P_out = V_od,rms^2 / 100 ohm and P_in = V_inc,rms^2 / 50 ohm). The procedure
-draws the straight line through the two gains in dB against code,
+The de-embedding term is about 9.5 dB for this output (design review R-10: without it
+the line never reaches a target set on the product's gain). The procedure draws the straight line through the two gains in dB against
+code,
 
     G(c) = G_a + (G_b - G_a) (c - c_a) / (c_b - c_a),
 
-and picks the code of 0..15 whose G(c) lies nearest to the target (on a tie, the lower
-code). A target beyond the line's values at codes 0 and 15 gets the end code nearer to
-it, and the distance by which the line misses it there is the shortfall (0 dB when the
-target lies within reach). The procedure holds no simulator: the tester's readings are
-its only input.
+and picks the code of 0..CODE_CEILING whose G(c) lies nearest to the target (on a tie, the
+lower code). CODE_CEILING is the highest code that keeps M1's and vb2's margins at every
+corner over the inductors' DC resistance range: no reading can make the pick pass it. A
+target beyond the line's values at code 0 and at the ceiling gets the end code nearer to
+it, and the distance by which the line misses it there is the shortfall (0 dB within
+reach); a shortfall above MAX_SHORTFALL_DB fails with TrimError (a fixture or a part out
+of range: the part is not trimmed, never trimmed to a guess). The procedure holds no
+simulator: the tester's readings are its only input.
 
-A reading that is missing, not a finite number or at a code outside 0..15, two readings
-at one code, or two readings with equal gain (no line to invert) fail with TrimError.
+A reading that is missing, not a finite number, with |S22| not below 1 (no passive
+port), or at a code outside 0..15, two readings at one code, or two readings with equal
+gain (no line to invert) fail with TrimError.
 
-The target is one number for every part, TARGET_GAIN_DB below; the tester's codes are
-TESTER_CODES. Both are set on the extracted core (docs/review.md, R-2 and R-7).
+The target is one number for every part, TARGET_GAIN_DB below, the tester's gain of a
+typical part read the same way; the tester's codes are TESTER_CODES. Both, and the
+ceiling, are set on the extracted core (docs/review.md, R-2, R-7, R-10).
 
 Command line (what a tester program calls):
-    python3 -m pomna.trim [--target DB] [--p-in DBM] CODE:P_OUT_DBM CODE:P_OUT_DBM
+    python3 -m pomna.trim [--target DB] [--p-in DBM] CODE:P_OUT_DBM:S22_RE:S22_IM (twice)
 prints `code = N`, `gain_line_db = G(N)` and `shortfall_db = S`, or fails with exit 1.
 """
 
@@ -39,23 +56,25 @@ from dataclasses import dataclass
 CODES = range(16)                # the 4-bit trim code t3..t0
 P_IN_DBM = -40.0                 # the tester's tone: available power of its 50 ohm source
 LOAD_OVER_SOURCE_DB = 3.01       # 10 log10 (100 ohm / 50 ohm): P_out on 100, P_in on 50
+TESTER_LOAD_OHM = 50.0           # each of outp and outn into one 50 ohm tester channel
 TESTER_CODES = (4, 12)           # the two codes that the tester reads (see below)
 # The two codes sit a quarter in from each end: the gain bends against code (the stack
 # current is linear in code, the gain about logarithmic in it), so a line through codes 4
-# and 12 stays within about 0.1 dB of the tester's gains over codes 2 to 8, where the
-# corners pick, where a line through codes 0 and 15 misses the middle by 0.3 dB (extracted
-# core, tt, the trimcheck bench's per-code table).
+# and 12 stays within about 0.1 dB of the tester's gains over the codes where the corners
+# pick, where a line through codes 0 and 15 misses the middle by 0.3 dB (extracted core,
+# tt, the trimcheck bench's per-code table).
+CODE_CEILING = 9
+# The highest code whose M1 and vb2 margins (at least 0.05 V, DR-2, DR-3) hold at every
+# corner in both modes with the inductors' DC resistance anywhere in its range: ss_hot with
+# the full 4 GHz loss at DC is the bound (the spread bench's m1_margin figures and the
+# trimcheck bench's per-code table; the datasheet, Tester).
+MAX_SHORTFALL_DB = 1.0
+# A target that the line misses by more than this at code 0 or at the ceiling is a
+# fixture, calibration or part fault: TrimError. Within it the end code is picked.
 TARGET_GAIN_DB = 27.9
-# The target, one number for every part, set on the extracted core from the trimcheck
-# bench's per-code gains at the tester's condition and at each corner's own (design review
-# R-2, R-6, R-7). At the tester an ss part reads about 0.45 dB above a tt part at one code
-# and an ff part about 0.4 dB below, one code is 0.2-0.3 dB, and an ss part then loses
-# 0.7-0.9 dB at 1.14 V (ss_hot, ss_cold) that a tt part at 27 C and 1.2 V does not. 27.9 dB
-# puts the tt part on code 4 (the line's 4.3) and the ss part on code 2 (2.1): the
-# nearest-code rounding then keeps the ss corners within 0.8 dB under tt, where targets
-# that round tt up or ss down leave them 1.04-1.06 dB under, outside the 1.0 dB window.
-# It lies 0.6 dB above the ss part's gain at code 0 on the tester and 1.2 dB under its gain
-# at code 7, the highest that keeps M1's margin at ss_hot (reach, R-7).
+# The target: the product's gain of the typical part as the tester reads it (extracted core,
+# tt process at 27 C and 1.2 V, de-embedded from the tester's load), at the code that
+# centres the corners' window; set from the trimcheck bench's per-code table (R-10, R-12).
 
 
 class TrimError(ValueError):
@@ -72,22 +91,42 @@ class Pick:
     slope_db_per_code: float
 
 
-def gain_db(p_out_dbm: float, p_in_dbm: float = P_IN_DBM) -> float:
-    """Gain from the tester's output power reading: P_out - P_in + 3.01 dB."""
+def deembed_db(s22) -> float:
+    """20 log10 |2 / (1 - S22)|: the product's output voltage over the one measured on the
+    tester's 100 ohm differential load, from the port's reflection S22 (|S22| < 1)."""
+    try:
+        s = complex(s22)
+    except (TypeError, ValueError):
+        raise TrimError(f"S22 is not a number: {s22!r}") from None
+    if not (math.isfinite(s.real) and math.isfinite(s.imag)):
+        raise TrimError(f"S22 is not a finite number: {s22!r}")
+    if not abs(s) < 1.0:
+        raise TrimError(f"|S22| = {abs(s):.4g} is not below 1: no passive output port")
+    return 20.0 * math.log10(2.0 / abs(1.0 - s))
+
+
+def gain_db(p_out_dbm: float, s22=0.0, p_in_dbm: float = P_IN_DBM) -> float:
+    """The product's gain from one reading: P_out - P_in + 3.01 dB + deembed_db(S22)."""
     return _finite(p_out_dbm, "output power") - _finite(p_in_dbm, "input power") \
-        + LOAD_OVER_SOURCE_DB
+        + LOAD_OVER_SOURCE_DB + deembed_db(s22)
+
+
+def p_out_for_gain(gain: float, s22=0.0, p_in_dbm: float = P_IN_DBM) -> float:
+    """The tester's P_out for a product gain `gain` and a port S22: gain_db's inverse."""
+    return _finite(gain, "gain") + _finite(p_in_dbm, "input power") - LOAD_OVER_SOURCE_DB \
+        - deembed_db(s22)
 
 
 def pick(readings, target_db: float = TARGET_GAIN_DB, p_in_dbm: float = P_IN_DBM) -> Pick:
-    """Pick the code from two readings [(code, p_out_dbm), (code, p_out_dbm)]."""
+    """Pick the code from two readings [(code, p_out_dbm, s22), (code, p_out_dbm, s22)]."""
     readings = list(readings) if readings is not None else []
     if len(readings) != 2:
         raise TrimError(f"two readings are needed, got {len(readings)}")
     target_db = _finite(target_db, "target gain")
-    (c_a, p_a), (c_b, p_b) = (_reading(r) for r in readings)
+    (c_a, p_a, s_a), (c_b, p_b, s_b) = (_reading(r) for r in readings)
     if c_a == c_b:
         raise TrimError(f"both readings are at code {c_a}: no line through them")
-    g_a, g_b = gain_db(p_a, p_in_dbm), gain_db(p_b, p_in_dbm)
+    g_a, g_b = gain_db(p_a, s_a, p_in_dbm), gain_db(p_b, s_b, p_in_dbm)
     slope = (g_b - g_a) / (c_b - c_a)
     if slope == 0.0:
         raise TrimError(f"equal gains at codes {c_a} and {c_b}: the code does not move it")
@@ -95,14 +134,19 @@ def pick(readings, target_db: float = TARGET_GAIN_DB, p_in_dbm: float = P_IN_DBM
     def line(c: int) -> float:
         return g_a + slope * (c - c_a)
 
-    code = min(CODES, key=lambda c: (abs(line(c) - target_db), c))
-    ends = sorted(line(c) for c in (CODES[0], CODES[-1]))
+    allowed = range(CODES[0], CODE_CEILING + 1)
+    code = min(allowed, key=lambda c: (abs(line(c) - target_db), c))
+    ends = sorted(line(c) for c in (allowed[0], allowed[-1]))
     if target_db > ends[1]:
         shortfall = target_db - ends[1]
     elif target_db < ends[0]:
         shortfall = ends[0] - target_db
     else:
         shortfall = 0.0
+    if shortfall > MAX_SHORTFALL_DB:
+        raise TrimError(f"the target {target_db:.2f} dB lies {shortfall:.2f} dB beyond the "
+                        f"line's reach over codes 0..{CODE_CEILING} ({ends[0]:.2f} to "
+                        f"{ends[1]:.2f} dB): check the fixture's calibration; part not trimmed")
     return Pick(code, line(code), shortfall, slope)
 
 
@@ -116,28 +160,31 @@ def _finite(value, what: str) -> float:
     return x
 
 
-def _reading(reading) -> tuple[int, float]:
+def _reading(reading) -> tuple[int, float, complex]:
     try:
-        code, p_out = reading
+        code, p_out, s22 = reading
     except (TypeError, ValueError):
-        raise TrimError(f"a reading is a (code, output power) pair, got {reading!r}") from None
+        raise TrimError(f"a reading is (code, output power, S22), got {reading!r}") from None
     if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
         raise TrimError(f"code {code!r} is not an integer in 0..15")
-    return code, _finite(p_out, f"the output power at code {code}")
+    deembed_db(s22)
+    return code, _finite(p_out, f"the output power at code {code}"), complex(s22)
 
 
-def parse_reading(text: str) -> tuple[int, float]:
-    """`CODE:P_OUT_DBM` as the tester writes it, e.g. `4:-14.2`."""
+def parse_reading(text: str) -> tuple[int, float, complex]:
+    """`CODE:P_OUT_DBM:S22_RE:S22_IM` as the tester writes it, e.g. `4:-21.4:0.31:-0.12`."""
     parts = text.strip().split(":")
-    if len(parts) != 2 or not parts[0].strip().isdigit():
-        raise TrimError(f"a reading is CODE:P_OUT_DBM, got {text!r}")
-    return _reading((int(parts[0]), _finite(parts[1], f"output power in {text!r}")))
+    if len(parts) != 4 or not parts[0].strip().isdigit():
+        raise TrimError(f"a reading is CODE:P_OUT_DBM:S22_RE:S22_IM, got {text!r}")
+    s22 = complex(_finite(parts[2], f"S22's real part in {text!r}"),
+                  _finite(parts[3], f"S22's imaginary part in {text!r}"))
+    return _reading((int(parts[0]), _finite(parts[1], f"output power in {text!r}"), s22))
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m pomna.trim",
                                      description="pick the trim code from two tester readings")
-    parser.add_argument("readings", nargs="*", help="CODE:P_OUT_DBM, two of them")
+    parser.add_argument("readings", nargs="*", help="CODE:P_OUT_DBM:S22_RE:S22_IM, two of them")
     parser.add_argument("--target", default=str(TARGET_GAIN_DB), help="target gain, dB")
     parser.add_argument("--p-in", default=str(P_IN_DBM), help="tone's available power, dBm")
     args = parser.parse_args(argv)

@@ -19,9 +19,13 @@ with a -40 dBm, 4 GHz tone in transient, and pomna.trim picks the code. Then:
          M1's vds - vdsat and vb2's distance under vdd at every code in both modes; at
          the tester's condition the gain at 4 GHz at every code (.ac). It prints
          nf_max_db, s11_max_db, m1_margin_v and vb2_margin_v (worse mode, picked code),
-         top_code (the highest code whose margins hold, DR-2 and R-7, in both modes)
-         and reach_margin_db: how far the target lies inside the tester gains of code 0
-         and top_code (R-7), negative when outside; and the per-code table.
+         top_code (the highest code whose margins hold, DR-2 and R-7, in both modes),
+         ceiling_margin_codes (top_code less the procedure's CODE_CEILING, R-10) and
+         reach_margin_db: how far the target lies inside the tester gains of code 0
+         and of the lower of top_code and the ceiling (R-7), negative when outside; and
+         the per-code table. The tester's readings and the per-code gains are taken on
+         the tester's load (TESTER_LOAD, R-10); everything at the corner's own condition
+         on the product's load, the squarer's pair alone.
 
 The margins come from node voltages only (R-8: extracted devices are renumbered and split
 finger by finger, so no probe of the IP's own devices survives): M1's vds is
@@ -56,6 +60,20 @@ TONE_OPEN_V = 6.325e-3       # 50 ohm source's open-circuit amplitude for -40 dB
 
 SOURCE = f"""vs vs 0 dc 0 ac 1 sin(0 {TONE_OPEN_V} 4e9 0 0 0)
 rsrc vs port 50
+"""
+
+# The tester's load (design review R-10; the datasheet, Tester): a GSSG probe on outp and
+# outn, each through its bias tee's DC block into one 50 ohm channel of the tester, beside
+# the squarer's input pair that the harness keeps on the die. Bench parts: the tester's.
+TESTER_BLOCK_F = 1e-9
+TESTER_LOAD = f"""* the tester's load: each output through a 1 nF DC block into a 50 ohm channel
+ctesp outp tesp {TESTER_BLOCK_F:g}
+rtesp tesp 0 {trim.TESTER_LOAD_OHM:g}
+ctesn outn tesn {TESTER_BLOCK_F:g}
+rtesn tesn 0 {trim.TESTER_LOAD_OHM:g}
+* the analyser's reflection measurement: 1 A differential into outp and out of outn, at
+* AC only, while the tone's source is quiet
+itesz outn outp dc 0 ac 0
 """
 
 # the bench-side copy of one M1 finger (2.5 um, l = 0.13 um; M1 is 48 such fingers),
@@ -108,6 +126,27 @@ def _run(folder: Path, name: str, text: str) -> None:
                            f"{'; '.join(bad[:3]) or done.stderr.strip()[-300:]}")
 
 
+def _s22_lines(raw: str) -> str:
+    """The output port's reflection at 4 GHz at the code already set: the tone's source
+    quiet, the analyser's differential current on."""
+    return ("alter @vs[acmag]=0\nalter @itesz[acmag]=1\nac lin 1 4e9 4e9\n"
+            f"let vodz = v(outp) - v(outn)\nwrite {raw} vodz\n")
+
+
+def s22_from(plot) -> complex:
+    """S22 of the die's output (100 ohm differential reference) from the reflection run:
+    the impedance that the 1 A injection sees is the die's in parallel with the tester's
+    load (two 50 ohm channels behind their DC blocks), which is taken away."""
+    z_total = complex(np.asarray(plot.vec("vodz"))[0])
+    w = 2.0 * np.pi * float(np.real(plot.vec("frequency")[0]))
+    z_load = 2.0 * (trim.TESTER_LOAD_OHM + 1.0 / (1j * w * TESTER_BLOCK_F))
+    y_die = 1.0 / z_total - 1.0 / z_load
+    if y_die == 0:
+        raise MeasureError(f"{plot.source}: the output port reads as an open circuit")
+    z_die = 1.0 / y_die
+    return complex((z_die - 100.0) / (z_die + 100.0))
+
+
 def p_out_dbm(plot) -> float:
     """The tester's reading: output power of the 4 GHz tone on 100 ohm, in dBm.
 
@@ -121,16 +160,22 @@ def p_out_dbm(plot) -> float:
     return float(10.0 * np.log10(abs(x_od) ** 2 / 2.0 / 100.0 / 1e-3))
 
 
-def tester_pick(folder: Path, extra_control: str = "") -> tuple[trim.Pick, dict]:
-    """The tester's two readings at 27 C / 1.2 V, and the procedure's pick."""
+def tester_pick(folder: Path) -> tuple[trim.Pick, dict]:
+    """The tester's two readings at 27 C / 1.2 V on its load (a -40 dBm tone in transient
+    and the output's reflection at each code), and the procedure's pick."""
     lo, hi = sorted(trim.TESTER_CODES)
-    control = _tone_lines(lo, "tester_lo.raw") + _tone_lines(hi, "tester_hi.raw") + extra_control
+    control = "".join(_tone_lines(code, f"tester_{tag}.raw") + _s22_lines(f"tester_{tag}_z.raw")
+                      for code, tag in ((lo, "lo"), (hi, "hi")))
     _run(folder, "tester", _deck("trim tester: tones at the tester's two codes, 27 C, 1.2 V",
-                                 True, SOURCE, control))
-    readings = {code: p_out_dbm(read_plot(folder / f"tester_{tag}.raw", "Transient Analysis"))
-                for code, tag in ((lo, "lo"), (hi, "hi"))}
-    result = trim.pick(sorted(readings.items()), trim.TARGET_GAIN_DB, TONE_DBM)
-    return result, {"p_out_lo_dbm": readings[lo], "p_out_hi_dbm": readings[hi]}
+                                 True, SOURCE + TESTER_LOAD, control))
+    readings, figures = [], {}
+    for code, tag in ((lo, "lo"), (hi, "hi")):
+        p_out = p_out_dbm(read_plot(folder / f"tester_{tag}.raw", "Transient Analysis"))
+        s22 = s22_from(read_plot(folder / f"tester_{tag}_z.raw", "AC Analysis"))
+        readings.append((code, p_out, s22))
+        figures.update({f"p_out_{tag}_dbm": p_out, f"s22_{tag}_db": 20.0 * np.log10(abs(s22)),
+                        f"gain_{tag}_db": trim.gain_db(p_out, s22, TONE_DBM)})
+    return trim.pick(readings, trim.TARGET_GAIN_DB, TONE_DBM), figures
 
 
 def bench_gain(folder: Path) -> dict:
@@ -145,12 +190,27 @@ def bench_gain(folder: Path) -> dict:
 
 
 def _ac_tester_table() -> str:
+    """At every code on the tester's load: .ac of the output, then the reflection."""
     lines = []
     for code in trim.CODES:
         lines.append(f"alterparam code={code}\nreset\nac lin 1 4e9 4e9\nlet vsrc = v(vs)\n"
                      f"let voutp = v(outp)\nlet voutn = v(outn)\n"
-                     f"write ac4_c{code}.raw vsrc voutp voutn\n")
+                     f"write ac4_c{code}.raw vsrc voutp voutn\n" + _s22_lines(f"ac4_c{code}_z.raw"))
     return "".join(lines)
+
+
+def tester_table(folder: Path, prefix: str = "ac4") -> dict:
+    """Per code: the tester's small-signal reading (code, P_out of a -40 dBm tone, S22),
+    from the per-code runs of _ac_tester_table."""
+    readings = {}
+    for code in trim.CODES:
+        plot = read_plot(folder / f"{prefix}_c{code}.raw", "AC Analysis")
+        vinc = np.asarray(plot.vec("vsrc"))[0] / 2.0
+        v_od = np.asarray(plot.vec("voutp"))[0] - np.asarray(plot.vec("voutn"))[0]
+        s22 = s22_from(read_plot(folder / f"{prefix}_c{code}_z.raw", "AC Analysis"))
+        p_out = float(20.0 * np.log10(abs(v_od / vinc))) + TONE_DBM - trim.LOAD_OVER_SOURCE_DB
+        readings[code] = (code, p_out, s22)
+    return readings
 
 
 def _op_table() -> str:
@@ -203,19 +263,24 @@ def top_code(table: dict) -> int:
 
 
 def reach_margin_db(gains: dict, top: int, target: float) -> float:
-    """How far the target lies inside the tester gains of code 0 and of `top` (R-7)."""
+    """How far the target lies inside the tester gains of code 0 and of the lower of `top`
+    and the procedure's ceiling (R-7, R-10)."""
     if top < 0:
         raise MeasureError("no code keeps M1's and vb2's margins at this corner")
-    lo, hi = sorted((gains[0], gains[top]))
+    lo, hi = sorted((gains[0], gains[min(top, trim.CODE_CEILING)]))
     return min(target - lo, hi - target)
 
 
 def bench_check(folder: Path) -> dict:
-    result, readings = tester_pick(folder, _ac_tester_table())
-    gains = {}
-    for code in trim.CODES:
-        plot = read_plot(folder / f"ac4_c{code}.raw", "AC Analysis")
-        gains[code] = float(rf.gain_db(plot.vec("voutp"), plot.vec("voutn"), plot.vec("vsrc"))[0])
+    # the tester's readings in small signal (.ac at every code, a -40 dBm tone's P_out
+    # on the tester's load and the reflection): the pick from its two codes, which the
+    # trim bench takes from tones in transient, and the per-code table
+    _run(folder, "tester", _deck("trimcheck tester: every code on the tester's load, 27 C, 1.2 V",
+                                 True, SOURCE + TESTER_LOAD, _ac_tester_table()))
+    readings = tester_table(folder)
+    gains = {code: trim.gain_db(p, s22, TONE_DBM) for code, p, s22 in readings.values()}
+    result = trim.pick([readings[c] for c in sorted(trim.TESTER_CODES)], trim.TARGET_GAIN_DB,
+                       TONE_DBM)
     _run(folder, "corner", _deck("trimcheck: margins at every code, NF and S11 at the pick",
                                  False, SOURCE + M1_COPY, _picked_lines(result.code) + _op_table()))
     table = margins(folder)
@@ -231,6 +296,7 @@ def bench_check(folder: Path) -> dict:
         "m1_margin_v": table[result.code][0],
         "vb2_margin_v": table[result.code][1],
         "top_code": top,
+        "ceiling_margin_codes": top - trim.CODE_CEILING,
         "reach_margin_db": reach_margin_db(gains, top, trim.TARGET_GAIN_DB),
     }
     for code in trim.CODES:

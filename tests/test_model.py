@@ -100,8 +100,8 @@ def test_tester_pick_matches_the_procedure():
     lo, hi = sorted(trim.TESTER_CODES)
     g_lo, g_hi = trim.TARGET_GAIN_DB - 0.4, trim.TARGET_GAIN_DB + 1.6
     picked = model.tester_pick(g_lo, g_hi)
-    to_p = trim.P_IN_DBM - trim.LOAD_OVER_SOURCE_DB
-    assert picked == trim.pick([(lo, g_lo + to_p), (hi, g_hi + to_p)])
+    assert picked == trim.pick([(lo, trim.p_out_for_gain(g_lo), 0.0),
+                                (hi, trim.p_out_for_gain(g_hi), 0.0)])
     assert picked.code == lo + 2
 
 

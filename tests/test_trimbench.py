@@ -79,12 +79,45 @@ def test_top_code_when_every_code_holds_and_when_none_does():
 
 def test_reach_margin_known_answers_rising_and_falling():
     rising = {c: 24.0 + 0.25 * c for c in range(16)}
-    # target 26.0: 2.0 dB above code 0 (24.0), 1.0 dB under code 12 (27.0)
-    assert trimbench.reach_margin_db(rising, 12, 26.0) == pytest.approx(1.0)
-    # the top code lower: 25.5 at code 6, so the target lies 0.5 dB outside
-    assert trimbench.reach_margin_db(rising, 6, 26.0) == pytest.approx(-0.5)
+    # target 25.0: 1.0 dB above code 0 (24.0), 0.5 dB under code 6 (25.5)
+    assert trimbench.reach_margin_db(rising, 6, 25.0) == pytest.approx(0.5)
+    # the top code lower: 24.75 at code 3, so the target lies 0.25 dB outside
+    assert trimbench.reach_margin_db(rising, 3, 25.0) == pytest.approx(-0.25)
     falling = {c: 28.0 - 0.25 * c for c in range(16)}
-    assert trimbench.reach_margin_db(falling, 12, 26.0) == pytest.approx(1.0)
+    assert trimbench.reach_margin_db(falling, 6, 27.0) == pytest.approx(0.5)
+
+
+def test_reach_margin_stops_at_the_procedures_ceiling():
+    # every code keeps its margins (top 15), but the pick never passes the ceiling
+    rising = {c: 24.0 + 0.25 * c for c in range(16)}
+    top_gain = rising[trimbench.trim.CODE_CEILING]
+    assert trimbench.reach_margin_db(rising, 15, top_gain - 0.3) == pytest.approx(0.3)
+
+
+def _z_plot(z_total: complex) -> Plot:
+    return Plot("built", "AC Analysis", ("complex",),
+                OrderedDict(frequency=np.array([4e9 + 0j]), vodz=np.array([z_total])),
+                source="built reflection")
+
+
+def _parallel(z_die: complex) -> complex:
+    w = 2 * np.pi * 4e9
+    z_load = 2 * (50.0 + 1 / (1j * w * trimbench.TESTER_BLOCK_F))
+    return 1 / (1 / z_die + 1 / z_load)
+
+
+@pytest.mark.parametrize("z_die, s22", [(100.0, 0.0), (200.0, 1 / 3), (50.0, -1 / 3),
+                                        (100 + 100j, 1j / (2 + 1j))])
+def test_s22_known_answers(z_die, s22):
+    # the injection sees the die's output in parallel with the tester's two channels
+    assert trimbench.s22_from(_z_plot(_parallel(z_die))) == pytest.approx(s22, abs=1e-9)
+
+
+def test_a_reflection_record_without_its_vector_fails():
+    plot = _z_plot(50.0)
+    del plot.vectors["vodz"]
+    with pytest.raises(RawError):
+        trimbench.s22_from(plot)
 
 
 def test_reach_margin_without_a_usable_code_fails():
