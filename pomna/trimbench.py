@@ -2,6 +2,7 @@
 
     python3 -m pomna.trimbench gain     bench `trim`: the trimmed gain
     python3 -m pomna.trimbench check    bench `trimcheck`: NF, S11, margins, reach at the pick
+    python3 -m pomna.trimbench spread   bench `spread`: the trim over what a build varies
 
 signoff runs each as a command bench once per corner, in $SIGNOFF_DIR, with the corner's
 models, temperature and supply in $SIGNOFF_HEADER and the blocks (extracted where drawn)
@@ -97,13 +98,27 @@ def deck_text(title: str, tester: bool, ip: str, body: str, control: str) -> str
             f"{body}\n.control\nset num_threads=1\n{control}.endc\n.end\n")
 
 
+def corner_vdd() -> float:
+    """The corner's own supply, as signoff gives it."""
+    return float(os.environ["SIGNOFF_VDD"])
+
+
 def _deck(title: str, tester: bool, body: str, control: str) -> str:
     """A run deck of the whole IP in the harness (benches/harness.sp)."""
     return deck_text(title, tester, ".include benches/harness.sp\n", body, control)
 
 
-def _tone_lines(code: int, raw: str) -> str:
-    return (f"alterparam code={code}\nreset\nsave v(vs) v(outp) v(outn)\n"
+def pins(code: int, hg: int, vdd: float) -> str:
+    """The pins' sources (benches/surroundings.sp) set to a code and a mode by `alter`:
+    no reset, so the next analysis starts from the circuit as it stands (a reset re-reads
+    the whole extracted netlist, about 4 s a time at tt; failures F51)."""
+    bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
+    return "".join(f"alter vt{3 - i} dc = {vdd * b!r}\n" for i, b in enumerate(bits)) \
+        + f"alter vhg dc = {vdd * hg!r}\n"
+
+
+def _tone_lines(code: int, raw: str, vdd: float) -> str:
+    return (f"{pins(code, 1, vdd)}save v(vs) v(outp) v(outn)\n"
             f"tran 1p 15n 0 4p\nlet vsrc = v(vs)\nlet voutp = v(outp)\nlet voutn = v(outn)\n"
             f"write {raw} vsrc voutp voutn\n")
 
@@ -130,7 +145,8 @@ def _s22_lines(raw: str) -> str:
     """The output port's reflection at 4 GHz at the code already set: the tone's source
     quiet, the analyser's differential current on."""
     return ("alter @vs[acmag]=0\nalter @itesz[acmag]=1\nac lin 1 4e9 4e9\n"
-            f"let vodz = v(outp) - v(outn)\nwrite {raw} vodz\n")
+            f"let vodz = v(outp) - v(outn)\nwrite {raw} vodz\n"
+            "alter @vs[acmag]=1\nalter @itesz[acmag]=0\n")
 
 
 def s22_from(plot) -> complex:
@@ -147,85 +163,90 @@ def s22_from(plot) -> complex:
     return complex((z_die - 100.0) / (z_die + 100.0))
 
 
-def p_out_dbm(plot) -> float:
-    """The tester's reading: output power of the 4 GHz tone on 100 ohm, in dBm.
-
-    Also checks that the source's tone is the tester's -40 dBm (within 0.01 dB)."""
-    time = plot.vec("time")
-    x_src = rf.tone_phasor(time, plot.vec("vsrc"))
-    p_in = 10.0 * np.log10((abs(x_src) / 2.0) ** 2 / 2.0 / 50.0 / 1e-3)
-    if abs(p_in - TONE_DBM) > 0.01:
-        raise MeasureError(f"{plot.source}: the source's tone is {p_in:.3f} dBm, not -40 dBm")
-    x_od = rf.tone_phasor(time, np.asarray(plot.vec("voutp")) - np.asarray(plot.vec("voutn")))
-    return float(10.0 * np.log10(abs(x_od) ** 2 / 2.0 / 100.0 / 1e-3))
+def _reading_lines(code: int, stem: str) -> str:
+    """The tester's reading at one code in small signal: .ac of the -40 dBm tone's path on
+    the tester's load (the part is linear there: 13 dB under its input compression), then
+    the output's reflection."""
+    return (f"{pins(code, 1, TESTER_VDD)}ac lin 1 4e9 4e9\nlet vsrc = v(vs)\n"
+            f"let voutp = v(outp)\nlet voutn = v(outn)\nwrite {stem}.raw vsrc voutp voutn\n"
+            + _s22_lines(f"{stem}_z.raw"))
 
 
-def tester_pick(folder: Path) -> tuple[trim.Pick, dict]:
-    """The tester's two readings at 27 C / 1.2 V on its load (a -40 dBm tone in transient
-    and the output's reflection at each code), and the procedure's pick."""
+def reading_from(folder: Path, stem: str, code: int) -> tuple[int, float, complex]:
+    """(code, P_out of a -40 dBm tone on the tester's load in dBm, S22) from the records
+    of _reading_lines."""
+    plot = read_plot(folder / f"{stem}.raw", "AC Analysis")
+    vinc = np.asarray(plot.vec("vsrc"))[0] / 2.0
+    v_od = np.asarray(plot.vec("voutp"))[0] - np.asarray(plot.vec("voutn"))[0]
+    s22 = s22_from(read_plot(folder / f"{stem}_z.raw", "AC Analysis"))
+    return code, float(20.0 * np.log10(abs(v_od / vinc))) + TONE_DBM \
+        - trim.LOAD_OVER_SOURCE_DB, s22
+
+
+# after the readings, the tester's channels taken off (the squarer alone on the outputs)
+LOAD_OFF = "alter rtesp = 1e12\nalter rtesn = 1e12\n"
+
+
+def tester_pick(folder: Path, more: str = "") -> tuple[trim.Pick, dict]:
+    """The tester's two readings at 27 C / 1.2 V on its load, and the procedure's pick;
+    `more`, control lines run after them in the same run with the tester's load off."""
     lo, hi = sorted(trim.TESTER_CODES)
-    control = "".join(_tone_lines(code, f"tester_{tag}.raw") + _s22_lines(f"tester_{tag}_z.raw")
-                      for code, tag in ((lo, "lo"), (hi, "hi")))
-    _run(folder, "tester", _deck("trim tester: tones at the tester's two codes, 27 C, 1.2 V",
-                                 True, SOURCE + TESTER_LOAD, control))
+    control = "".join(_reading_lines(code, f"tester_{tag}") for code, tag in ((lo, "lo"), (hi, "hi")))
+    _run(folder, "tester", _deck("trim tester: the tester's readings at its two codes, 27 C, 1.2 V",
+                                 True, SOURCE + TESTER_LOAD, control + (LOAD_OFF + more if more else "")))
     readings, figures = [], {}
     for code, tag in ((lo, "lo"), (hi, "hi")):
-        p_out = p_out_dbm(read_plot(folder / f"tester_{tag}.raw", "Transient Analysis"))
-        s22 = s22_from(read_plot(folder / f"tester_{tag}_z.raw", "AC Analysis"))
-        readings.append((code, p_out, s22))
-        figures.update({f"p_out_{tag}_dbm": p_out, f"s22_{tag}_db": 20.0 * np.log10(abs(s22)),
-                        f"gain_{tag}_db": trim.gain_db(p_out, s22, TONE_DBM)})
+        reading = reading_from(folder, f"tester_{tag}", code)
+        readings.append(reading)
+        figures.update({f"p_out_{tag}_dbm": reading[1],
+                        f"s22_{tag}_db": 20.0 * np.log10(abs(reading[2])),
+                        f"gain_{tag}_db": trim.gain_db(reading[1], reading[2], TONE_DBM)})
     return trim.pick(readings, trim.TARGET_GAIN_DB, TONE_DBM), figures
 
 
 def bench_gain(folder: Path) -> dict:
     result, readings = tester_pick(folder)
+    vdd = corner_vdd()
+    small = (f"{pins(result.code, 1, vdd)}ac lin 1 4e9 4e9\nlet vsrc = v(vs)\n"
+             "let voutp = v(outp)\nlet voutn = v(outn)\nwrite trimmed_ac.raw vsrc voutp voutn\n")
     _run(folder, "trimmed", _deck("trim: the tone at the picked code, the corner's own condition",
-                                  False, SOURCE, _tone_lines(result.code, "trimmed.raw")))
+                                  False, SOURCE, _tone_lines(result.code, "trimmed.raw", vdd)
+                                  + small))
     plot = read_plot(folder / "trimmed.raw", "Transient Analysis")
     gain = rf.tone_gain_db(plot.vec("time"), plot.vec("vsrc"), plot.vec("voutp"),
                            plot.vec("voutn"))
+    ac = read_plot(folder / "trimmed_ac.raw", "AC Analysis")
+    gain_ac = float(rf.gain_db(ac.vec("voutp"), ac.vec("voutn"), ac.vec("vsrc"))[0])
     return {"gain_db": gain, "code": result.code, **readings,
-            "shortfall_db": result.shortfall_db, "target_db": trim.TARGET_GAIN_DB}
+            "shortfall_db": result.shortfall_db, "target_db": trim.TARGET_GAIN_DB,
+            "tone_minus_ac_db": gain - gain_ac}
 
 
 def _ac_tester_table() -> str:
-    """At every code on the tester's load: .ac of the output, then the reflection."""
-    lines = []
-    for code in trim.CODES:
-        lines.append(f"alterparam code={code}\nreset\nac lin 1 4e9 4e9\nlet vsrc = v(vs)\n"
-                     f"let voutp = v(outp)\nlet voutn = v(outn)\n"
-                     f"write ac4_c{code}.raw vsrc voutp voutn\n" + _s22_lines(f"ac4_c{code}_z.raw"))
-    return "".join(lines)
+    """At every code at the tester's condition, the product's load alone (LOAD_OFF before
+    it): .ac at 4 GHz, the gain that the de-embedded reading returns."""
+    return "".join(f"{pins(code, 1, TESTER_VDD)}ac lin 1 4e9 4e9\nlet vsrc = v(vs)\n"
+                   f"let voutp = v(outp)\nlet voutn = v(outn)\n"
+                   f"write ac4_c{code}.raw vsrc voutp voutn\n" for code in trim.CODES)
 
 
-def tester_table(folder: Path, prefix: str = "ac4") -> dict:
-    """Per code: the tester's small-signal reading (code, P_out of a -40 dBm tone, S22),
-    from the per-code runs of _ac_tester_table."""
-    readings = {}
-    for code in trim.CODES:
-        plot = read_plot(folder / f"{prefix}_c{code}.raw", "AC Analysis")
-        vinc = np.asarray(plot.vec("vsrc"))[0] / 2.0
-        v_od = np.asarray(plot.vec("voutp"))[0] - np.asarray(plot.vec("voutn"))[0]
-        s22 = s22_from(read_plot(folder / f"{prefix}_c{code}_z.raw", "AC Analysis"))
-        p_out = float(20.0 * np.log10(abs(v_od / vinc))) + TONE_DBM - trim.LOAD_OVER_SOURCE_DB
-        readings[code] = (code, p_out, s22)
-    return readings
-
-
-def _op_table() -> str:
-    lines = []
+def _op_table(vdd: float) -> str:
+    """Margins at every code in both modes as eight DC sweeps of the two low bits' pins
+    (t0 inner, t1 outer, four codes a sweep) with t3, t2 and hg set by `alter`: each
+    sweep's later points start from the one before, so 32 operating points cost 8 full
+    ones (failures F51). Last in a run: its `save` list holds for what follows."""
+    lines = ["save v(xdut.d1) v(rfin) v(vdd) v(xdut.vb2) @n.xm1copy.nsg13_lv_nmos[vdss]\n"]
     for mode in (1, 0):
-        for code in trim.CODES:
-            lines.append(f"alterparam hg={mode}\nalterparam code={code}\nreset\nop\n"
+        for base in range(0, 16, 4):
+            lines.append(f"{pins(base, mode, vdd)}dc vt0 0 {vdd!r} {vdd!r} vt1 0 {vdd!r} {vdd!r}\n"
                          f"let vds1 = v(xdut.d1) - v(rfin)\n"
                          f"let vdsat1 = @n.xm1copy.nsg13_lv_nmos[vdss]\n"
                          f"let vb2_under = v(vdd) - v(xdut.vb2)\n"
-                         f"write op_{mode}_c{code}.raw vds1 vdsat1 vb2_under\n")
+                         f"write dc_{mode}_c{base}.raw vds1 vdsat1 vb2_under\n")
     return "".join(lines)
 
 
-def _picked_lines(code: int) -> str:
+def _picked_lines(code: int, vdd: float) -> str:
     """AC in both modes and .noise in high gain at the picked code; first in its run, so
     that the noise spectrum is the plot noise1."""
     # the vectors of the ac bench's records, read by the same post (pomna.measure.post_ac)
@@ -233,22 +254,29 @@ def _picked_lines(code: int) -> str:
           "let voutp = v(outp)\nlet voutn = v(outn)\nlet vd1 = v(xdut.d1)\n"
           "let vout = v(xdut.out)\n")
     vectors = "vsrc vport voutp voutn vd1 vout"
-    return (f"alterparam hg=1\nalterparam code={code}\nreset\n{ac}write ac_hg.raw {vectors}\n"
+    return (f"{pins(code, 1, vdd)}{ac}write ac_hg.raw {vectors}\n"
             f"noise v(outp,outn) vs lin 37 3.1e9 4.9e9 1\nsetplot noise1\n"
             f"write noise.raw onoise_spectrum onoise_rsrc\n"
-            f"alterparam hg=0\nreset\n{ac}write ac_lg.raw {vectors}\n")
+            f"{pins(code, 0, vdd)}{ac}write ac_lg.raw {vectors}\n")
 
 
 def margins(folder: Path) -> dict:
-    """Per code: the worse mode's M1 vds - vdsat and vdd - vb2, from the op records."""
+    """Per code: the worse mode's M1 vds - vdsat and vdd - vb2, from the sweeps of
+    _op_table (their four points are codes base + t0 + 2 t1, t0 the inner sweep)."""
     table = {}
-    for code in trim.CODES:
-        m1, vb2 = [], []
+    for base in range(0, 16, 4):
+        m1, vb2 = {}, {}
         for mode in (1, 0):
-            plot = read_plot(folder / f"op_{mode}_c{code}.raw", "Operating Point")
-            m1.append(float(np.real(plot.vec("vds1")[0] - plot.vec("vdsat1")[0])))
-            vb2.append(float(np.real(plot.vec("vb2_under")[0])))
-        table[code] = (min(m1), min(vb2))
+            plot = read_plot(folder / f"dc_{mode}_c{base}.raw", "DC transfer characteristic")
+            vds, vdsat, under = (np.real(np.asarray(plot.vec(n))) for n in
+                                 ("vds1", "vdsat1", "vb2_under"))
+            if not len(vds) == len(vdsat) == len(under) == 4:
+                raise MeasureError(f"{plot.source}: {len(vds)} sweep points, not 4")
+            for k in range(4):
+                m1.setdefault(k, []).append(float(vds[k] - vdsat[k]))
+                vb2.setdefault(k, []).append(float(under[k]))
+        for k in range(4):
+            table[base + k] = (min(m1[k]), min(vb2[k]))
     return table
 
 
@@ -272,17 +300,16 @@ def reach_margin_db(gains: dict, top: int, target: float) -> float:
 
 
 def bench_check(folder: Path) -> dict:
-    # the tester's readings in small signal (.ac at every code, a -40 dBm tone's P_out
-    # on the tester's load and the reflection): the pick from its two codes, which the
-    # trim bench takes from tones in transient, and the per-code table
-    _run(folder, "tester", _deck("trimcheck tester: every code on the tester's load, 27 C, 1.2 V",
-                                 True, SOURCE + TESTER_LOAD, _ac_tester_table()))
-    readings = tester_table(folder)
-    gains = {code: trim.gain_db(p, s22, TONE_DBM) for code, p, s22 in readings.values()}
-    result = trim.pick([readings[c] for c in sorted(trim.TESTER_CODES)], trim.TARGET_GAIN_DB,
-                       TONE_DBM)
+    # the tester's pick as the trim bench makes it, then the gain at every code at the
+    # tester's condition on the product's load (what the de-embedded reading returns)
+    result, _ = tester_pick(folder, _ac_tester_table())
+    gains = {}
+    for code in trim.CODES:
+        plot = read_plot(folder / f"ac4_c{code}.raw", "AC Analysis")
+        gains[code] = float(rf.gain_db(plot.vec("voutp"), plot.vec("voutn"), plot.vec("vsrc"))[0])
     _run(folder, "corner", _deck("trimcheck: margins at every code, NF and S11 at the pick",
-                                 False, SOURCE + M1_COPY, _picked_lines(result.code) + _op_table()))
+                                 False, SOURCE + M1_COPY, _picked_lines(result.code, corner_vdd())
+                                 + _op_table(corner_vdd())))
     table = margins(folder)
     top = top_code(table)
     noise = post_noise(read_plot(folder / "noise.raw", "Noise Spectral Density Curves"),
@@ -306,16 +333,138 @@ def bench_check(folder: Path) -> dict:
     return figures
 
 
-BENCHES = {"gain": bench_gain, "check": bench_check}
+# --- the spread bench (design review R-11, R-12) -----------------------------------------
+
+# What a build varies, as ip/pomna.sp's global parameters ind_kdc (each inductor's DC
+# resistance as a share of its 4 GHz loss) and ind_scale (every inductor's value): the
+# nominal pair is the one ip/pomna.sp sets (tests/test_trimbench.py reads it there)
+NOMINAL_KDC, NOMINAL_SCALE = 0.3, 1.0
+INDUCTOR_CASES = {
+    "nominal": (NOMINAL_KDC, NOMINAL_SCALE),
+    "rdc_low": (0.25, NOMINAL_SCALE),      # the DC resistance range's two ends
+    "rdc_high": (1.0, NOMINAL_SCALE),
+    "l_low": (NOMINAL_KDC, 0.95),          # all three inductors 5 % under and over
+    "l_high": (NOMINAL_KDC, 1.05),
+}
+# the tester's reading error on its power readings, on the nominal part's readings
+FIXTURE_CASES = {"fixture_low": -0.3, "fixture_high": +0.3}
+LS_NH = 5.9                                # Ls's nominal value in ip/pomna.sp
+W0 = 2.0 * np.pi * 4e9
+
+
+def _params(kdc: float, scale: float) -> str:
+    return f"alterparam ind_kdc={kdc!r}\nalterparam ind_scale={scale!r}\n"
+
+
+def _tester_cases() -> str:
+    lines = []
+    for case, (kdc, scale) in INDUCTOR_CASES.items():
+        lines.append(f"{_params(kdc, scale)}reset\n")
+        lines += [_reading_lines(code, f"sp_{case}_c{code}") for code in sorted(trim.TESTER_CODES)]
+    return "".join(lines)
+
+
+def _point_lines(tag: str, code: int, noise_index: int, vdd: float) -> str:
+    """At the corner's own condition: .ac in both modes, .noise in high gain and the
+    operating point in both modes (M1's margin from the bench-side finger, the stack
+    current from Ls's DC drop) at one inductor case and code."""
+    ac = ("ac lin 37 3.1e9 4.9e9\nlet vsrc = v(vs)\nlet vport = v(port)\n"
+          "let voutp = v(outp)\nlet voutn = v(outn)\nlet vd1 = v(xdut.d1)\n"
+          "let vout = v(xdut.out)\n")
+    vectors = "vsrc vport voutp voutn vd1 vout"
+    op = ("op\nlet vds1 = v(xdut.d1) - v(rfin)\nlet vdsat1 = @n.xm1copy.nsg13_lv_nmos[vdss]\n"
+          "let vb2_under = v(vdd) - v(xdut.vb2)\nlet vls = v(rfin)\n")
+    opvec = "vds1 vdsat1 vb2_under vls"
+    return (f"{pins(code, 1, vdd)}{ac}write {tag}_ac_hg.raw {vectors}\n"
+            f"noise v(outp,outn) vs lin 37 3.1e9 4.9e9 1\nsetplot noise{noise_index}\n"
+            f"write {tag}_noise.raw onoise_spectrum onoise_rsrc\n"
+            f"{op}write {tag}_op_1.raw {opvec}\n"
+            f"{pins(code, 0, vdd)}{ac}write {tag}_ac_lg.raw {vectors}\n"
+            f"{op}write {tag}_op_0.raw {opvec}\n")
+
+
+def _rdc_high_table(vdd: float) -> str:
+    """Margins at every code in both modes with the inductors' full 4 GHz loss at DC."""
+    return f"{_params(*INDUCTOR_CASES['rdc_high'])}reset\n" + _op_table(vdd)
+
+
+def stack_ma(plot, kdc: float, scale: float) -> float:
+    """M1's (the stack's) DC current: Ls's DC drop v(rfin) over its DC resistance
+    kdc x 2 pi 4 GHz x Ls / 10 (ip/inductor.sp), from a node voltage only."""
+    r_dc = kdc * W0 * LS_NH * 1e-9 * scale / 10.0
+    return float(np.real(plot.vec("vls")[0])) / r_dc * 1e3
+
+
+def bench_spread(folder: Path) -> dict:
+    _run(folder, "tester", _deck("spread tester: each inductor case on the tester's load, 27 C, "
+                                 "1.2 V", True,
+                                 SOURCE + TESTER_LOAD,
+                                 _tester_cases()))
+    picks = {}
+    for case in INDUCTOR_CASES:
+        readings = [reading_from(folder, f"sp_{case}_c{c}", c) for c in sorted(trim.TESTER_CODES)]
+        picks[case] = trim.pick(readings, trim.TARGET_GAIN_DB, TONE_DBM).code
+        if case == "nominal":
+            for fcase, offset in FIXTURE_CASES.items():
+                shifted = [(c, p + offset, s22) for c, p, s22 in readings]
+                picks[fcase] = trim.pick(shifted, trim.TARGET_GAIN_DB, TONE_DBM).code
+    params = {**INDUCTOR_CASES, **{f: INDUCTOR_CASES["nominal"] for f in FIXTURE_CASES}}
+    points = {}                        # (kdc, scale, code) -> tag, each simulated once
+    for case, code in picks.items():
+        points.setdefault((*params[case], code), f"p{len(points)}")
+    for kdc in (INDUCTOR_CASES["rdc_low"][0], INDUCTOR_CASES["rdc_high"][0]):
+        points.setdefault((kdc, NOMINAL_SCALE, 8), f"p{len(points)}")     # the stack at code 8
+    vdd, control, last = corner_vdd(), "", None
+    for i, ((kdc, scale, code), tag) in enumerate(sorted(points.items())):
+        if (kdc, scale) != last:
+            control += f"{_params(kdc, scale)}reset\n"
+            last = (kdc, scale)
+        control += _point_lines(tag, code, 2 * i + 1, vdd)
+    _run(folder, "corner", _deck("spread: each case at its pick, the corner's own condition",
+                                 False, SOURCE + M1_COPY,
+                                 control + _rdc_high_table(vdd)))
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    at = {}
+    for (kdc, scale, code), tag in points.items():
+        ac = post_ac(read_plot(folder / f"{tag}_ac_hg.raw", "AC Analysis"),
+                     read_plot(folder / f"{tag}_ac_lg.raw", "AC Analysis"))
+        nf = post_noise(read_plot(folder / f"{tag}_noise.raw", "Noise Spectral Density Curves"),
+                        temp)["nf_max_db"]
+        ops = [read_plot(folder / f"{tag}_op_{m}.raw", "Operating Point") for m in (1, 0)]
+        m1 = min(float(np.real(o.vec("vds1")[0] - o.vec("vdsat1")[0])) for o in ops)
+        at[(kdc, scale, code)] = {"gain": ac["gain_4g_db"], "nf": nf, "s11": ac["s11_max_db"],
+                                  "m1": m1, "istack": stack_ma(ops[0], kdc, scale)}
+    figures = {}
+    cases = {case: at[(*params[case], code)] for case, code in picks.items()}
+    for case, code in picks.items():
+        figures[f"code_{case}"] = code
+        figures[f"gain_{case}_db"] = cases[case]["gain"]
+    gains = [v["gain"] for v in cases.values()]
+    figures["gain_min_db"], figures["gain_max_db"] = min(gains), max(gains)
+    figures["nf_max_db"] = max(v["nf"] for v in cases.values())
+    figures["s11_max_db"] = max(v["s11"] for v in cases.values())
+    figures["m1_margin_min_v"] = min(v["m1"] for v in cases.values())
+    i_lo = at[(INDUCTOR_CASES["rdc_low"][0], NOMINAL_SCALE, 8)]["istack"]
+    i_hi = at[(INDUCTOR_CASES["rdc_high"][0], NOMINAL_SCALE, 8)]["istack"]
+    figures["istack_rdc_low_ma"], figures["istack_rdc_high_ma"] = i_lo, i_hi
+    figures["istack_change_pct"] = abs(i_hi - i_lo) / min(i_lo, i_hi) * 100.0
+    top = top_code(margins(folder))
+    figures["top_code_rdc_high"] = top
+    figures["ceiling_margin_codes"] = top - trim.CODE_CEILING
+    return figures
+
+
+BENCHES = {"gain": bench_gain, "check": bench_check, "spread": bench_spread}
 
 
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) != 1 or args[0] not in BENCHES:
-        print("usage: python3 -m pomna.trimbench {gain,check}", file=sys.stderr)
+        print("usage: python3 -m pomna.trimbench {gain,check,spread}", file=sys.stderr)
         return 2
     try:
-        require_env("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+        require_env("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
+                    "SIGNOFF_VDD")
         folder = Path(os.environ["SIGNOFF_DIR"])
         lines = format_figures(BENCHES[args[0]](folder))
     except (MeasureError, RawError, rf.RfError, trim.TrimError, ValueError) as exc:

@@ -17,40 +17,35 @@ from pomna.measure import MeasureError
 from pomna.raw import Plot, RawError
 
 
-def _tone_plot(a_od: float, a_src: float = trimbench.TONE_OPEN_V, swap: bool = False) -> Plot:
-    t = np.arange(0.0, 15e-9, 1e-12)
-    w = 2 * np.pi * 4e9
-    vsrc = a_src * np.sin(w * t)
-    vp, vn = 0.6 + a_od / 2 * np.sin(w * t + 0.3), 0.6 - a_od / 2 * np.sin(w * t + 0.3)
-    if swap:
-        vp, vn = vn, vp
-    vectors = OrderedDict(time=t, vsrc=vsrc, voutp=vp, voutn=vn)
-    return Plot("built", "Transient Analysis", ("real",), vectors, source="built tone")
+def _ac_plot(vp, vn, vsrc=2.0) -> Plot:
+    return Plot("built", "AC Analysis", ("complex",),
+                OrderedDict(frequency=np.array([4e9 + 0j]), vsrc=np.array([vsrc + 0j]),
+                            voutp=np.array([vp]), voutn=np.array([vn])), source="built ac")
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_output_power_known_answer(swap):
-    # 0.1 V peak across 100 ohm: 0.05 mW, -13.01 dBm, whichever output leads
-    assert trimbench.p_out_dbm(_tone_plot(0.1, swap=swap)) == pytest.approx(-13.0103, abs=2e-3)
+def test_reading_known_answer(tmp_path, monkeypatch, swap):
+    # 1 V incident (vsrc 2 V), 10 V differential across the tester's 100 ohm: 20 dB, so a
+    # -40 dBm tone reads -40 + 20 - 3.01 = -23.01 dBm, whichever output leads; the
+    # reflection record of a 200 ohm output gives S22 = 1/3
+    vp, vn = (5.0 + 1j, -5.0 - 1j)
+    if swap:
+        vp, vn = vn, vp
+    plots = {"r.raw": _ac_plot(vp, vn), "r_z.raw": _z_plot(_parallel(200.0))}
+    monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
+    code, p_out, s22 = trimbench.reading_from(tmp_path, "r", 7)
+    assert code == 7
+    assert p_out == pytest.approx(-40.0 + 20 * np.log10(abs(10.0 + 2j)) - 3.01, abs=1e-9)
+    assert s22 == pytest.approx(1 / 3, abs=1e-9)
 
 
-def test_output_power_tracks_amplitude_by_20_db_a_decade():
-    p1 = trimbench.p_out_dbm(_tone_plot(0.1))
-    p2 = trimbench.p_out_dbm(_tone_plot(0.01))
-    assert p1 - p2 == pytest.approx(20.0, abs=1e-6)
-
-
-def test_a_source_that_is_not_the_testers_tone_fails():
-    # twice the open-circuit voltage: +6 dB, -34 dBm, not the tester's -40 dBm
-    with pytest.raises(MeasureError, match="not -40 dBm"):
-        trimbench.p_out_dbm(_tone_plot(0.1, a_src=2 * trimbench.TONE_OPEN_V))
-
-
-def test_a_record_without_an_output_fails():
-    plot = _tone_plot(0.1)
+def test_a_reading_record_without_an_output_fails(tmp_path, monkeypatch):
+    plot = _ac_plot(5.0, -5.0)
     del plot.vectors["voutn"]
+    plots = {"r.raw": plot, "r_z.raw": _z_plot(_parallel(200.0))}
+    monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
     with pytest.raises(RawError):
-        trimbench.p_out_dbm(plot)
+        trimbench.reading_from(tmp_path, "r", 7)
 
 
 def _table(m1, vb2):
@@ -125,20 +120,50 @@ def test_reach_margin_without_a_usable_code_fails():
         trimbench.reach_margin_db({c: 26.0 for c in range(16)}, -1, 26.0)
 
 
-def test_margins_read_the_worse_mode(tmp_path, monkeypatch):
+def _sweep_plots(vds_of, under_of):
+    """The eight records of _op_table: per mode and base code, four points in the order
+    t0 inner, t1 outer."""
     plots = {}
     for mode in (1, 0):
-        for code in range(16):
-            vds = 0.30 if mode == 1 else 0.40         # high gain has the lower vds
-            under = 0.10 if mode == 1 else 0.08       # low gain has vb2 nearer vdd
-            plots[f"op_{mode}_c{code}.raw"] = Plot(
-                "built", "Operating Point", ("real",),
-                OrderedDict(vds1=np.array([vds]), vdsat1=np.array([0.2 + 0.001 * code]),
-                            vb2_under=np.array([under])), source="built op")
+        for base in range(0, 16, 4):
+            codes = [base + k for k in range(4)]
+            plots[f"dc_{mode}_c{base}.raw"] = Plot(
+                "built", "DC transfer characteristic", ("real",),
+                OrderedDict(vds1=np.array([vds_of(mode, c) for c in codes]),
+                            vdsat1=np.array([0.2 + 0.001 * c for c in codes]),
+                            vb2_under=np.array([under_of(mode, c) for c in codes])),
+                source="built sweep")
+    return plots
+
+
+def test_margins_read_the_worse_mode(tmp_path, monkeypatch):
+    # high gain has the lower vds, low gain has vb2 nearer vdd
+    plots = _sweep_plots(lambda m, c: 0.30 if m == 1 else 0.40,
+                         lambda m, c: 0.10 if m == 1 else 0.08)
     monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
     table = trimbench.margins(tmp_path)
     assert table[0] == pytest.approx((0.10, 0.08))
     assert table[15] == pytest.approx((0.085, 0.08))
+
+
+def test_margins_map_each_sweep_point_to_its_code(tmp_path, monkeypatch):
+    # vds rises 10 mV a code in high gain only: code n reads 0.1 + 0.01 n - (0.2 + 0.001 n)
+    plots = _sweep_plots(lambda m, c: 0.30 + 0.01 * c if m == 1 else 0.9,
+                         lambda m, c: 0.5 - 0.02 * c)
+    monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
+    table = trimbench.margins(tmp_path)
+    for code in range(16):
+        assert table[code] == pytest.approx((0.1 + 0.009 * code, 0.5 - 0.02 * code))
+
+
+def test_a_sweep_with_a_missing_point_fails(tmp_path, monkeypatch):
+    plots = _sweep_plots(lambda m, c: 0.3, lambda m, c: 0.1)
+    short = plots["dc_0_c8.raw"]
+    for name in ("vds1", "vdsat1", "vb2_under"):
+        short.vectors[name] = short.vectors[name][:3]
+    monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
+    with pytest.raises(MeasureError, match="3 sweep points"):
+        trimbench.margins(tmp_path)
 
 
 def test_command_without_its_environment_fails():
