@@ -27,11 +27,12 @@ rs src in 100
 * and M6 are made of such fingers) fed with 150 uA from an ideal current source
 ibn vddb vbn 150u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
-* vbc: a copy of the bias block's vgs multiplier (ip/bias.sp, section 6), fed with 33 uA from
-* an ideal current source: about 1.0 V that does not follow vdd (R-6)
-ivc vddb vbc 33u
-xrv1 vbc gvm 0 rhigh w=0.5u l=22u
-xrv2 gvm 0 0 rhigh w=0.5u l=34u
+* vbc: a copy of the bias block's vgs multiplier (ip/bias.sp, its vbc section), fed with
+* 51 uA from an ideal current source: about 1.0 V that does not follow vdd (R-6); R1 and R2
+* rppd as there (R-13)
+ivc vddb vbc 51u
+xrv1 vbc gvm 0 rppd w=0.5u l=31.7u
+xrv2 gvm 0 0 rppd w=0.5u l=48.9u
 xmvm vbc gvm 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 xb in outp outn vbn vbc vddblk 0 balun

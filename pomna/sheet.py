@@ -354,13 +354,14 @@ def section_trim(s: Sheet) -> list[str]:
     def per(label, bench, name, unit, calc=lambda c, v: v):
         return [label, bench] + [fmt(calc(c, r.fig(bench, c, name)), unit) for c in cs]
 
-    def as_gain(c, p_out):
-        return trim.gain_db(p_out)
-
     rows = []
-    for code, name in ((lo, "p_out_lo_dbm"), (hi, "p_out_hi_dbm")):
-        rows += [per(f"Tester reading at code {code}, output power (dBm)", "trim", name, "dBm"),
-                 per(f"Tester reading at code {code}, as gain (dB)", "trim", name, "dB", as_gain)]
+    for code, tag in ((lo, "lo"), (hi, "hi")):
+        rows += [per(f"Tester reading at code {code}, output power on its 50 ohm channels (dBm)",
+                     "trim", f"p_out_{tag}_dbm", "dBm"),
+                 per(f"Tester reading at code {code}, output reflection S22 (dB)", "trim",
+                     f"s22_{tag}_db", "dB"),
+                 per(f"Tester reading at code {code}, de-embedded gain (dB)", "trim",
+                     f"gain_{tag}_db", "dB")]
     rows += [per("Transistors' pick (code)", "trim", "code", "code"),
              per("Shortfall of the line from the target (dB)", "trim", "shortfall_db", "dB"),
              per("Trimmed gain, corner's own condition, -40 dBm tone (dB)", "trim", "gain_db",

@@ -110,8 +110,8 @@ def _deck(title: str, tester: bool, body: str, control: str) -> str:
 
 def pins(code: int, hg: int, vdd: float) -> str:
     """The pins' sources (benches/surroundings.sp) set to a code and a mode by `alter`:
-    no reset, so the next analysis starts from the circuit as it stands (a reset re-reads
-    the whole extracted netlist, about 4 s a time at tt; failures F51)."""
+    no reset, which would read and expand the whole netlist again (2.3 s at tt; failures
+    F51)."""
     bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
     return "".join(f"alter vt{3 - i} dc = {vdd * b!r}\n" for i, b in enumerate(bits)) \
         + f"alter vhg dc = {vdd * hg!r}\n"
@@ -133,9 +133,11 @@ def _run(folder: Path, name: str, text: str) -> None:
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice on {deck.name} ran over {NGSPICE_TIMEOUT_S} s") from None
     text = log.read_text(errors="replace") if log.exists() else ""
+    # a failed operating point that ngspice replaces by a transient one is no answer
+    # (architecture, section 4; ngspice 45 prints "Transient op started")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
+           or "simulation(s) aborted" in line.lower() or "transient op" in line.lower()]
     if done.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed on {deck.name} (exit {done.returncode}): "
                            f"{'; '.join(bad[:3]) or done.stderr.strip()[-300:]}")
@@ -231,18 +233,18 @@ def _ac_tester_table() -> str:
 
 
 def _op_table(vdd: float) -> str:
-    """Margins at every code in both modes as eight DC sweeps of the two low bits' pins
-    (t0 inner, t1 outer, four codes a sweep) with t3, t2 and hg set by `alter`: each
-    sweep's later points start from the one before, so 32 operating points cost 8 full
-    ones (failures F51). Last in a run: its `save` list holds for what follows."""
-    lines = ["save v(xdut.d1) v(rfin) v(vdd) v(xdut.vb2) @n.xm1copy.nsg13_lv_nmos[vdss]\n"]
+    """Margins at every code in both modes, one operating point each (pins by `alter`).
+    DC sweeps of the two low bits' pins, four codes a sweep, were tried: 107 s against
+    131 s at tt, but at ss_cold a sweep's first point in low gain failed every DC method
+    and fell back to a transient operating point (failures F51)."""
+    lines = []
     for mode in (1, 0):
-        for base in range(0, 16, 4):
-            lines.append(f"{pins(base, mode, vdd)}dc vt0 0 {vdd!r} {vdd!r} vt1 0 {vdd!r} {vdd!r}\n"
+        for code in trim.CODES:
+            lines.append(f"{pins(code, mode, vdd)}op\n"
                          f"let vds1 = v(xdut.d1) - v(rfin)\n"
                          f"let vdsat1 = @n.xm1copy.nsg13_lv_nmos[vdss]\n"
                          f"let vb2_under = v(vdd) - v(xdut.vb2)\n"
-                         f"write dc_{mode}_c{base}.raw vds1 vdsat1 vb2_under\n")
+                         f"write op_{mode}_c{code}.raw vds1 vdsat1 vb2_under\n")
     return "".join(lines)
 
 
@@ -261,22 +263,15 @@ def _picked_lines(code: int, vdd: float) -> str:
 
 
 def margins(folder: Path) -> dict:
-    """Per code: the worse mode's M1 vds - vdsat and vdd - vb2, from the sweeps of
-    _op_table (their four points are codes base + t0 + 2 t1, t0 the inner sweep)."""
+    """Per code: the worse mode's M1 vds - vdsat and vdd - vb2, from the op records."""
     table = {}
-    for base in range(0, 16, 4):
-        m1, vb2 = {}, {}
+    for code in trim.CODES:
+        m1, vb2 = [], []
         for mode in (1, 0):
-            plot = read_plot(folder / f"dc_{mode}_c{base}.raw", "DC transfer characteristic")
-            vds, vdsat, under = (np.real(np.asarray(plot.vec(n))) for n in
-                                 ("vds1", "vdsat1", "vb2_under"))
-            if not len(vds) == len(vdsat) == len(under) == 4:
-                raise MeasureError(f"{plot.source}: {len(vds)} sweep points, not 4")
-            for k in range(4):
-                m1.setdefault(k, []).append(float(vds[k] - vdsat[k]))
-                vb2.setdefault(k, []).append(float(under[k]))
-        for k in range(4):
-            table[base + k] = (min(m1[k]), min(vb2[k]))
+            plot = read_plot(folder / f"op_{mode}_c{code}.raw", "Operating Point")
+            m1.append(float(np.real(plot.vec("vds1")[0] - plot.vec("vdsat1")[0])))
+            vb2.append(float(np.real(plot.vec("vb2_under")[0])))
+        table[code] = (min(m1), min(vb2))
     return table
 
 

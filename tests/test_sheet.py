@@ -83,7 +83,8 @@ LOGS = {
     ("noise", "post.log"): ["nf_max_db", "nf_4g_db"],
     ("stability", "post.log"): ["k_min"],
     ("startup", "post.log"): ["p_mw"],
-    ("trim", "command.log"): ["gain_db", "p_out_lo_dbm", "p_out_hi_dbm", "shortfall_db"],
+    ("trim", "command.log"): ["gain_db", "p_out_lo_dbm", "p_out_hi_dbm", "s22_lo_db", "s22_hi_db",
+                              "gain_lo_db", "gain_hi_db", "shortfall_db"],
     ("trimcheck", "command.log"): [f"gain_tester_c{n}_db" for n in trim.CODES],
     ("model", "command.log"): MODEL,
 }

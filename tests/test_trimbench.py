@@ -120,50 +120,20 @@ def test_reach_margin_without_a_usable_code_fails():
         trimbench.reach_margin_db({c: 26.0 for c in range(16)}, -1, 26.0)
 
 
-def _sweep_plots(vds_of, under_of):
-    """The eight records of _op_table: per mode and base code, four points in the order
-    t0 inner, t1 outer."""
+def test_margins_read_the_worse_mode(tmp_path, monkeypatch):
     plots = {}
     for mode in (1, 0):
-        for base in range(0, 16, 4):
-            codes = [base + k for k in range(4)]
-            plots[f"dc_{mode}_c{base}.raw"] = Plot(
-                "built", "DC transfer characteristic", ("real",),
-                OrderedDict(vds1=np.array([vds_of(mode, c) for c in codes]),
-                            vdsat1=np.array([0.2 + 0.001 * c for c in codes]),
-                            vb2_under=np.array([under_of(mode, c) for c in codes])),
-                source="built sweep")
-    return plots
-
-
-def test_margins_read_the_worse_mode(tmp_path, monkeypatch):
-    # high gain has the lower vds, low gain has vb2 nearer vdd
-    plots = _sweep_plots(lambda m, c: 0.30 if m == 1 else 0.40,
-                         lambda m, c: 0.10 if m == 1 else 0.08)
+        for code in range(16):
+            vds = 0.30 if mode == 1 else 0.40         # high gain has the lower vds
+            under = 0.10 if mode == 1 else 0.08       # low gain has vb2 nearer vdd
+            plots[f"op_{mode}_c{code}.raw"] = Plot(
+                "built", "Operating Point", ("real",),
+                OrderedDict(vds1=np.array([vds]), vdsat1=np.array([0.2 + 0.001 * code]),
+                            vb2_under=np.array([under])), source="built op")
     monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
     table = trimbench.margins(tmp_path)
     assert table[0] == pytest.approx((0.10, 0.08))
     assert table[15] == pytest.approx((0.085, 0.08))
-
-
-def test_margins_map_each_sweep_point_to_its_code(tmp_path, monkeypatch):
-    # vds rises 10 mV a code in high gain only: code n reads 0.1 + 0.01 n - (0.2 + 0.001 n)
-    plots = _sweep_plots(lambda m, c: 0.30 + 0.01 * c if m == 1 else 0.9,
-                         lambda m, c: 0.5 - 0.02 * c)
-    monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
-    table = trimbench.margins(tmp_path)
-    for code in range(16):
-        assert table[code] == pytest.approx((0.1 + 0.009 * code, 0.5 - 0.02 * code))
-
-
-def test_a_sweep_with_a_missing_point_fails(tmp_path, monkeypatch):
-    plots = _sweep_plots(lambda m, c: 0.3, lambda m, c: 0.1)
-    short = plots["dc_0_c8.raw"]
-    for name in ("vds1", "vdsat1", "vb2_under"):
-        short.vectors[name] = short.vectors[name][:3]
-    monkeypatch.setattr(trimbench, "read_plot", lambda path, name: plots[path.name])
-    with pytest.raises(MeasureError, match="3 sweep points"):
-        trimbench.margins(tmp_path)
 
 
 def test_command_without_its_environment_fails():
