@@ -65,11 +65,11 @@ def test_the_reflection_moves_the_pick():
 # --- the line and the pick ------------------------------------------------------------
 
 def test_rising_curve_known_answer():
-    # 0.25 dB a code, 25.0 dB at code 4, 27.0 dB at code 12: the line meets 26.05 dB at
-    # code 8.2, so code 8 (26.0 dB), 0.05 dB short of it and within reach
-    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], 26.05, P_IN)
-    assert result.code == 8
-    assert result.gain_line_db == pytest.approx(26.0)
+    # 0.25 dB a code, 25.0 dB at code 4, 27.0 dB at code 12: the line meets 25.55 dB at
+    # code 6.2, so code 6 (25.5 dB), 0.05 dB short of it and within reach
+    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], 25.55, P_IN)
+    assert result.code == 6
+    assert result.gain_line_db == pytest.approx(25.5)
     assert result.slope_db_per_code == pytest.approx(0.25)
     assert result.shortfall_db == 0.0
 
@@ -85,7 +85,7 @@ def test_falling_curve_known_answer():
 
 def test_readings_in_either_order_give_the_same_pick():
     a, b = rd(4, 25.0), rd(12, 27.0)
-    assert trim.pick([a, b], 26.05, P_IN) == trim.pick([b, a], 26.05, P_IN)
+    assert trim.pick([a, b], 25.55, P_IN) == trim.pick([b, a], 25.55, P_IN)
 
 
 # --- the ceiling and the reach (R-7, R-10) --------------------------------------------
@@ -210,12 +210,12 @@ def cli_reading(code, gain, s22=0.0):
 
 
 def test_command_line_known_answer():
-    code, out, err = run_cli("--target", "26.05", cli_reading(4, 25.0, 0.2 - 0.1j),
+    code, out, err = run_cli("--target", "25.55", cli_reading(4, 25.0, 0.2 - 0.1j),
                              cli_reading(12, 27.0, 0.25 + 0.05j))
     assert code == 0, err
     got = figures(out)
-    assert got["code"] == 8
-    assert got["gain_line_db"] == pytest.approx(26.0)
+    assert got["code"] == 6
+    assert got["gain_line_db"] == pytest.approx(25.5)
     assert got["shortfall_db"] == 0.0
 
 
