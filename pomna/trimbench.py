@@ -103,9 +103,16 @@ def corner_vdd() -> float:
     return float(os.environ["SIGNOFF_VDD"])
 
 
+# ngspice's gmin, the conductance across every junction, at 1e-10 S instead of 1e-12 S (no
+# figure moves: vb1 within 10 uV): at ss_cold with the inductors' full loss at DC the
+# operating point at code 0 failed gmin and source stepping and fell back to a transient
+# one without it (failures F61)
+GMIN = ".option gmin=1e-10\n"
+
+
 def _deck(title: str, tester: bool, body: str, control: str) -> str:
     """A run deck of the whole IP in the harness (benches/harness.sp)."""
-    return deck_text(title, tester, ".include benches/harness.sp\n", body, control)
+    return deck_text(title, tester, ".include benches/harness.sp\n", GMIN + body, control)
 
 
 def pins(code: int, hg: int, vdd: float) -> str:

@@ -2,16 +2,21 @@
 
 Pomna is a hard-macro low-noise amplifier for the receive path of a 3.1-4.9 GHz
 impulse-radio UWB transceiver with a noncoherent energy-detection receiver, in IHP SG13G2
-(sg13_lv MOS, rppd and rsil resistors, MIM capacitors) on one 1.14-1.26 V supply, -20 to
-85 C. A common-gate input stage carries a stacked common-source stage on one current
+on one 1.14-1.26 V supply, -20 to 85 C. The netlists use the specification's devices only:
+sg13_lv_nmos and sg13_lv_pmos, rppd and rsil resistors and cap_cmim capacitors (the vbc
+divider's two resistors are rppd since design review R-13); the benches add the kit's
+diodevdd_2kv and diodevss_2kv ESD diodes in the input pad. A common-gate input stage carries a stacked common-source stage on one current
 (current reuse); the two are stagger-tuned, the interstage tank near the bottom of the
 band and the load tank near the top. A current-steering transistor beside the
 common-source stage gives a low-gain mode about 7.5 dB down, a two-stage cascode active
 balun turns the single-ended signal into a differential one for the squarer that follows,
 and a constant-gm reference (a beta multiplier in weak inversion) with its own start-up
 sets every bias, with a 4-bit trim of the amplifier's current set once on the production
-tester at 27 C and 1.2 V. The three inductors are the
-specification's lumped models (Q = 10 at 4 GHz) outside the core. Its headline is a noise
+tester at 27 C and 1.2 V; a loop holds the stack current at a trimmed multiple of the
+reference whatever the inductors' DC resistance (design review R-11). The three inductors
+are the specification's lumped models (Q = 10 at 4 GHz) outside the core, with their DC
+resistance as a parameter of its own (0.3 of the 4 GHz loss in the locked rows' runs, 0.25
+to 1.0 held by the spread bench). Its headline is a noise
 figure of at most 5.5 dB over 3.1-4.9 GHz at every corner.
 
 The whole circuit is transistors; the core (lna_core, gain_switch and balun) is drawn by
@@ -36,7 +41,8 @@ and runs the trim procedure; it agrees with the whole IP's noise figure at 4 GHz
          to vss             and 20 pF from vdd)                                        |   M6/M7 -> outp
                             gain_switch (drawn): M3 (350 um) from s2 to vddl, low gain |   (drawn; loads on
                             bias (schematic): weak-inversion constant-gm reference,    |   a filtered supply)
-  hg, t3..t0 (pins) ------> start-up, 4-bit trim, replicas for vb1, vb2, vbn; vbc      |--> outp, outn to the
+  hg, t3..t0 (pins) ------> start-up, 4-bit trim; vb1 from a loop on the island        |--> outp, outn to the
+                            resistor's drop (senses vddl); replicas for vb2, vbn; vbc  |
                                                                                        |    squarer's pair
   vdd (bond wire 1 nH, 0.2 ohm in benches); vss is the paddle                          |
   +------------------------------------------------------------------------------------+

@@ -85,6 +85,48 @@ Unless a table says otherwise:
 | Gain | 20 log10 \|V(outp) - V(outn)\| / \|V_inc\|, V_inc the incident wave (half the source's open-circuit voltage) |
 | Tone | -40 dBm available at 4 GHz (the tester's and the tone bench's) |
 | Mismatch | 30 fixed-seed samples a corner for the imbalance rows |
+| Inductors | the lumped models at their nominal values with a DC resistance of 0.3 of the 4 GHz loss (ind_kdc = 0.3, section 3.1) |
+
+### 3.1 What the IP asks of its inductors
+
+The three inductors stay outside the drawn core as the specification's lumped models
+(ip/inductor.sp): Q = 10 at 4 GHz, the inductance lval at 4 GHz, and a DC resistance of
+its own, kdc times the 4 GHz series loss R4 = 2 pi (4 GHz) lval / 10 = 2.513 ohm per nH.
+The rest of the loss sits in a resistor across the inductor, so that it grows as f^2
+below its corner, as a spiral's skin, proximity and substrate losses do; tests/test_inductor.py
+reads Q and the DC resistance from the model's own impedance at kdc = 0.25, 0.3, 0.5 and
+1.0 (Q = 10, the inductance and the DC resistance each within 1e-5 relative).
+
+| | Ls | L1 | Ld |
+|---|---|---|---|
+| Between | rfin and vss (M1's source) | d1 and s2 (the interstage) | out and vddl (the load) |
+| Value at 4 GHz, nominal | 5.9 nH | 13.3 nH | 2.6 nH |
+| Value held by the spread bench | +-5 % (all three together) | +-5 % | +-5 % |
+| Q at 4 GHz | 10 | 10 | 10 |
+| 4 GHz series loss R4 | 14.83 ohm | 33.43 ohm | 6.53 ohm |
+| DC resistance range held (0.25 to 1.0 of R4) | 3.71-14.83 ohm | 8.36-33.43 ohm | 1.63-6.53 ohm |
+| DC resistance in the locked rows' runs (0.3 of R4) | 4.45 ohm | 10.03 ohm | 1.96 ohm |
+| A TopMetal2 spiral's DC resistance (estimate below) | 3.9 ohm (0.26 of R4) | 8.4 ohm (0.25) | 2.3 ohm (0.35) |
+| Tank node and its capacitance at resonance | rfin, about 270 fF at 4.0 GHz | d1, about 165 fF at 3.4 GHz | out, about 420 fF at 4.8 GHz |
+| Wiring capacitance that the trim takes back | about 13 fF | about 8 fF | about 21 fF |
+
+*The spiral estimate.* TopMetal2 is 3.0 um of aluminium at 0.011 ohm per square (the kit's
+extraction data, sg13g2_typ). Assumed: an octagonal spiral at the kit's 2 um minimum
+spacing, its inductance by the modified Wheeler formula (K1 = 2.25, K2 = 3.55), its length
+n x 8 tan(22.5 deg) x d_avg, and no underpass or via resistance (a TopMetal1 underpass of
+the trace's width adds about 0.1-0.2 ohm). Ls: 8 um wide, 250 um outer, 4.0 turns,
+2.82 mm, 256 squares, 3.9 ohm. L1: 6 um wide, 300 um outer, 5.3 turns, 4.57 mm, 761
+squares, 8.4 ohm. Ld: 8 um wide, 200 um outer, 2.9 turns, 1.65 mm, 206 squares, 2.3 ohm.
+Hand arithmetic, not a field solver: the spirals' Q at 4 GHz is not derived here, and the
+specification's Q = 10 is what every run uses. The locked rows run at 0.3 of R4 for all
+three, between the three estimates; the spread bench holds the range's two ends.
+
+*Wiring capacitance.* A capacitance dC on a tank node moves its resonance as -dC / 2C does,
+and -dL / 2L too: 5 % of each node's capacitance at resonance (C = 1 / (w0^2 L)) shifts the
+tank as the spread bench's 5 % of inductance does, which the trim takes back within the
+window (section 5.2). The capacitances of the last row are that equivalence, not runs of
+added capacitors.
+
 
 ## 4. Results
 
@@ -250,24 +292,51 @@ Figures that the specification prints without a limit, from R1 (section 10): the
 ## 5. Trim
 
 The part is trimmed once, on the production tester, at 27 C and 1.2 V (specification,
-section 5; design review R-6):
+section 5; design review R-6, R-10):
 
-1. Drive rfin with a -40 dBm tone at 4 GHz from the tester's 50 ohm source, high gain.
-2. Set code 4 and read the differential output power P_out on the 100 ohm of the load;
-   set code 12 and read it again. Each reading is a gain, G = P_out - P_in + 3.01 dB.
-3. Draw the straight line through the two gains in dB against code, and pick the code
-   0..15 whose line value lies nearest to the target, 27.9 dB (on a tie the lower code).
-   A target beyond the line's values at codes 0 and 15 takes the end code and reports the
-   shortfall.
-4. Write the code to t3..t0 (fuses or the system's register).
+1. Land a GSSG probe on the macro's outp and outn pins; each probe line goes through its
+   bias tee's DC block into one 50 ohm channel of the tester's vector analyser (the load of
+   the table below; the squarer's input pair stays on the die beside them). Calibrate to
+   the probe tips (SOLT on a calibration substrate), so that the reference plane is the
+   pins.
+2. Drive rfin with a -40 dBm tone at 4 GHz from the tester's 50 ohm source, high gain.
+3. Set code 4 and read the differential-mode output power P_out = |V(outp) - V(outn)|^2 /
+   (2 x 100 ohm) on the two channels, and the differential-mode reflection S22 of the
+   output port (100 ohm reference); set code 12 and read both again. Each reading is the
+   product's gain (the outputs on the squarer alone), de-embedded from the tester's load:
+   G = P_out - P_in + 3.01 dB + 20 log10 |2 / (1 - S22)|. The last term, 9.1-10.3 dB
+   here, is the product's output voltage over the one on the tester's 100 ohm.
+4. Draw the straight line through the two gains in dB against code, and pick the code
+   0..8 whose line value lies nearest to the target, 27.85 dB (on a tie the lower code).
+   Code 8 is the ceiling: the highest code that keeps M1's and vb2's margins at every
+   corner over the inductors' DC resistance range (table below); no reading can make the
+   pick pass it. A target beyond the line's values at codes 0 and 8 takes the end code and
+   reports the shortfall; a shortfall above 1.0 dB fails the trim with a clear error (a
+   fixture or calibration fault, or a part out of range: the part is not trimmed).
+5. Write the code to t3..t0 (fuses or the system's register).
 
 The same procedure, `pomna.trim`, runs against the transistors (the trim bench: the two
-readings by transient tones on the whole IP at the tester's condition, then the tone at
-the picked code at the corner's own condition) and against the model (the model bench:
-the model's gains at the tester's two codes at the tester's condition, then the model's
-gain at its pick at the corner's own condition). The model bench also runs the procedure
-on the whole IP's .ac gains at the tester's two codes, which is the transistors' pick by
-small-signal readings.
+readings in small signal, .ac of the whole IP on the tester's load at the tester's
+condition with the reflection measured by a 1 A differential injection, then the -40 dBm
+tone in transient at the picked code at the corner's own condition) and against the model
+(the model bench: the model's gains at the tester's two codes at the tester's condition,
+then the model's gain at its pick at the corner's own condition). The model bench also
+runs the procedure on the whole IP's .ac gains at the tester's two codes.
+
+**The tester** (design review R-10):
+
+| Item | What the trim uses |
+|---|---|
+| Port | outp and outn at the macro's pins, by a GSSG probe; rfin by the tester's 50 ohm source through the board's DC block and the pad |
+| Load | each output through the probe's bias-tee DC block (1 nF in the benches) into a 50 ohm channel; the squarer's input pair on the die beside it. The trim bench puts exactly this on outp and outn (pomna.trimbench, TESTER_LOAD) |
+| Observable | P_out, the differential-mode power of the 4 GHz tone on the two channels, and S22, the differential-mode reflection of the output port at 4 GHz |
+| De-embedding | the probe tips by the tester's calibration; the load by G = P_out - P_in + 3.01 dB + 20 log10 \|2 / (1 - S22)\| (the product's gain, the squarer alone on the outputs) |
+| Conditions | 27 C, 1.2 V, high gain, -40 dBm at 4 GHz (13 dB under the input compression, so a small-signal reading) |
+| Codes read | 4 and 12 |
+| Target | 27.85 dB, the typical part's gain read the same way at the code the corners' window wants (section 5.1) |
+| Clamp | code 8, the highest code that keeps M1's and vb2's margins at every corner with any DC resistance of the inductors' range |
+| Refusal | a target more than 1.0 dB beyond the line over codes 0..8, an S22 not below 1 in magnitude, a missing, non-finite or garbled reading |
+| Reading error held | +-0.3 dB on P_out (the spread bench, section 5.2) |
 
 <!-- sheet:trim -->
 Generated by pomna.sheet from R1 (section 10); do not edit by hand.

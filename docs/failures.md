@@ -393,3 +393,115 @@ under the 5.5 dB of the row model_nf_4g. The fault kept is a decimal slip in Ls 
 for 5.9 nH in the top), which reads 8.30 dB at tt and 7.61 dB at ff_cold. Runs: the model
 bench outside signoff on the extracted core's tt and ff_cold corners, each slip applied to
 a scratch copy.
+
+## Inductors as built, the stack's loop and the tester (design review R-10 to R-13)
+
+Runs named "op scratch" are the op bench's deck (`make op CORNER=...`, schematic) with a
+control block of their own; "ac scratch" the ac bench's deck on the extracted core at the
+temperature and supply given, gain at 4 GHz, code 8, high gain.
+
+**F51. The trim benches spent their time in operating points.** The first spread bench
+took 7 min 44 s at tt (one thread). Cause: each of its 77 analyses starts with an
+operating point of the whole IP, 7950 equations on the extracted core, which direct Newton
+never reaches and dynamic gmin stepping reaches in about 480 iterations, 4 s a time at tt;
+each `alterparam` and `reset` also read and expanded the netlist again (2.3 s). Tried and
+not kept: `.nodeset` on every named node from a first operating point (6 iterations at the
+same code, 471 at the next code, where the extractor's internal nodes start from zero);
+`.option noopiter`, `itl1=300` or `reltol=1e-3` (no fewer iterations); DC sweeps of the two
+low pins, four codes a sweep (107 s against 131 s for 32 codes at tt, but at ss_cold a
+sweep's first point in low gain failed gmin and source stepping and fell back to a
+transient operating point, 11 min and 3.8 GB). Kept: pins set by `alter` (no reset), the
+tester's readings by .ac in small signal, the per-code table at the tester's condition on
+the product's load, and a run that falls back to a transient operating point now fails
+(the trim benches' `_run`). Runs: `signoff sim signoff/pomna.toml spread --corner tt`,
+scratch decks of its corner run with `rusage`.
+
+**F52. The first stack loop let the current move 7 % over the DC resistance range.** With
+the common-gate pair at l = 2 um and its sinks copies of MNa at l = 1 um, the stack read
+3.27 / 3.04 mA at ind_kdc 0.25 / 1.0 (tt, code 8). Cause: the amplifier's gain, about 20
+(vb1 moved 38 mV for a 1.9 mV error), times M1's degenerated gm times the island
+resistor's 8.6 ohm gave a loop gain near 3. Fix: the pair at l = 4 um, the sinks from a
+diode of their own at l = 4 um, cascoded at vcn: 3.06 / 3.04 mA (0.6 %). Runs: op scratch,
+tt.
+
+**F53. The uncascoded NMOS mirror of the loop's reference read 8-14 % high.** MNs, with
+its drain near vdd, carried 54.2 uA against MNt's 48.8 uA at tt (53.5 / 49.4 at ss_hot,
+55.9 / 48.9 at ff_cold), more at the higher supply. Fix: both cascoded at vcn (a
+low-voltage cascode): within 1 %. Runs: op scratch at the four corners.
+
+**F54. M1 lost its margin at ff_cold with the inductors' full loss at DC.** With the loop
+in place and the s2 target of the reworked reference (a fixed current into rppd, no vdd),
+M1's vds - vdsat read 0.044 / 0.038 / 0.031 V at codes 0 / 8 / 15, ff_cold, ind_kdc 1.0,
+while ss_hot kept 0.054 V at code 8 with vb2 only 0.078 V under vdd. Cause: the target
+falls about 10 % at ff_cold (bcs rppd, -20 C), where the stack sits at 1.26 V and has
+room above it, and cannot rise at ss_hot. Fix: the target takes 0.17 vdd (Rtop from vdd to
+s2b), with 4 fixed units instead of 27: M1 at least 0.071 V at ff_cold, 0.054 V at
+ss_hot code 8, every corner and code with ind_kdc 0.25. Runs: op scratch at the four
+corners, ind_kdc 0.25 and 1.0, codes 0, 8, 15.
+
+**F55. The tester's 50 ohm channels hide the loads' spread.** Read on the tester's two
+50 ohm channels without de-embedding, the gain at code 8 sat 9.71 / 10.27 / 9.11 dB under
+the product's gain (squarer alone) at tt / ss / ff at 27 C and 1.2 V: the ss part read
+0.46 dB under tt on the tester but 0.10 dB over it in the product. Cause: the balun's
+output resistance is its 100 ohm rppd loads, which move with the resistor corner; the
+tester's 50 ohm in parallel hides two thirds of that. Fix: the tester also reads the
+output's reflection S22 and de-embeds, G = P_out - P_in + 3.01 dB + 20 log10 |2 / (1 -
+S22)| (pomna.trim): the reading then is the product's gain. Runs: trimcheck bench at the
+four corners (tester's load) against the ac bench (product's load).
+
+**F56. The transient tone reads 0.1 dB under the small-signal gain.** At the picked code
+the trim bench's -40 dBm tone read 0.092-0.101 dB under .ac at 4 GHz at the four corners
+(tone_minus_ac_db). Cause: gear integration's numerical damping at a 4 ps step (F49), not
+compression (the input compresses near -27 dBm). Kept as it is for the locked row's tone;
+the tester's readings, the per-code table and the spread bench use .ac, so that the pick
+does not carry the integrator's loss. Runs: `signoff sim signoff/pomna.toml trim`, the
+four corners.
+
+**F57. The first ceiling, code 9, was one code too high.** With the inductors' full loss
+at DC, ss_hot keeps M1's margin up to code 8 (spread bench, top_code_rdc_high = 8,
+ceiling_margin_codes = -1). Fix: CODE_CEILING = 8. Run: `signoff sim signoff/pomna.toml
+spread`, the four corners.
+
+**F58. R-6 and the spread's window, first attempt: the loop and the freed headroom as
+designed.** With the stack held by the loop and ind_kdc 0.3, the gain at code 8 from the
+tester's condition (27 C, 1.2 V) to the corner's own reads -0.73 dB at ss_hot, -0.74 dB
+at ss_cold and -0.24 dB at ff_cold (ac scratch: ss 28.80 dB at 27 C / 1.2 V, 28.07 at
+ss_hot, 28.06 at ss_cold; ff 28.75 and 28.51): the same ss loss as before the loop
+(F44, F45). Its parts at ss: -0.37 dB from 1.2 to 1.14 V (stack current -2.1 %: d1
+-0.10 dB, the common-source stage -0.09 dB, the balun -0.18 dB) and -0.32 dB from 27 to
+85 C; at tt, -0.49 dB at -20 C. With the tester's readings 0.3 dB high the ss part picks
+two codes under tt's nominal pick, and the spread's lowest trimmed gain lies 1.08 dB under
+tt's nominal (ss_hot). Runs: ac scratch at 27 C / 1.2 V and at each corner; spread bench.
+
+**F59. Second attempt: a supply feed-forward into the loop.** A resistor from vddl to vss
+draws vddl / R through the island resistor, so the loop lowers the stack by the same
+current: the stack then rises as vdd falls, spending the headroom that a spiral's lower
+resistance frees at ss. With 1 kOhm (R_ref narrowed to keep the current; ideal resistor,
+scratch): -0.14 dB at ss_hot, but -1.09 dB at ss_cold and -0.76 dB at ff_cold. Cause: the
+loop subtracts a current that does not follow temperature from one that rises 0.24 %/K,
+so the stack's own temperature slope steepens. Not kept. Runs: ac scratch, the six
+conditions above.
+
+**F60. Third attempt: the feed-forward through a diode, and cascoded feeds.** An NMOS
+diode (20 um / 1 um) in series with 750 ohm from vddl draws (vddl - vgs) / R, whose slope
+follows temperature like the reference: -0.39 dB at ss_hot, -0.88 dB at ss_cold, -0.64 dB
+at ff_cold; the tt supply slope fell from -0.31 / +0.27 to -0.19 / +0.15 dB at 1.14 /
+1.26 V, but the cold corners lost more than ss_hot gained. Cascoding the trimmed current's
+legs, the vbn feed and the s2 target's feed at vpc (their vsd held at the diode's) moved
+ss_hot to -0.69, ss_cold to -0.73 and ff_cold to -0.31 dB (tt -0.27 / +0.23 dB over
+supply): the stack's supply slope is not in the PMOS feeds. Not kept. What is left: the
+balun's share of the supply slope (its cascode gate vbc is held, so M5's and M7's vds
+fall with vdd) and the gain's fall at both ends of the temperature range, which no linear
+slope of the reference removes. Runs: ac scratch, the eight conditions above.
+
+**F61. One operating point at ss_cold failed every DC method.** In the spread bench's
+margin table with the inductors' full loss at DC, the operating point at code 0, high gain,
+ss_cold, failed dynamic gmin, true gmin and source stepping and fell back to a transient
+operating point (5 min, then the bench fails: a transient-op fallback is no answer);
+`.nodeset` on the reference's gates, `alterparam code=0` with a reset, and more gmin and
+source steps failed the same way. `.option rshunt=1e12` (1e-12 S from every node to
+ground) made it converge but slowed every operating point six to eight times (25-30 s at
+tt). Fix: `.option gmin=1e-10` in the trim benches' decks (ngspice's junction conductance,
+1e-12 S by default): dynamic gmin stepping completes (vb1 0.6720 V, d1 0.2754 V, rfin
+0.0219 V, the same within 10 uV as with rshunt) at the usual speed. Runs: scratch copies
+of the spread bench's ss_cold corner deck and of its tt deck.

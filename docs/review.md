@@ -1,11 +1,14 @@
 # Pomna's review table
 
 Each finding of the design review of the plan (DR-1 to DR-12, held on the plan by
-reading), of the second review of the plan and specification (case 1) and of the review of
-the first cut (R-1 to R-9), with the test or run in this project that answers it and its
-result. Each figure names its run and its netlist:
+reading), of the second review of the plan and specification (case 1), of the review of
+the first cut (R-1 to R-9) and of the review of the drawn core (R-10 to R-17), with the
+test or run in this project that answers it and its result. Each figure names its run and its netlist:
 
-- "extracted run": `make signoff` on 2026-12-21 (run R1 of the datasheet, section 10): `signoff run` on
+- "extracted run": `make signoff` on 2026-12-21 on the sources of commit 1e74f1d, the run of
+  record when the specification was built (before the inductor model, the stack's loop and
+  the tester's de-embedding of R-10 and R-11; the rows of the last part of this table cite
+  the later run R1 of the datasheet, section 10): `signoff run` on
   signoff/pomna.toml with lna_core, gain_switch and balun simulated from their extracted
   layouts (capacitance) and the lumped inductors re-attached outside the core, bias a
   schematic, at the four locked corners (tt 1.2 V 27 C, ss_hot 1.14 V 85 C, ss_cold
@@ -53,3 +56,21 @@ result. Each figure names its run and its netlist:
 | R-7 the reach counted codes that the headroom forbids | trimcheck prints top_code, the highest code below which every code keeps M1's and vb2's margins in both modes at the corner's own condition, and reach_margin_db against the tester gains of code 0 and of top_code (trim table); tests of top_code and the reach in tests/test_trimbench.py | top_code 15 / 7 / 13 / 15 at tt / ss_hot / ss_cold / ff_cold; reach margin at least 0.60 dB (ss) | met, extracted |
 | R-8 device probes do not survive extraction | every figure of the trim and trimcheck benches comes from node voltages (M1's vdsat from a bench-side copy of one M1 finger held at v(d1), v(vb1), v(rfin)); the trim bench prints the trimmed gain from tones alone, the margins and NF sit in the separate trimcheck bench; the balun's block bench reads its margins from bench-side copies too (failures F28) | both benches ran at every corner with the layout keys set (extracted run) | answered |
 | R-9 the model row cannot catch a circuit slip; a drawn block's schematic is no longer simulated | the gain-mode fault in the top's wiring, which stays a schematic: the gain switch's bias joined to vb1 instead of vb2 (tests/faults/gain_switch_on_vb1.patch, caught by gain_step); the model's own row model_nf_4g (the model's NF at 4 GHz at most 5.5 dB) with the fault that moves it: Ls entered as 0.59 nH for 5.9 nH in the top (tests/faults/ls_decimal_slip.patch); the row model_pick (the model's trim pick within one code of the whole IP's); the layout fault: the last M6 instance's gate strap left unjoined in layout/balun.py (tests/faults/balun_gate_unjoined.patch, caught by LVS) (extracted run, balun block run) | all three faults caught at every corner: the gain step reads 0.005-0.02 dB with the first; the model's NF reads 7.61-9.35 dB with the second (model_nf, model minus transistors, stays 0.005 dB: the slip moves both alike); a first candidate, a decimal slip in the bias block's branch A, read 4.92 dB at ff_cold and was not kept (F50) | answered |
+
+## Review of the drawn core
+
+Figures from R1 of the datasheet (section 10) unless a row names another run: the spread
+bench's cases are the inductors' DC resistance at 0.25 and 1.0 of their 4 GHz loss, all
+three inductors at -5 % and +5 %, and the tester's readings 0.3 dB low and high, each
+trimmed by the procedure at 27 C / 1.2 V and run at the corner's own condition.
+
+| Finding | Test or run that answers it | Result | Status |
+|---|---|---|---|
+| R-10 the trim reads a power that no tester can read, aims at one absolute number and has no ceiling | The tester's port, load and de-embedding stated (the datasheet, section 5, the tester's table) and put in the trim benches as they are (two 50 ohm channels behind DC blocks on outp and outn; S22 from a 1 A differential injection); the procedure de-embeds each reading, G = P_out - P_in + 3.01 dB + 20 log10 \|2 / (1 - S22)\|; the target 27.85 dB is the typical part's gain read so; the pick is clamped at code 8 (CODE_CEILING) and a target more than 1 dB out of reach fails (pomna/trim.py). Tests: de-embedding known answers, a +-0.5 dB fixture offset moves the pick by two codes at 0.25 dB a code, +-10 dB fails with a clear error, no offset from -10 to +10 dB gives a code above the ceiling (tests/test_trim.py); the rows trim_ceiling (trimcheck) and spread_ceiling (spread: the margins at every code with the full loss at DC) | S22 -8.8 dB at tt, -7.9 at ss, -10.1 at ff: a de-embedding of 9.70 / 10.27 / 9.09 dB; every corner picks code 4; the highest safe code with the full loss at DC is 8 at ss_hot (15 elsewhere), the ceiling's margin 0 codes; at the nominal resistance every corner keeps all 16 codes | answered, extracted |
+| R-11 the bias copies the stand-in inductors' DC resistance | ip/inductor.sp: Q = 10 and the inductance at 4 GHz at any DC resistance (tests/test_inductor.py: from the model's own impedance at kdc 0.25, 0.3, 0.5, 1.0); vb1 from a loop that holds the island resistor's drop (the stack current) at 47.4 copies of it carrying the trimmed current (ip/bias.sp, branch A); the spread bench's row spread_istack and its NF, S11 and M1 rows at each case's pick; the TopMetal2 spiral estimate and the inductors' table (the datasheet, section 3.1) | stack current at code 8 moves 0.53-0.63 % between kdc 0.25 and 1.0 at the four corners (limit 5 %); NF at most 4.43 dB (ss_hot), S11 at most -8.54 dB (ss_hot), M1's margin at least 0.066 V (ss_hot) over every case's pick; spiral estimates 0.25-0.35 of the 4 GHz loss, the locked rows at 0.3 | met, extracted |
+| R-12 the room-temperature trim over-corrects process | the de-embedded reading sees the loads' spread that the 50 ohm channels hid (failures F55): on the tester the ss part now reads 0.12 dB over tt and ff 0.04 dB over, and all three pick code 4; the spread bench runs the readings 0.3 dB low and high, and every case at its own pick; the goals spread_window_above_db and spread_window_below_db | window of the locked rows 0.00 dB above and 0.67 dB under tt (limit 1.0); over the spread's cases 0.47 dB above and 1.18 dB under tt's nominal (ss_cold with the readings 0.3 dB high: code 2); at one code the ss corners read 0.72 / 0.78 dB under their tester reading (R-6); three attempts at the hold recorded (failures F58-F60) | window met; the spread's lower side open, in signoff/pending with its best figure |
+| R-13 a resistor outside the specification's device list | R1 and R2 of the vbc multiplier are rppd (16.2 and 25.0 kOhm, 0.5 um wide) at 24 uA, four times the former divider current, in ip/bias.sp and in the balun's block bench; the README's device list | no rhigh in ip/ or benches/; vbc 1.01 V at tt as before (op bench) | answered |
+| R-14 capacitance-only extraction and ideal wires round the core | not answered by this landing: the whole macro drawn and extracted with resistance is later work | | open |
+| R-15 the bias network sets a wake-up of about 0.2 us | not answered by this landing: the power modes are later work; the stack's loop adds a node that a standby must hold (vb1's 2 pF with the loop's 2.6 uA sinks slews about 1.3 V/us) | | open |
+| R-16 the model's input compression reads optimistic | R16_PLACEHOLDER | | |
+| R-17 the balun's imbalance leaves little for mismatch | not answered by this landing: the balun's re-centring comes with the outputs' levelling (later work) | | open |
