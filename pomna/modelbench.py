@@ -1,7 +1,14 @@
 """The model bench: the blocks' runs that give pomna.model its parameters, the cascade,
 the whole IP's figures beside it, and the trim procedure run on the model.
 
-    python3 -m pomna.modelbench        bench `model` (a command bench, once per corner)
+    python3 -m pomna.modelbench          bench `model`: every run and figure below, once a
+                                         corner
+    python3 -m pomna.modelbench nf       bench `modelnf`: the runs that the model's noise
+                                         figure needs, no transient and no trim (row
+                                         model_nf_4g; the Ls fault reruns it alone)
+    python3 -m pomna.modelbench check    bench `ip1dbcheck` (make ip1db-check; no row): the
+                                         model's compression runs and one stepped transient
+                                         of the whole IP with the same steps (R-16)
 
 signoff runs it in $SIGNOFF_DIR with the corner's models, temperature and supply in
 $SIGNOFF_HEADER and the blocks (extracted where drawn) in $SIGNOFF_NETLIST. The block
@@ -15,30 +22,49 @@ Runs, each one ngspice run at 4 GHz (a single frequency: the model's figures are
 band's centre):
   pad      the 50 ohm source and the pad alone, open at the pad's output: .noise, .ac, and
            its Thevenin impedance by a 1 A probe
-  core     the pad's Thevenin source into rfin, open at out: .noise (code 8, high gain),
-           .ac and Z at every code in high gain and at code 8 in low gain
+  core     the pad's Thevenin source into rfin, open at out: .noise (code 8, high gain);
+           then, in a run of its own, the Thevenin gain and impedance at out and the input
+           impedance at rfin, from one S-parameter analysis (.sp) at every code in high
+           gain and at code 8 in low gain
   balun    the core's Thevenin source (code 8, high gain) into bin, the squarer as load:
            .noise, .ac (A_bal, Z_in, outp / outn)
-  ip       the whole IP (benches/harness.sp): .noise and the operating point at code 8,
-           .ac at every code and at code 8 in low gain
+  ip       the whole IP (benches/harness.sp): .noise and the operating point at code 8;
+           then, in a run of its own, .ac at every code and at code 8 in low gain
   the same pad, core (tester codes), balun and ip .ac runs at the tester's condition
            (27 C, 1.2 V, the corner's process)
   tran_pad, tran_core, tran_balun
-           one stepped-amplitude 4 GHz transient a block (9 steps, 3 dB apart), its
-           source the one of its .ac run, its load the next stage's small-signal input
-           impedance (the pad on the core's, the core on the balun's) or, for the balun,
-           the squarer's pair itself, after an .ac at the same point for the block's
-           small-signal gain; the pad's run holds the pad alone
+           one stepped-amplitude 4 GHz transient a block (R-16), its source the one of its
+           .ac run, its load the next stage's small-signal input impedance (the pad on the
+           core's, the core on the balun's) or, for the balun, the squarer's pair itself;
+           the pad's run holds the pad alone. The core and the balun step through the
+           levels PLAN at the IP's input, referred to their own input through the
+           small-signal gains before them, the core with PLAN's timing and the balun, whose
+           compression does not drift, with shorter steps; the pad, linear there, steps
+           through PAD_PLAN up to its own compression. Each curve is taken
+           against its own first step, which must lie within 0.2 dB of the block's AC gain
+  tran_ip  (check only) the whole IP on its pad, stepped through PLAN with PLAN's
+           timing: its own curve and 1 dB point, against the model's
 
-Figures: nf_db (the model's NF at 4 GHz, code 8, high gain), ip_nf_db (the whole IP's),
-nf_error_db = nf_db - ip_nf_db (locked row model_nf); ip1db_dbm (row ip1db) and each
-block's part; the blocks' noise figures and available gains; gain_db, gain_lg_db and
-step_db of the model and the whole IP; imbalance_db and imbalance_deg; gain_cN_db (model)
-and ip_gain_cN_db (whole IP .ac) at every code, corner's own condition; the trim on the
-model: gain_tester_lo_db / _hi_db, code, gain_trimmed_db; the same procedure on the whole
-IP's .ac readings: ip_code; pick_error_codes = code - ip_code; gain_error_max_db, the
-model's largest gain error over the codes; the whole IP's DC levels vdc_outp_v,
-vdc_outn_v, vdc_rfin_v and its supply current idd_ma (code 8, high gain, no signal).
+The runs without .noise use the KLU solver (KLU breaks .noise); every run of the IP skips the
+first direct Newton try of its operating points (option noopiter: from cold it fails on
+this circuit after 100 iterations, and gmin stepping follows); the pad's runs keep it (the
+pad alone has a node that is open at DC, and gmin stepping fails on it). The transients integrate by the
+trapezoidal rule with at most 8 ps a step (TRAN_METHOD, TRAN_MAX_STEP).
+
+Figures (bench model): nf_db (the model's NF at 4 GHz, code 8, high gain), ip_nf_db (the
+whole IP's), nf_error_db = nf_db - ip_nf_db (locked row model_nf); ip1db_dbm (row ip1db),
+the chain's phase change there ip1db_ampm_deg, each block's own 1 dB point referred to the
+input and the older 1/P sum of them, ip1db_sum_dbm; the blocks' noise figures and available
+gains; gain_db, gain_lg_db and step_db of the model and the whole IP; imbalance_db and
+imbalance_deg; gain_cN_db (model) and ip_gain_cN_db (whole IP .ac) at every code, corner's
+own condition; the trim on the model: gain_tester_lo_db / _hi_db, code, gain_trimmed_db;
+the same procedure on the whole IP's .ac readings: ip_code; pick_error_codes = code -
+ip_code; gain_error_max_db, the model's largest gain error over the codes; the whole IP's
+DC levels vdc_outp_v, vdc_outn_v, vdc_rfin_v and its supply current idd_ma (code 8, high
+gain, no signal). Bench modelnf prints the same nf_db and the blocks' noise figures and
+available gains, from the same pad, core and balun runs.
+Bench ip1dbcheck prints ip1db_dbm and its parts (the model's), ip_ip1db_dbm (the whole
+IP's), ip1db_error_db = ip1db_dbm - ip_ip1db_dbm, and both phase changes.
 Codes and modes are set by `alter` on the pins' sources (no reset: each operating point
 starts from the last).
 
@@ -67,18 +93,38 @@ TOP_PORTS = "rfin outp outn hg t3 t2 t1 t0 vdd vss"
 SPLIT_PORTS = "rfin out bin outp outn hg t3 t2 t1 t0 vdd vss"
 NOMINAL = 8
 DC_BLOCK_F = 1e-9            # in series with an inductive Thevenin source, as the pad's
+R_PORT = 50.0                # the reference of the S-parameter port on the core's out
 
-# the stepped transients: 9 steps 3 dB apart (24 dB), the first 12 cycles long (it starts
-# from rest), the rest 8; each step's gain from its last 3 cycles, after 5 cycles in which
-# the tanks (loaded Q about 3, a time constant of about a cycle) settle; the output
-# amplitude that the block's AC gain would give at the last step (TOP_V, volts peak) lies
-# well past where each block clips (pad: the ESD diodes; core: M1's input and M2's drain;
-# balun: its loads), so that the steps bracket the 1 dB point at every corner
-STEPS = 9
-STEP_DB = 3.0
-FIRST_CYCLES, STEP_CYCLES, MEASURE_CYCLES = 12, 8, 3
-TOP_V = {"pad": 2.0, "core": 0.8, "balun": 1.6}
-TRAN_MAX_STEP = 4e-12        # as the tone bench: at 12 ps gear damps the tanks by 0.3 dB (F49)
+# the stepped transients (R-16): each step is (level, cycles), the level in dBm of the
+# source's available power at the IP's input; each step's gain comes from its last
+# MEASURE_CYCLES cycles. The tanks (loaded Q about 3) settle in about a cycle, but the
+# core's compression also deepens while a tone stays on, by about 0.1 dB at -30 dBm with a
+# time constant of about 9 cycles (bias networks that self-bias), so that a reading
+# follows the steps' timing: the steps are long enough for that to settle (24 cycles after
+# the jump from the reference, 14 for each 2 dB after it), and the core steps through the
+# same plan, referred to its input, as the whole IP does in its check (bench ip1dbcheck).
+# The first step, 13 dB or more under the chain's 1 dB point, is the small-signal
+# reference (the tone starts from rest); the last lies past each block's own 1 dB point
+# at every corner (-22 to -25 dBm).
+PLAN = ((-40.0, 10), (-31.0, 24), (-29.0, 14), (-27.0, 14), (-25.0, 14), (-23.0, 14),
+        (-21.0, 14))
+# the balun's compression does not drift while the tone stays on (its curve through PLAN
+# with 6-cycle steps lies within 0.006 dB of the one with PLAN's timing up to -25 dBm and
+# within 0.014 dB at -21 dBm, tt): it steps through PLAN's levels, 6 cycles a step
+BALUN_STEP_CYCLES = 6
+# the pad alone: linear far past the chain's levels; its ESD diodes compress near +14 dBm
+PAD_PLAN = ((-10.0, 10), (0.0, 6), (4.0, 6), (8.0, 6), (11.0, 6), (14.0, 6), (17.0, 6),
+            (20.0, 6))
+MEASURE_CYCLES = 2
+# trapezoidal integration at 8 ps a step at most. Gear damps the core's tanks by an amount
+# that follows the level (at 8 ps 0.13 dB at small signal and 0.05 dB at the core's 1 dB
+# point, so that no first-step reference takes it out; F49 took 4 ps for it); trap at 8
+# ps leaves the core's curve within 0.009 dB of gear's at 4 ps, in 40% fewer time points
+TRAN_METHOD = "trap"
+TRAN_MAX_STEP = 8e-12
+KLU = "* the KLU solver: the same solution as Sparse, in fewer seconds (not for .noise)\n" \
+      ".option klu\n"
+COLD_OP = "option noopiter\n"
 
 
 def _top_split(text: str) -> str:
@@ -127,18 +173,21 @@ def _deck(folder: Path, title: str, cond: Cond, body: str, control: str,
     return deck_text(title, cond.tester, parts[ip], body, control)
 
 
+def _reactance(a: str, b: str, x: float, name: str) -> str:
+    """Reactance x at 4 GHz from node a to node b: a capacitor (x < 0), or an inductor and
+    a 1 nF DC block (x >= 0)."""
+    if x < 0.0:
+        return f"c{name} {a} {b} {-1.0 / (W * x)!r}\n"
+    return (f"l{name} {a} {name}_b {(x + 1.0 / (W * DC_BLOCK_F)) / W!r}\n"
+            f"c{name}b {name}_b {b} {DC_BLOCK_F!r}\n")
+
+
 def _series(a: str, b: str, z: complex, name: str) -> str:
-    """Impedance z at 4 GHz from node a to node b: a resistor, then a capacitor, or an
-    inductor and a 1 nF DC block, for Im z. The resistor is r<name>."""
+    """Impedance z at 4 GHz from node a to node b: a resistor r<name>, then Im z
+    (_reactance) from its inner node <name>_a."""
     if not z.real > 0.0:
         raise MeasureError(f"{name}: an impedance with Re Z > 0 is needed, got {z:.4g} ohm")
-    lines = [f"r{name} {a} {name}_a {z.real!r}"]
-    if z.imag < 0.0:
-        lines.append(f"c{name} {name}_a {b} {-1.0 / (W * z.imag)!r}")
-    else:
-        lines.append(f"l{name} {name}_a {name}_b {(z.imag + 1.0 / (W * DC_BLOCK_F)) / W!r}")
-        lines.append(f"c{name}b {name}_b {b} {DC_BLOCK_F!r}")
-    return "\n".join(lines) + "\n"
+    return f"r{name} {a} {name}_a {z.real!r}\n" + _reactance(f"{name}_a", b, z.imag, name)
 
 
 def _thevenin(emf: str, node: str, z: complex) -> str:
@@ -201,63 +250,94 @@ def run_pad(folder: Path, cond: Cond) -> dict:
     return res
 
 
-def run_core(folder: Path, cond: Cond, z_pad: complex, cases) -> dict:
-    """The pad's Thevenin source into rfin, open at out: noise at code 8, then .ac and the
-    probe at each (code, hg). Also the core's input impedance at rfin at each case."""
-    body = ("* the pad's Thevenin source into rfin, open at out; the 1 A probe on out\n"
-            "vs vs 0 dc 0 ac 1\n" + _thevenin("vs", "vin", z_pad)
-            + "vjin vin rfin dc 0\nizp 0 out dc 0 ac 0\n" + BIN_DC)
+def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> dict:
+    """The pad's Thevenin source into rfin, open at out: noise at code 8 (if asked); then,
+    in a run of its own (KLU), one S-parameter analysis at each (code, hg), port 1 the
+    Thevenin source (its resistance the port's reference R, its reactance jX in series
+    outside), port 2 on out behind a 1 nF DC block. From the two-port's Z-parameters,
+    port 2 open:
+
+        H_core = Z21 / (Z11 + R),  Z_core = Z22 - Z12 Z21 / (Z11 + R) - 1 / (j w 1 nF),
+        the core's input impedance at rfin Z11 - jX
+
+    (one operating point a case, where an .ac and a probe's .ac took two)."""
+    body = ("* the pad's Thevenin source into rfin, open at out\n"
+            "vs vs 0 dc 0 ac 1\n" + _thevenin("vs", "vin", z_pad) + "vjin vin rfin dc 0\n"
+            + BIN_DC)
     case = f"core{cond.tag}"
-    control = "" if cond.tester else _pins(NOMINAL, 1, cond.vdd) + _noise(case, "out")
+    if noise:
+        control = COLD_OP + _pins(NOMINAL, 1, cond.vdd) + _noise(case, "out")
+        _run(folder, f"{case}_noise", _deck(folder, "model: core block, noise", cond, body,
+                                            control))
+    body = ("* port 1: the pad's Thevenin source into rfin; port 2 on out behind a DC block\n"
+            f"vs src_a 0 dc 0 portnum 1 z0 {z_pad.real!r}\n"
+            + _reactance("src_a", "vin", z_pad.imag, "src") + "vjin vin rfin dc 0\n"
+            f"vpz pz 0 dc 0 portnum 2 z0 {R_PORT!r}\ncpz pz out {DC_BLOCK_F!r}\n" + BIN_DC)
+    control = COLD_OP
     for code, hg in cases:
-        control += _pins(code, hg, cond.vdd) + _ac_z(f"{case}_{hg}_{code}", "out")
-    _run(folder, case, _deck(folder, "model: core block", cond, body, control))
+        control += (_pins(code, hg, cond.vdd) + f"sp lin 1 {F_HZ!r} {F_HZ!r}\n"
+                    f"write {case}_{hg}_{code}_sp.raw z_1_1 z_1_2 z_2_1 z_2_2\n")
+    _run(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
     res = {"core": {}, "z_in": {}}
+    r, x_src = z_pad.real, 1j * z_pad.imag
     for code, hg in cases:
-        r = _ac(folder, f"{case}_{hg}_{code}")
-        res["core"][(code, hg)] = model.Core(r["vo_"] / r["vs_"], r["z"])
-        res["z_in"][(code, hg)] = r["vi_"] / ((r["vs_"] - r["va_"]) / z_pad.real)
-    if not cond.tester:
+        p = read_plot(folder / f"{case}_{hg}_{code}_sp.raw", "SP Analysis")
+        z11, z12, z21, z22 = (complex(p.vec(f"z_{i}_{j}")[0]) for i, j in
+                              ((1, 1), (1, 2), (2, 1), (2, 2)))
+        z_out = z22 - z12 * z21 / (z11 + r) - 1.0 / (1j * W * DC_BLOCK_F)
+        res["core"][(code, hg)] = model.Core(z21 / (z11 + r), z_out)
+        res["z_in"][(code, hg)] = z11 - x_src
+    if noise:
         res["f"] = _block_f(folder, case, cond)
     return res
 
 
-def run_balun(folder: Path, cond: Cond, z_core: complex) -> dict:
+def run_balun(folder: Path, cond: Cond, z_core: complex, noise: bool, ac: bool = True) -> dict:
     """The core's Thevenin source into bin, the squarer's input pair on outp/outn."""
     body = ("* the core's Thevenin source into bin; the squarer's input pair on outp/outn\n"
             "vs vs 0 dc 0 ac 1\n" + _thevenin("vs", "vin", z_core)
             + "vjin vin bin dc 0\n" + BIN_DC)
     case = f"balun{cond.tag}"
-    control = "" if cond.tester else _noise(case, "outp,outn")
-    control += (f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\nlet va_ = v(src_a)\n"
-                f"let vi_ = v(vin)\nlet vp_ = v(outp)\nlet vn_ = v(outn)\n"
-                f"write {case}_ac.raw vs_ va_ vi_ vp_ vn_\n")
-    _run(folder, case, _deck(folder, "model: balun block", cond, body, control))
-    p = read_plot(folder / f"{case}_ac.raw", "AC Analysis")
-    v = {k: complex(p.vec(k)[0]) for k in ("vs_", "va_", "vi_", "vp_", "vn_")}
-    i_in = (v["vs_"] - v["va_"]) / z_core.real          # the current through rsrc
-    res = {"balun": model.Balun(a=(v["vp_"] - v["vn_"]) / v["vi_"], z_in=v["vi_"] / i_in,
-                                ratio=v["vp_"] / v["vn_"]),
-           "h_th": (v["vp_"] - v["vn_"]) / v["vs_"]}
-    if not cond.tester:
+    control = COLD_OP + (_noise(case, "outp,outn") if noise else "")
+    if ac:
+        control += (f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\nlet va_ = v(src_a)\n"
+                    f"let vi_ = v(vin)\nlet vp_ = v(outp)\nlet vn_ = v(outn)\n"
+                    f"write {case}_ac.raw vs_ va_ vi_ vp_ vn_\n")
+    _run(folder, case, _deck(folder, "model: balun block", cond,
+                             ("" if noise else KLU) + body, control))
+    res = {}
+    if ac:
+        p = read_plot(folder / f"{case}_ac.raw", "AC Analysis")
+        v = {k: complex(p.vec(k)[0]) for k in ("vs_", "va_", "vi_", "vp_", "vn_")}
+        i_in = (v["vs_"] - v["va_"]) / z_core.real          # the current through rsrc
+        res["balun"] = model.Balun(a=(v["vp_"] - v["vn_"]) / v["vi_"], z_in=v["vi_"] / i_in,
+                                   ratio=v["vp_"] / v["vn_"])
+        res["h_th"] = (v["vp_"] - v["vn_"]) / v["vs_"]
+    if noise:
         res["f"] = _block_f(folder, case, cond)
     return res
 
 
 def run_ip(folder: Path, cond: Cond, cases) -> dict:
-    """The whole IP on its pad: .noise at code 8 (corner's condition), .ac at each case."""
+    """The whole IP on its pad: .noise and the operating point at code 8 (corner's
+    condition), then, in a run of its own (KLU), .ac at each case."""
     body = "vs vs 0 dc 0 ac 1\nrsrc vs port 50\n"
     case = f"ip{cond.tag}"
-    control = "" if cond.tester else (f"alterparam hg=1\nalterparam code={NOMINAL}\nreset\n"
-                                      + _noise(case, "outp,outn")
-                                      + f"op\nlet outp_ = v(outp)\nlet outn_ = v(outn)\n"
-                                      f"let rfin_ = v(rfin)\nlet idd_ = -i(vsup)\n"
-                                      f"write {case}_op.raw outp_ outn_ rfin_ idd_\n")
+    if not cond.tester:
+        control = (COLD_OP + f"alterparam hg=1\nalterparam code={NOMINAL}\nreset\n"
+                   + _noise(case, "outp,outn")
+                   + f"op\nlet outp_ = v(outp)\nlet outn_ = v(outn)\n"
+                   f"let rfin_ = v(rfin)\nlet idd_ = -i(vsup)\n"
+                   f"write {case}_op.raw outp_ outn_ rfin_ idd_\n")
+        _run(folder, f"{case}_noise", _deck(folder, "model: the whole IP, noise", cond, body,
+                                            control, ip="whole"))
+    control = COLD_OP
     for code, hg in cases:
         control += (_pins(code, hg, cond.vdd) + f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\n"
                     f"let vp_ = v(outp)\nlet vn_ = v(outn)\nwrite {case}_{hg}_{code}.raw "
                     f"vs_ vp_ vn_\n")
-    _run(folder, case, _deck(folder, "model: the whole IP", cond, body, control, ip="whole"))
+    _run(folder, case, _deck(folder, "model: the whole IP", cond, KLU + body, control,
+                             ip="whole"))
     gains = {}
     for code, hg in cases:
         p = read_plot(folder / f"{case}_{hg}_{code}.raw", "AC Analysis")
@@ -272,58 +352,80 @@ def run_ip(folder: Path, cond: Cond, cases) -> dict:
     return res
 
 
-def _step_times() -> list[float]:
-    """End time of each step."""
+def step_times(cycles) -> list[float]:
+    """End time of each step, the steps `cycles` long (the tone starts from rest)."""
+    if len(cycles) < 1 or any(c < MEASURE_CYCLES + 1 for c in cycles):
+        raise MeasureError(f"each step needs at least {MEASURE_CYCLES + 1} cycles: {cycles}")
     period, ends, t = 1.0 / F_HZ, [], 0.0
-    for k in range(STEPS):
-        t += (FIRST_CYCLES if k == 0 else STEP_CYCLES) * period
+    for c in cycles:
+        t += c * period
         ends.append(t)
     return ends
 
 
-def _stepped_source(emf_node: str, amplitudes) -> str:
+def stepped_source(emf_node: str, amplitudes, cycles) -> str:
     """Series sine sources, each starting at a step's start in phase with the others, so
-    that the EMF's amplitude steps through `amplitudes`; the first also carries ac 1."""
-    ends, lines, lower = _step_times(), [], "0"
+    that the EMF's amplitude steps through `amplitudes`, each step `cycles` long; the
+    first also carries ac 1."""
+    if len(amplitudes) != len(cycles):
+        raise MeasureError("one length a step")
+    ends, lines, lower = step_times(cycles), [], "0"
     for k, a in enumerate(amplitudes):
         step = a - (amplitudes[k - 1] if k else 0.0)
         start = ends[k - 1] if k else 0.0
-        upper = emf_node if k == STEPS - 1 else f"st{k}"
+        upper = emf_node if k == len(amplitudes) - 1 else f"st{k}"
         ac = " ac 1" if k == 0 else ""
         lines.append(f"vst{k} {upper} {lower} dc 0{ac} sin(0 {step!r} {F_HZ!r} {start!r} 0 0)")
         lower = upper
     return "\n".join(lines) + "\n"
 
 
-def run_tran(folder: Path, block: str, small_gain: float, body_rest: str, out: str,
-             incident: bool, ip: str) -> float:
-    """One stepped transient; returns the block's input amplitude at 1 dB compression
-    (the incident wave's for the pad, the Thevenin EMF's otherwise)."""
-    scale = 0.5 if incident else 1.0                  # input amplitude per volt of EMF
-    top_in = TOP_V[block] / small_gain                # input amplitude at the last step
-    inputs = [top_in * 10.0 ** (-STEP_DB * (STEPS - 1 - k) / 20.0) for k in range(STEPS)]
-    body = _stepped_source("vs", [a / scale for a in inputs]) + body_rest
-    save = " ".join(f"v({n})" for n in ["vs"] + out.split(","))
-    control = (f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\nlet vo_ = v({out})\n"
-               f"write tran_{block}_ac.raw vs_ vo_\nsave {save}\n"
-               f"tran 1p {_step_times()[-1]!r} 0 {TRAN_MAX_STEP!r}\nlet vs_ = v(vs)\n"
-               f"let vo_ = v({out})\nwrite tran_{block}.raw vs_ vo_\n")
-    _run(folder, f"tran_{block}", _deck(folder, f"model: {block} compression",
-                                        Cond(False), body, control, ip=ip))
-    pa = read_plot(folder / f"tran_{block}_ac.raw", "AC Analysis")
-    ac_gain = float(rf.db20(pa.vec("vo_")[0] / (scale * pa.vec("vs_")[0])))
-    pt = read_plot(folder / f"tran_{block}.raw", "Transient Analysis")
-    time, vs, vo = (np.real(pt.vec(n)) for n in ("time", "vs_", "vo_"))
+def step_gains(time, v_in, v_out, cycles, scale: float) -> tuple[list, list]:
+    """Each step's input amplitude (scale times the source's tone) and complex gain, from
+    the step's last MEASURE_CYCLES cycles."""
+    time, v_in, v_out = (np.real(np.asarray(x)).astype(float) for x in (time, v_in, v_out))
     period, levels, gains = 1.0 / F_HZ, [], []
-    for end in _step_times():
+    for end in step_times(cycles):
         keep = (time >= end - (MEASURE_CYCLES + 2.5) * period) & (time <= end + 1e-15)
-        x_in = rf.tone_phasor(time[keep], vs[keep], F_HZ, MEASURE_CYCLES)
-        x_out = rf.tone_phasor(time[keep], vo[keep], F_HZ, MEASURE_CYCLES)
+        x_in = rf.tone_phasor(time[keep], v_in[keep], F_HZ, MEASURE_CYCLES)
+        x_out = rf.tone_phasor(time[keep], v_out[keep], F_HZ, MEASURE_CYCLES)
+        if x_in == 0:
+            raise MeasureError("a step's source tone is zero")
         levels.append(scale * abs(x_in))
-        gains.append(float(rf.db20(x_out / (scale * x_in))))
-    (folder / f"tran_{block}_steps.txt").write_text(
-        "".join(f"{a!r} {g!r}\n" for a, g in zip(levels, gains)) + f"ac {ac_gain!r}\n")
-    return model.compression_amplitude(levels, gains, ac_gain)
+        gains.append(x_out / (scale * x_in))
+    return levels, gains
+
+
+def _tran_control(name: str, cycles, out: str, cold_op: str) -> str:
+    save = " ".join(f"v({n})" for n in ["vs"] + out.split(","))
+    return (f"{cold_op}save {save}\ntran 1p {step_times(cycles)[-1]!r} 0 {TRAN_MAX_STEP!r}\n"
+            f"let vs_ = v(vs)\nlet vo_ = v({out})\nwrite {name}.raw vs_ vo_\n")
+
+
+TRAN_OPTIONS = (f"* the transient's integration (see TRAN_METHOD)\n.option method={TRAN_METHOD}\n"
+                + KLU)
+
+
+def run_tran(folder: Path, block: str, small_gain: float, steps, body_rest: str, out: str,
+             incident: bool, ip: str) -> model.Curve:
+    """One stepped transient through `steps`, (input amplitude, cycles) each: the incident
+    wave's amplitude for the pad and the whole IP, the Thevenin EMF's otherwise. Returns
+    the block's curve, whose first step must lie within 0.2 dB of small_gain (its AC gain)."""
+    scale = 0.5 if incident else 1.0                  # input amplitude per volt of EMF
+    amplitudes, cycles = [a / scale for a, _ in steps], [c for _, c in steps]
+    body = TRAN_OPTIONS + stepped_source("vs", amplitudes, cycles) + body_rest
+    name = f"tran_{block}"
+    _run(folder, name, _deck(folder, f"model: {block} compression", Cond(False), body,
+                             _tran_control(name, cycles, out, "" if ip == "pad" else COLD_OP),
+                             ip=ip))
+    pt = read_plot(folder / f"{name}.raw", "Transient Analysis")
+    levels, gains = step_gains(pt.vec("time"), pt.vec("vs_"), pt.vec("vo_"), cycles, scale)
+    (folder / f"{name}_steps.txt").write_text(
+        "".join(f"{a!r} {g.real!r} {g.imag!r}\n" for a, g in zip(levels, gains))
+        + f"ac {small_gain!r}\n")
+    curve = model.Curve(levels, gains)
+    curve.check_small_signal(float(rf.db20(small_gain)))
+    return curve
 
 
 def _load(node: str, z: complex, name: str) -> str:
@@ -331,67 +433,137 @@ def _load(node: str, z: complex, name: str) -> str:
     return _series(node, "0", z, name)
 
 
-def bench(folder: Path) -> dict:
-    (folder / "pomna_blocks.sp").write_text(_top_split(TOP.read_text()))
-    lo, hi = sorted(trim.TESTER_CODES)
-    corner_cases = [(c, 1) for c in trim.CODES] + [(NOMINAL, 0)]
-    tester_cases = [(lo, 1), (hi, 1)]
+def plan(steps, gain: float) -> list[tuple[float, int]]:
+    """(input amplitude, cycles) of each step of a plan, for a block whose input lies
+    behind this small-signal gain from the incident wave at the IP's input."""
+    return [(gain * model.dbm_amplitude(p), c) for p, c in steps]
 
-    # the corner's own condition
-    cond = Cond(False)
-    pad = run_pad(folder, cond)
-    core = run_core(folder, cond, pad["z"], corner_cases)
-    z_core = core["core"][(NOMINAL, 1)].z_out
-    bal = run_balun(folder, cond, z_core)
-    chain = model.Chain(pad["h"], pad["z"], core["core"], bal["balun"])
-    ip = run_ip(folder, cond, corner_cases)
 
-    # the tester's condition
-    tcond = Cond(True)
-    pad_t = run_pad(folder, tcond)
-    core_t = run_core(folder, tcond, pad_t["z"], tester_cases)
-    bal_t = run_balun(folder, tcond, core_t["core"][(lo, 1)].z_out)
-    chain_t = model.Chain(pad_t["h"], pad_t["z"], core_t["core"], bal_t["balun"])
-    ip_t = run_ip(folder, tcond, tester_cases)
-
-    # compression: one stepped transient a block, its load the next stage's small-signal
-    # input impedance (the squarer's pair itself for the balun)
+def compression(folder: Path, chain: model.Chain, pad: dict, core: dict, bal: dict) -> dict:
+    """The three blocks' stepped transients and the cascade of their curves."""
     z_in_core = core["z_in"][(NOMINAL, 1)]
     g_pad = abs(chain.h_pad * z_in_core / (z_in_core + pad["z"]))
-    v_pad = run_tran(folder, "pad", g_pad,
+    c_pad = run_tran(folder, "pad", g_pad, plan(PAD_PLAN, 1.0),
                      _series("vs", "port", complex(model.R_SOURCE, 0.0), "src")
                      + "xpad port rfin vdd 0 rf_pad\n" + _load("rfin", z_in_core, "ld")
                      + "rfdc rfin 0 1meg\n", "rfin", incident=True, ip="pad")
     c8 = chain.core[(NOMINAL, 1)]
     z_in_bal = chain.balun.z_in
-    v_core = run_tran(folder, "core", abs(c8.h * z_in_bal / (z_in_bal + c8.z_out)),
+    h_pad = abs(chain.h_pad)
+    c_core = run_tran(folder, "core", abs(c8.h * z_in_bal / (z_in_bal + c8.z_out)),
+                      plan(PLAN, h_pad),
                       _thevenin("vs", "rfin", pad["z"]) + _load("out", z_in_bal, "ld")
                       + BIN_DC, "out", incident=False, ip="blocks")
-    v_bal = run_tran(folder, "balun", abs(bal["h_th"]),
-                     _thevenin("vs", "bin", z_core) + BIN_DC, "outp,outn", incident=False,
+    balun_plan = [(p, c if k == 0 else BALUN_STEP_CYCLES) for k, (p, c) in enumerate(PLAN)]
+    c_bal = run_tran(folder, "balun", abs(bal["h_th"]), plan(balun_plan, h_pad * abs(c8.h)),
+                     _thevenin("vs", "bin", c8.z_out) + BIN_DC, "outp,outn", incident=False,
                      ip="blocks")
-
-    f_pad, f_core, f_bal = pad["f"], core["f"], bal["f"]
-    nf = model.noise_figure_db(chain, f_pad, f_core, f_bal)
-    g_av_pad, g_av_core = chain.available_gains()
-    p1db, parts = model.ip1db_dbm(chain, v_pad, v_core, v_bal)
-    imb_db, imb_deg = chain.imbalance()
-    m_pick = model.tester_pick(chain_t.gain_db(lo), chain_t.gain_db(hi))
-    ip_pick = model.tester_pick(ip_t["gain"][(lo, 1)], ip_t["gain"][(hi, 1)])
-
-    figures = {
-        "nf_error_db": nf - ip["nf_db"],
-        "nf_db": nf,
-        "ip_nf_db": ip["nf_db"],
+    p1db, ampm, parts = model.ip1db_dbm(chain, c_pad, c_core, c_bal, NOMINAL)
+    return {
         "ip1db_dbm": p1db,
+        "ip1db_ampm_deg": ampm,
+        "ip1db_sum_dbm": model.cascade_p1db_dbm(parts),
         "p1db_pad_dbm": parts[0],
         "p1db_core_dbm": parts[1],
         "p1db_balun_dbm": parts[2],
+    }
+
+
+def whole_ip_compression(folder: Path, ac_gain: float) -> model.Curve:
+    """The whole IP on its pad (benches/harness.sp), stepped through PLAN with the
+    blocks' timing: its curve from the incident wave to outp - outn. ac_gain, which its
+    first step must meet within 0.2 dB, is the model's (bench model holds it within 0.01 dB
+    of the whole IP's .ac: gain_db, ip_gain_db)."""
+    return run_tran(folder, "ip", ac_gain, plan(PLAN, 1.0), "rsrc vs port 50\n",
+                    "outp,outn", incident=True, ip="whole")
+
+
+def _small_signal(folder: Path, cases, noise: bool, balun_ac: bool = True):
+    """The pad, core and balun runs at the corner's own condition, and their chain."""
+    cond = Cond(False)
+    pad = run_pad(folder, cond)
+    core = run_core(folder, cond, pad["z"], cases, noise)
+    z_core = core["core"][(NOMINAL, 1)].z_out
+    bal = run_balun(folder, cond, z_core, noise, ac=balun_ac)
+    chain = model.Chain(pad["h"], pad["z"], core["core"], bal.get("balun"))
+    return cond, pad, core, bal, chain
+
+
+def _tester(folder: Path) -> dict:
+    """The tester's condition: the model's and the whole IP's gains at the tester's codes
+    and the procedure's pick on each."""
+    lo, hi = sorted(trim.TESTER_CODES)
+    tcond = Cond(True)
+    pad_t = run_pad(folder, tcond)
+    core_t = run_core(folder, tcond, pad_t["z"], [(lo, 1), (hi, 1)], noise=False)
+    bal_t = run_balun(folder, tcond, core_t["core"][(lo, 1)].z_out, noise=False)
+    chain_t = model.Chain(pad_t["h"], pad_t["z"], core_t["core"], bal_t["balun"])
+    ip_t = run_ip(folder, tcond, [(lo, 1), (hi, 1)])
+    m_pick = model.tester_pick(chain_t.gain_db(lo), chain_t.gain_db(hi))
+    ip_pick = model.tester_pick(ip_t["gain"][(lo, 1)], ip_t["gain"][(hi, 1)])
+    return {
+        "gain_tester_lo_db": chain_t.gain_db(lo),
+        "gain_tester_hi_db": chain_t.gain_db(hi),
+        "ip_gain_tester_lo_db": ip_t["gain"][(lo, 1)],
+        "ip_gain_tester_hi_db": ip_t["gain"][(hi, 1)],
+        "code": m_pick.code,
+        "ip_code": ip_pick.code,
+        "pick_error_codes": m_pick.code - ip_pick.code,
+    }
+
+
+def _noise_figures(chain: model.Chain, pad: dict, core: dict, bal: dict) -> dict:
+    f_pad, f_core, f_bal = pad["f"], core["f"], bal["f"]
+    g_av_pad, g_av_core = chain.available_gains()
+    return {
+        "nf_db": model.noise_figure_db(chain, f_pad, f_core, f_bal),
         "nf_pad_db": 10.0 * math.log10(f_pad),
         "nf_core_db": 10.0 * math.log10(f_core),
         "nf_balun_db": 10.0 * math.log10(f_bal),
         "gav_pad_db": 10.0 * math.log10(g_av_pad),
         "gav_core_db": 10.0 * math.log10(g_av_core),
+    }
+
+
+def bench_nf(folder: Path) -> dict:
+    """Bench modelnf: the model's noise figure at 4 GHz, no transient, no trim."""
+    (folder / "pomna_blocks.sp").write_text(_top_split(TOP.read_text()))
+    _, pad, core, bal, chain = _small_signal(folder, [(NOMINAL, 1)], noise=True,
+                                             balun_ac=False)
+    return _noise_figures(chain, pad, core, bal)
+
+
+def bench_check(folder: Path) -> dict:
+    """Bench ip1dbcheck: the model's compression (its runs at code 8, high gain, as in bench
+    model) against one stepped transient of the whole IP with the same steps."""
+    (folder / "pomna_blocks.sp").write_text(_top_split(TOP.read_text()))
+    _, pad, core, bal, chain = _small_signal(folder, [(NOMINAL, 1)], noise=False)
+    figures = compression(folder, chain, pad, core, bal)
+    whole = whole_ip_compression(folder, abs(chain.gain(NOMINAL, 1)))
+    a = model.compression_amplitude(whole)
+    figures["ip_ip1db_dbm"] = model.amplitude_dbm(a)
+    figures["ip_ip1db_ampm_deg"] = whole.at(a)[1]
+    figures["ip1db_error_db"] = figures["ip1db_dbm"] - figures["ip_ip1db_dbm"]
+    return figures
+
+
+def bench(folder: Path) -> dict:
+    """Bench model: every run and figure."""
+    (folder / "pomna_blocks.sp").write_text(_top_split(TOP.read_text()))
+    corner_cases = [(c, 1) for c in trim.CODES] + [(NOMINAL, 0)]
+    cond, pad, core, bal, chain = _small_signal(folder, corner_cases, noise=True)
+    ip = run_ip(folder, cond, corner_cases)
+    tester = _tester(folder)
+    comp = compression(folder, chain, pad, core, bal)
+    noise = _noise_figures(chain, pad, core, bal)
+    imb_db, imb_deg = chain.imbalance()
+
+    figures = {
+        "nf_error_db": noise["nf_db"] - ip["nf_db"],
+        "nf_db": noise["nf_db"],
+        "ip_nf_db": ip["nf_db"],
+        **comp,
+        **{k: v for k, v in noise.items() if k != "nf_db"},
         "gain_db": chain.gain_db(NOMINAL, 1),
         "ip_gain_db": ip["gain"][(NOMINAL, 1)],
         "gain_lg_db": chain.gain_db(NOMINAL, 0),
@@ -400,14 +572,11 @@ def bench(folder: Path) -> dict:
         "ip_step_db": ip["gain"][(NOMINAL, 1)] - ip["gain"][(NOMINAL, 0)],
         "imbalance_db": imb_db,
         "imbalance_deg": imb_deg,
-        "gain_tester_lo_db": chain_t.gain_db(lo),
-        "gain_tester_hi_db": chain_t.gain_db(hi),
-        "ip_gain_tester_lo_db": ip_t["gain"][(lo, 1)],
-        "ip_gain_tester_hi_db": ip_t["gain"][(hi, 1)],
-        "code": m_pick.code,
-        "gain_trimmed_db": chain.gain_db(m_pick.code, 1),
-        "ip_code": ip_pick.code,
-        "pick_error_codes": m_pick.code - ip_pick.code,
+        **{k: tester[k] for k in ("gain_tester_lo_db", "gain_tester_hi_db",
+                                  "ip_gain_tester_lo_db", "ip_gain_tester_hi_db", "code")},
+        "gain_trimmed_db": chain.gain_db(tester["code"], 1),
+        "ip_code": tester["ip_code"],
+        "pick_error_codes": tester["pick_error_codes"],
         "vdc_outp_v": ip["op"]["outp_"],
         "vdc_outn_v": ip["op"]["outn_"],
         "vdc_rfin_v": ip["op"]["rfin_"],
@@ -421,15 +590,19 @@ def bench(folder: Path) -> dict:
     return figures
 
 
+MODES = {"": bench, "nf": bench_nf, "check": bench_check}
+
+
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else list(argv)
-    if args:
-        print("usage: python3 -m pomna.modelbench", file=sys.stderr)
+    if len(args) > 1 or (args and args[0] not in MODES):
+        print("usage: python3 -m pomna.modelbench [nf | check]", file=sys.stderr)
         return 2
     try:
         require_env("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
                     "SIGNOFF_VDD")
-        lines = format_figures(bench(Path(os.environ["SIGNOFF_DIR"])))
+        run = MODES[args[0] if args else ""]
+        lines = format_figures(run(Path(os.environ["SIGNOFF_DIR"])))
     except (MeasureError, RawError, rf.RfError, model.ModelError, trim.TrimError,
             ValueError, OSError) as exc:
         print(f"modelbench: {exc}", file=sys.stderr)

@@ -6,6 +6,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pomna import model, modelbench, trim
@@ -47,37 +48,135 @@ def test_amplitude_dbm():
     assert model.amplitude_dbm(math.sqrt(0.1)) == pytest.approx(0.0)
 
 
-def _curve(levels, knee):
-    """Gain flat at 20 dB up to `knee`, then falling 1 dB per dB of input."""
-    return [20.0 - max(0.0, 20.0 * math.log10(a / knee)) for a in levels]
+def _knee_gains(levels, knee, gain_db=20.0):
+    """Gain flat at gain_db up to `knee`, then falling 1 dB per dB of input (real gains)."""
+    return [10.0 ** ((gain_db - max(0.0, 20.0 * math.log10(a / knee))) / 20.0) for a in levels]
+
+
+def _levels(n, start=0.01, step_db=3.0):
+    return [start * 10.0 ** (step_db * k / 20.0) for k in range(n)]
 
 
 def test_compression_point_between_steps():
-    levels = [0.01 * 10.0 ** (3.0 * k / 20.0) for k in range(9)]
-    knee = levels[3]                 # on a step: the curve is straight between the two around
-    gains = _curve(levels, knee)
-    a = model.compression_amplitude(levels, gains, 20.0)
-    # the gain is 19 dB at 1 dB above the knee
-    assert 20.0 * math.log10(a / knee) == pytest.approx(1.0, abs=1e-9)
+    levels = _levels(9)
+    knee = levels[3] * 10.0 ** (0.5 / 20.0)    # between steps: a corner that PCHIP rounds
+    a = model.compression_amplitude(model.Curve(levels, _knee_gains(levels, knee)))
+    # the gain is 1 dB down 1 dB above the knee; PCHIP rounds the corner within 0.1 dB
+    assert 20.0 * math.log10(a / knee) == pytest.approx(1.0, abs=0.1)
+
+
+def test_compression_point_of_a_third_order_curve():
+    # |g| = 1 - k a^2: 1 dB down where k a^2 = 1 - 10^(-1/20); steps 1 dB apart
+    k = 100.0
+    levels = _levels(30, 0.003, 1.0)
+    gains = [1.0 - k * a * a for a in levels]
+    a1 = math.sqrt((1.0 - 10.0 ** (-1.0 / 20.0)) / k)
+    curve = model.Curve(levels, [g / gains[0] * (1.0 - k * levels[0] ** 2) for g in gains])
+    a = model.compression_amplitude(curve)
+    # against the first step (0.008 dB down already): the point lies a little higher
+    d0 = -20.0 * math.log10(1.0 - k * levels[0] ** 2)
+    a_ref = math.sqrt((1.0 - 10.0 ** (-(1.0 + d0) / 20.0)) / k)
+    assert a == pytest.approx(a_ref, rel=2e-3)
+    assert a > a1
+    # a factor of 2 in the curvature moves the point by 3 dB
+    curve2 = model.Curve(levels, [1.0 - 2.0 * k * a * a for a in levels])
+    assert 20.0 * math.log10(a / model.compression_amplitude(curve2)) == pytest.approx(
+        3.01, abs=0.05)
 
 
 def test_compression_fails_when_the_steps_end_too_low():
-    levels = [0.01 * 10.0 ** (3.0 * k / 20.0) for k in range(5)]
+    levels = _levels(5)
     with pytest.raises(model.ModelError, match="too low"):
-        model.compression_amplitude(levels, _curve(levels, 1.0), 20.0)
+        model.compression_amplitude(model.Curve(levels, _knee_gains(levels, 1.0)))
 
 
 def test_compression_fails_when_the_first_step_is_compressed():
-    levels = [0.01 * 10.0 ** (3.0 * k / 20.0) for k in range(5)]
-    with pytest.raises(model.ModelError, match="first step"):
-        model.compression_amplitude(levels, _curve(levels, 0.001), 20.0)
+    # against its first step a curve is never compressed there; a chain that is
+    # compressed at once (a drop of 0 dB asked) has no small-signal reference
+    levels = _levels(5)
+    with pytest.raises(model.ModelError, match="lowest first step"):
+        model.compression_amplitude(model.Curve(levels, _knee_gains(levels, 0.001)), 0.0)
 
 
-def test_compression_fails_when_the_transient_disagrees_with_the_ac_gain():
-    levels = [0.01 * 10.0 ** (3.0 * k / 20.0) for k in range(5)]
-    gains = [g - 0.5 for g in _curve(levels, 0.02)]
+def test_first_step_must_meet_the_ac_gain():
+    levels = _levels(5)
+    curve = model.Curve(levels, _knee_gains(levels, 0.02, gain_db=19.5))
+    curve.check_small_signal(19.45)
     with pytest.raises(model.ModelError, match="off the AC gain"):
-        model.compression_amplitude(levels, gains, 20.0)
+        curve.check_small_signal(20.0)
+    with pytest.raises(model.ModelError, match="off the AC gain"):
+        curve.check_small_signal(float("nan"))
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ([0.01, 0.02], [1.0, 1.0]),                         # two steps
+    ([0.01, 0.02, 0.015], [1.0, 1.0, 1.0]),             # not rising
+    ([0.01, 0.02, 0.04], [1.0, 1.0]),                   # one gain missing
+    ([0.01, float("nan"), 0.04], [1.0, 1.0, 1.0]),      # garbled level
+    ([0.01, 0.02, 0.04], [1.0, float("nan"), 1.0]),     # garbled gain
+    ([0.01, 0.02, 0.04], [1.0, 0.0, 1.0]),              # zero gain
+    ([-0.01, 0.02, 0.04], [1.0, 1.0, 1.0]),             # negative level
+])
+def test_curve_fails_on_missing_or_garbled_steps(levels, gains):
+    with pytest.raises(model.ModelError):
+        model.Curve(levels, gains)
+
+
+def test_curve_against_its_first_step_in_db_and_degrees():
+    levels = [0.01, 0.02, 0.04]
+    gains = [2.0, 2.0 * 10 ** (-0.5 / 20) * complex(math.cos(0.1), math.sin(0.1)),
+             2.0 * 10 ** (-2.0 / 20) * complex(math.cos(-0.2), math.sin(-0.2))]
+    curve = model.Curve(levels, gains)
+    assert curve.delta_db == pytest.approx([0.0, -0.5, -2.0])
+    assert curve.phase_deg == pytest.approx([0.0, math.degrees(0.1), math.degrees(-0.2)])
+    assert curve.at(0.02) == pytest.approx((-0.5, math.degrees(0.1)))
+    assert curve.at(0.001) == (0.0, 0.0)          # under the first step: the reference
+    with pytest.raises(model.ModelError, match="past the last step"):
+        curve.at(0.05)
+
+
+def test_cascade_adds_the_drops_at_each_stage_own_level():
+    # stage 1 drops 1 dB per dB above 0.1 V; stage 2 (gain 10 in front) above 0.5 V
+    levels1 = _levels(40, 0.01, 1.0)
+    levels2 = _levels(40, 0.1, 1.0)
+    s1 = model.Curve(levels1, _knee_gains(levels1, 0.1, 0.0))
+    s2 = model.Curve(levels2, _knee_gains(levels2, 0.5, 0.0))
+    # at a = 0.0707 V stage 1 is linear; stage 2 sees 0.707 V: 3 dB past its knee
+    total, _, inputs = model.cascade([(1.0, s1), (10.0, s2)], 0.0707)
+    assert inputs[1] == pytest.approx(0.707)
+    assert total == pytest.approx(-20.0 * math.log10(0.707 / 0.5), abs=0.02)
+    # swapped: stage 2 first sees 0.0707 (linear); stage 1 then 0.707, 17 dB past its knee
+    total_swapped = model.cascade([(1.0, s2), (10.0, s1)], 0.0707)[0]
+    assert total_swapped == pytest.approx(-20.0 * math.log10(0.707 / 0.1), abs=0.02)
+    # the chain compresses where stage 2's input is 1 dB past its knee
+    a = model.cascade_compression([(1.0, s1), (10.0, s2)])
+    assert 20.0 * math.log10(10.0 * a / 0.5) == pytest.approx(1.0, abs=0.05)
+
+
+def test_cascade_counts_the_compression_of_the_stage_before():
+    # two equal stages that each drop 1 dB per dB above their knee, 1 V, gain 1 between
+    levels = _levels(60, 0.1, 0.5)
+    s = model.Curve(levels, _knee_gains(levels, 1.0, 0.0))
+    total, _, inputs = model.cascade([(1.0, s), (1.0, s)], 10.0 ** (2.0 / 20.0))
+    # stage 1: 2 dB past its knee, 2 dB down; stage 2 sees 2 - 2 = 0 dB past: linear
+    assert inputs[1] == pytest.approx(1.0, rel=1e-6)
+    assert total == pytest.approx(-2.0, abs=0.02)
+
+
+def test_cascade_needs_stages_and_gains():
+    levels = _levels(5)
+    s = model.Curve(levels, _knee_gains(levels, 0.02))
+    with pytest.raises(model.ModelError):
+        model.cascade([], 0.01)
+    with pytest.raises(model.ModelError):
+        model.cascade([(1.0, s), (0.0, s)], 0.01)
+    with pytest.raises(model.ModelError):
+        model.cascade([(1.0, s)], float("nan"))
+
+
+def test_dbm_amplitude_is_the_inverse_of_amplitude_dbm():
+    assert model.dbm_amplitude(0.0) == pytest.approx(math.sqrt(0.1))
+    assert model.amplitude_dbm(model.dbm_amplitude(-27.3)) == pytest.approx(-27.3)
 
 
 def test_cascade_of_two_equal_compression_points_is_3_db_lower():
@@ -120,9 +219,67 @@ def test_top_split_fails_on_a_top_without_the_balun():
 
 
 def test_stepped_source_adds_up_to_each_step():
-    amps = [0.1 * 10.0 ** (k / 20.0) for k in range(modelbench.STEPS)]
-    lines = modelbench._stepped_source("vs", amps).splitlines()
-    assert len(lines) == modelbench.STEPS
+    cycles = [c for _, c in modelbench.PLAN]
+    amps = [0.1 * 10.0 ** (k / 20.0) for k in range(len(cycles))]
+    lines = modelbench.stepped_source("vs", amps, cycles).splitlines()
+    assert len(lines) == len(amps)
     steps = [float(line.split("sin(")[1].split()[1]) for line in lines]
     assert sum(steps) == pytest.approx(amps[-1])
     assert lines[-1].split()[1] == "vs" and lines[0].split()[2] == "0"
+    starts = [float(line.split("sin(")[1].split()[3]) for line in lines]
+    assert starts[1:] == pytest.approx(modelbench.step_times(cycles)[:-1])
+    assert modelbench.step_times([10, 24])[-1] == pytest.approx(34 / modelbench.F_HZ)
+
+
+def test_stepped_source_fails_on_unequal_lists_and_short_steps():
+    with pytest.raises(modelbench.MeasureError):
+        modelbench.stepped_source("vs", [0.1, 0.2], [10])
+    with pytest.raises(modelbench.MeasureError):
+        modelbench.stepped_source("vs", [0.1, 0.2], [10, modelbench.MEASURE_CYCLES])
+
+
+def test_plan_refers_the_levels_to_a_block_input():
+    steps = modelbench.plan([(-40.0, 10), (0.0, 6)], 2.0)
+    assert [a for a, _ in steps] == pytest.approx([2.0 * math.sqrt(0.1) / 100.0,
+                                                   2.0 * math.sqrt(0.1)])
+    assert [c for _, c in steps] == [10, 6]
+
+
+def _tone_record(levels, gains, cycles, scale=1.0):
+    """A stepped tone and its output, sampled every picosecond."""
+    ends = modelbench.step_times(cycles)
+    time = np.arange(0.0, ends[-1] + 1e-15, 1e-12)
+    amp = np.zeros_like(time)
+    out = np.zeros(len(time))
+    start = 0.0
+    w = 2.0 * math.pi * modelbench.F_HZ
+    for a, g, end in zip(levels, gains, ends):
+        inside = (time >= start) & (time <= end + 1e-15)
+        amp[inside] = a / scale
+        out[inside] = a * abs(g) * np.sin(w * time[inside] + np.angle(g))
+        start = end
+    return time, amp * np.sin(w * time), out
+
+
+def test_step_gains_reads_each_step():
+    levels = [0.01, 0.03, 0.05]
+    gains = [10.0, 9.0 * complex(math.cos(0.2), math.sin(0.2)), 7.0]
+    cycles = [10, 8, 6]
+    time, v_in, v_out = _tone_record(levels, gains, cycles, scale=0.5)
+    got_levels, got_gains = modelbench.step_gains(time, v_in, v_out, cycles, 0.5)
+    assert got_levels == pytest.approx(levels, rel=1e-4)
+    assert np.abs(got_gains) == pytest.approx([10.0, 9.0, 7.0], rel=1e-4)
+    assert np.angle(got_gains[1]) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_step_gains_fails_on_a_short_record():
+    cycles = [10, 8, 6]
+    time, v_in, v_out = _tone_record([0.01, 0.03, 0.05], [10.0, 9.0, 7.0], cycles)
+    keep = time < modelbench.step_times(cycles)[-1] - 1e-9
+    with pytest.raises(modelbench.rf.RfError):
+        modelbench.step_gains(time[keep], v_in[keep], v_out[keep], cycles, 1.0)
+
+
+def test_main_rejects_an_unknown_mode(capsys):
+    assert modelbench.main(["nokit"]) == 2
+    assert modelbench.main(["nf", "check"]) == 2
