@@ -12,6 +12,11 @@
 #   make datasheet             the datasheet's generated tables and the README's results
 #                              table from the last make signoff (R1) and make
 #                              schematic-runs (R2), and the plots
+#   make ip1db-check           design review R-16, too long for CI (never run by make signoff
+#                              or make test): the model's input 1 dB compression against one
+#                              stepped transient of the whole extracted IP at each corner
+#                              (bench ip1dbcheck), into build/signoff/pomna.ip1dbcheck.CORNER/;
+#                              make -j4 ip1db-check runs the four corners at once
 
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -28,7 +33,8 @@ BLOCKS  := $(patsubst layout/%.py,%,$(LAYOUTS))
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test signoff sim op layout layout-png schematic-runs plots datasheet clean
+.PHONY: venv test signoff sim op layout layout-png schematic-runs plots datasheet clean \
+	ip1db-check $(IP1DB_RUNS)
 
 venv: $(VENV)/.done
 
@@ -78,6 +84,21 @@ datasheet: venv plots
 	  --schematic-label "R2 (section 10)" docs/datasheet.md
 	$(PY) -m pomna.sheet --run build/signoff/pomna --label "R1 (the datasheet, section 10)" \
 	  --sections rows README.md
+
+# R-16: one signoff sim of bench ip1dbcheck a corner, then the table of the four
+IP1DB_CORNERS := tt ss_hot ss_cold ff_cold
+IP1DB_RUNS := $(addprefix ip1db-check-,$(IP1DB_CORNERS))
+ip1db-check: $(IP1DB_RUNS)
+	@printf '%-8s %18s %18s %14s\n' corner "whole IP (dBm)" "model (dBm)" "model - IP (dB)"
+	@for c in $(IP1DB_CORNERS); do \
+	  log=build/signoff/pomna.ip1dbcheck.$$c/spec/ip1dbcheck/$$c/command.log; \
+	  awk -v c=$$c -v f=$$log -F ' = ' '$$1 == "ip_ip1db_dbm" {w = $$2} \
+	    $$1 == "ip1db_dbm" {m = $$2} $$1 == "ip1db_error_db" {d = $$2} \
+	    END {if (w == "" || m == "" || d == "") {print f ": no ip1db figures" > "/dev/stderr"; \
+	    exit 1} printf "%-8s %18.2f %18.2f %+14.2f\n", c, w, m, d}' $$log || exit 1; done
+
+$(IP1DB_RUNS): ip1db-check-%: venv layout
+	signoff sim signoff/pomna.toml ip1dbcheck --corner $* --out build/signoff/pomna.ip1dbcheck.$*
 
 clean:
 	rm -rf build

@@ -65,8 +65,8 @@ gain, no signal). Bench modelnf prints the same nf_db and the blocks' noise figu
 available gains, from the same pad, core and balun runs.
 Bench ip1dbcheck prints ip1db_dbm and its parts (the model's), ip_ip1db_dbm (the whole
 IP's), ip1db_error_db = ip1db_dbm - ip_ip1db_dbm, and both phase changes.
-Codes and modes are set by `alter` on the pins' sources (no reset: each operating point
-starts from the last).
+Codes and modes are set by `alter` on the pins' sources, with no reset (ngspice solves each
+analysis's operating point from cold all the same).
 
 Each ngspice run that fails, each record that is missing or garbled, and each step set that
 does not bracket a block's compression fails the bench with exit 1 and no figure printed.
@@ -201,7 +201,7 @@ BIN_DC = "* a DC path for the balun's AC-coupled input when nothing drives it (n
 
 
 def _pins(code: int, hg: int, vdd: float) -> str:
-    """The pins' sources set to a code and mode (alter: no reset, the op starts warm)."""
+    """The pins' sources set to a code and mode (alter, no reset)."""
     bits = [(code >> 3) & 1, (code >> 2) & 1, (code >> 1) & 1, code & 1]
     return "".join(f"alter vt{3 - i} dc = {vdd * b!r}\n" for i, b in enumerate(bits)) \
         + f"alter vhg dc = {vdd * hg!r}\n"
@@ -250,6 +250,23 @@ def run_pad(folder: Path, cond: Cond) -> dict:
     return res
 
 
+def open_two_port(z, r: float, z_series: complex, z_block: complex):
+    """From the Z-parameters z (2 x 2, ohm) of a two-port driven at port 1 by a source of
+    resistance r: its Thevenin gain to port 2 (V_oc / EMF), the Thevenin impedance inside
+    port 2 less z_block (in series there), and the input impedance at port 1, port 2 open,
+    less z_series (in series there):
+
+        Z21 / (Z11 + r),  Z22 - Z12 Z21 / (Z11 + r) - z_block,  Z11 - z_series"""
+    z = np.asarray(z, dtype=complex)
+    if z.shape != (2, 2) or not np.all(np.isfinite(z)):
+        raise MeasureError(f"a two-port needs four finite Z-parameters, got {z.tolist()}")
+    loop = z[0, 0] + r
+    if abs(loop) == 0.0:
+        raise MeasureError("the source and port 1 add up to 0 ohm")
+    return (complex(z[1, 0] / loop), complex(z[1, 1] - z[0, 1] * z[1, 0] / loop - z_block),
+            complex(z[0, 0] - z_series))
+
+
 def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> dict:
     """The pad's Thevenin source into rfin, open at out: noise at code 8 (if asked); then,
     in a run of its own (KLU), one S-parameter analysis at each (code, hg), port 1 the
@@ -279,14 +296,13 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
                     f"write {case}_{hg}_{code}_sp.raw z_1_1 z_1_2 z_2_1 z_2_2\n")
     _run(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
     res = {"core": {}, "z_in": {}}
-    r, x_src = z_pad.real, 1j * z_pad.imag
     for code, hg in cases:
         p = read_plot(folder / f"{case}_{hg}_{code}_sp.raw", "SP Analysis")
-        z11, z12, z21, z22 = (complex(p.vec(f"z_{i}_{j}")[0]) for i, j in
-                              ((1, 1), (1, 2), (2, 1), (2, 2)))
-        z_out = z22 - z12 * z21 / (z11 + r) - 1.0 / (1j * W * DC_BLOCK_F)
-        res["core"][(code, hg)] = model.Core(z21 / (z11 + r), z_out)
-        res["z_in"][(code, hg)] = z11 - x_src
+        z = [[complex(p.vec(f"z_{i}_{j}")[0]) for j in (1, 2)] for i in (1, 2)]
+        h, z_out, z_in = open_two_port(z, z_pad.real, 1j * z_pad.imag,
+                                       1.0 / (1j * W * DC_BLOCK_F))
+        res["core"][(code, hg)] = model.Core(h, z_out)
+        res["z_in"][(code, hg)] = z_in
     if noise:
         res["f"] = _block_f(folder, case, cond)
     return res

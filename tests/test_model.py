@@ -283,3 +283,26 @@ def test_step_gains_fails_on_a_short_record():
 def test_main_rejects_an_unknown_mode(capsys):
     assert modelbench.main(["nokit"]) == 2
     assert modelbench.main(["nf", "check"]) == 2
+
+
+def test_open_two_port_of_a_series_and_shunt_network():
+    # port 1 - zs - node - zp to ground; port 2 on the node behind zb
+    zs, zp, zb, r = complex(0.0, -30.0), complex(40.0, 25.0), complex(0.0, -0.04), 50.0
+    z = [[zs + zp, zp], [zp, zp + zb]]
+    h, z_out, z_in = modelbench.open_two_port(z, r, zs, zb)
+    assert h == pytest.approx(zp / (zs + zp + r))
+    assert z_out == pytest.approx(zp * (zs + r) / (zp + zs + r))
+    assert z_in == pytest.approx(zp)
+    # port 1's and port 2's sides are not interchangeable
+    h2 = modelbench.open_two_port([[zp + zb, zp], [zp, zs + zp]], r, zs, zb)[0]
+    assert abs(h2 - h) > 0.01
+
+
+@pytest.mark.parametrize("z", [
+    [[1.0, 2.0], [3.0]],
+    [[1.0, 2.0], [3.0, float("nan")]],
+    [[-50.0, 2.0], [3.0, 4.0]],                 # Z11 + r = 0
+])
+def test_open_two_port_fails_on_garbled_parameters(z):
+    with pytest.raises((modelbench.MeasureError, ValueError)):
+        modelbench.open_two_port(z, 50.0, 0.0, 0.0)
