@@ -40,14 +40,17 @@ with a the incident wave's amplitude at the input,
 
 and the input 1 dB compression is the lowest a where 20 log10 |C(a)| = -1 dB, as available
 power a^2 / (2 x 50 ohm). The phases add alike (the chain's AM-PM); they do not move |C| of
-a chain whose blocks each see a load that does not follow the signal. Between two steps a
-curve is a monotone cubic (PCHIP) in dB of input; below its first step it is 0 dB and 0
-degrees; past its last step it is unknown, and a chain that needs it there fails. Each
-block's own 1 dB point, referred to the input through the small-signal gains before it, is
-printed beside it, with the older estimate 1 / P_1dB = sum over k of 1 / P_k. A block's
-compression also follows how long the tone has been on at each level (bias networks that
-self-bias in a few ns): the core and the balun step through the same levels at the IP's
-input, with the same timing, as the whole IP does in its check (pomna.modelbench).
+a chain whose blocks each see a load that does not follow the signal (the balun's input
+impedance moves by under 1 % up to its own 1 dB point, tt). The sum of the blocks' phases
+does not match the whole IP's AM-PM (design review R-16: the check prints both). Between
+two steps a curve is a monotone cubic (PCHIP) in dB of input; below its first step it is
+0 dB and 0 degrees; past its last step it is unknown, and a chain that needs it there
+fails. Each block's own 1 dB point, referred to the input through the small-signal gains
+before it, is printed beside it, with the older estimate 1 / P_1dB = sum over k of 1 / P_k.
+A block's compression also follows how long the tone has been on at each level (the
+core's deepens with a time constant of about 2 ns; its cause is not traced here): the core
+and the balun step through the same levels at the IP's input as the whole IP does in its
+check, the core with the same timing (pomna.modelbench).
 
 Trim: the tester's procedure (pomna.trim) run on the model's gains at the tester's two
 codes, at the tester's condition; the model's trimmed gain is its gain at the picked code

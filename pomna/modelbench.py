@@ -40,21 +40,22 @@ band's centre):
            levels PLAN at the IP's input, referred to their own input through the
            small-signal gains before them, the core with PLAN's timing and the balun, whose
            compression does not drift, with shorter steps; the pad, linear there, steps
-           through PAD_PLAN up to its own compression. Each curve is taken
-           against its own first step, which must lie within 0.2 dB of the block's AC gain
+           through PAD_PLAN up to its own compression. Each curve is taken against its
+           own first step, which must lie within 0.2 dB of the block's AC gain
   tran_ip  (check only) the whole IP on its pad, stepped through PLAN with PLAN's
            timing: its own curve and 1 dB point, against the model's
 
-The runs without .noise use the KLU solver (KLU breaks .noise); every run of the IP skips the
-first direct Newton try of its operating points (option noopiter: from cold it fails on
-this circuit after 100 iterations, and gmin stepping follows); the pad's runs keep it (the
-pad alone has a node that is open at DC, and gmin stepping fails on it). The transients integrate by the
-trapezoidal rule with at most 8 ps a step (TRAN_METHOD, TRAN_MAX_STEP).
+The runs without .noise use the KLU solver (KLU breaks .noise); every run of the IP skips
+the first direct Newton try of its operating points (option noopiter: from cold it fails
+on this circuit after 100 iterations, and gmin stepping follows); the pad's runs keep it
+(the pad alone has a node that is open at DC, and gmin stepping fails on it). The
+transients integrate by the trapezoidal rule with at most 8 ps a step (TRAN_METHOD,
+TRAN_MAX_STEP).
 
 Figures (bench model): nf_db (the model's NF at 4 GHz, code 8, high gain), ip_nf_db (the
 whole IP's), nf_error_db = nf_db - ip_nf_db (locked row model_nf); ip1db_dbm (row ip1db),
-the chain's phase change there ip1db_ampm_deg, each block's own 1 dB point referred to the
-input and the older 1/P sum of them, ip1db_sum_dbm; the blocks' noise figures and available
+each block's own 1 dB point referred to the input and the older 1/P sum of them,
+ip1db_sum_dbm; the blocks' noise figures and available
 gains; gain_db, gain_lg_db and step_db of the model and the whole IP; imbalance_db and
 imbalance_deg; gain_cN_db (model) and ip_gain_cN_db (whole IP .ac) at every code, corner's
 own condition; the trim on the model: gain_tester_lo_db / _hi_db, code, gain_trimmed_db;
@@ -63,8 +64,10 @@ ip_code; gain_error_max_db, the model's largest gain error over the codes; the w
 DC levels vdc_outp_v, vdc_outn_v, vdc_rfin_v and its supply current idd_ma (code 8, high
 gain, no signal). Bench modelnf prints the same nf_db and the blocks' noise figures and
 available gains, from the same pad, core and balun runs.
-Bench ip1dbcheck prints ip1db_dbm and its parts (the model's), ip_ip1db_dbm (the whole
-IP's), ip1db_error_db = ip1db_dbm - ip_ip1db_dbm, and both phase changes.
+Bench ip1dbcheck prints ip1db_dbm, its parts and ip1db_sum_dbm (the model's), ip_ip1db_dbm
+(the whole IP's) and ip1db_error_db = ip1db_dbm - ip_ip1db_dbm, and the phase change at
+each one's 1 dB point, ip1db_ampm_deg (the sum of the blocks') and ip_ip1db_ampm_deg: the
+model's AM-PM is printed only here, beside the whole IP's, which it does not match (R-16).
 Codes and modes are set by `alter` on the pins' sources, with no reset (ngspice solves each
 analysis's operating point from cold all the same).
 
@@ -99,8 +102,8 @@ R_PORT = 50.0                # the reference of the S-parameter port on the core
 # source's available power at the IP's input; each step's gain comes from its last
 # MEASURE_CYCLES cycles. The tanks (loaded Q about 3) settle in about a cycle, but the
 # core's compression also deepens while a tone stays on, by about 0.1 dB at -30 dBm with a
-# time constant of about 9 cycles (bias networks that self-bias), so that a reading
-# follows the steps' timing: the steps are long enough for that to settle (24 cycles after
+# time constant of about 9 cycles (its cause, likely a bias network that self-biases, is
+# not traced here), so that a reading follows the steps' timing: the steps are long enough for that to settle (24 cycles after
 # the jump from the reference, 14 for each 2 dB after it), and the core steps through the
 # same plan, referred to its input, as the whole IP does in its check (bench ip1dbcheck).
 # The first step, 13 dB or more under the chain's 1 dB point, is the small-signal
@@ -477,17 +480,17 @@ def compression(folder: Path, chain: model.Chain, pad: dict, core: dict, bal: di
     p1db, ampm, parts = model.ip1db_dbm(chain, c_pad, c_core, c_bal, NOMINAL)
     return {
         "ip1db_dbm": p1db,
-        "ip1db_ampm_deg": ampm,
         "ip1db_sum_dbm": model.cascade_p1db_dbm(parts),
         "p1db_pad_dbm": parts[0],
         "p1db_core_dbm": parts[1],
         "p1db_balun_dbm": parts[2],
+        "ip1db_ampm_deg": ampm,
     }
 
 
 def whole_ip_compression(folder: Path, ac_gain: float) -> model.Curve:
-    """The whole IP on its pad (benches/harness.sp), stepped through PLAN with the
-    blocks' timing: its curve from the incident wave to outp - outn. ac_gain, which its
+    """The whole IP on its pad (benches/harness.sp), stepped through PLAN with PLAN's
+    timing, the core's: its curve from the incident wave to outp - outn. ac_gain, which its
     first step must meet within 0.2 dB, is the model's (bench model holds it within 0.01 dB
     of the whole IP's .ac: gain_db, ip_gain_db)."""
     return run_tran(folder, "ip", ac_gain, plan(PLAN, 1.0), "rsrc vs port 50\n",
@@ -571,6 +574,7 @@ def bench(folder: Path) -> dict:
     ip = run_ip(folder, cond, corner_cases)
     tester = _tester(folder)
     comp = compression(folder, chain, pad, core, bal)
+    comp.pop("ip1db_ampm_deg")              # printed by bench ip1dbcheck alone
     noise = _noise_figures(chain, pad, core, bal)
     imb_db, imb_deg = chain.imbalance()
 
