@@ -46,11 +46,11 @@ band's centre):
            timing: its own curve and 1 dB point, against the model's
 
 The runs without .noise use the KLU solver (KLU breaks .noise); every run of the IP skips
-the first direct Newton try of its operating points (option noopiter: from cold it fails
-on this circuit after 100 iterations, and gmin stepping follows); the pad's runs keep it
-(the pad alone has a node that is open at DC, and gmin stepping fails on it). The
-transients integrate by the trapezoidal rule with at most 8 ps a step (TRAN_METHOD,
-TRAN_MAX_STEP).
+the first direct Newton try of its operating points, which from cold fails on this
+circuit after 100 iterations, and falls back on a transient op of 100 us where gmin and
+source stepping fail (COLD_OP); the pad's runs keep ngspice's defaults (the pad alone has a
+node that is open at DC, on which gmin stepping fails). The transients integrate by the
+trapezoidal rule with at most 8 ps a step (TRAN_METHOD, TRAN_MAX_STEP).
 
 Figures (bench model): nf_db (the model's NF at 4 GHz, code 8, high gain), ip_nf_db (the
 whole IP's), nf_error_db = nf_db - ip_nf_db (locked row model_nf); ip1db_dbm (row ip1db),
@@ -127,7 +127,11 @@ TRAN_METHOD = "trap"
 TRAN_MAX_STEP = 8e-12
 KLU = "* the KLU solver: the same solution as Sparse, in fewer seconds (not for .noise)\n" \
       ".option klu\n"
-COLD_OP = "option noopiter\n"
+# every operating point of the IP: no first direct Newton try (from cold it fails on this
+# circuit, after 100 iterations), gmin then source stepping, and, where both fail, a
+# transient op of 100 us: ngspice's default 10 us left the bias unsettled at ss_cold, code
+# 0 (vb1 1.3 mV low, the gain 0.12 dB low; 100 us and gmin stepping agree within 1 nV)
+COLD_OP = "optran 0 1 1 100n 100u 0\n"
 
 
 def _top_split(text: str) -> str:
