@@ -47,9 +47,10 @@ band's centre):
 
 The runs without .noise use the KLU solver (KLU breaks .noise); every run of the IP skips
 the first direct Newton try of its operating points, which from cold fails on this
-circuit after 100 iterations, and falls back on a transient op of 100 us where gmin and
-source stepping fail (COLD_OP); the pad's runs keep ngspice's defaults (the pad alone has a
-node that is open at DC, on which gmin stepping fails). The transients integrate by the
+circuit after 100 iterations, gives gmin stepping 200 iterations a step (COLD_OP), and
+fails where an operating point still falls back on ngspice's transient op, which leaves
+the bias unsettled; the pad's runs keep ngspice's defaults, as before (the pad alone has
+nodes that are open at DC, where gmin stepping fails and ngspice's transient op sets them). The transients integrate by the
 trapezoidal rule with at most 8 ps a step (TRAN_METHOD, TRAN_MAX_STEP).
 
 Figures (bench model): nf_db (the model's NF at 4 GHz, code 8, high gain), ip_nf_db (the
@@ -128,10 +129,13 @@ TRAN_MAX_STEP = 8e-12
 KLU = "* the KLU solver: the same solution as Sparse, in fewer seconds (not for .noise)\n" \
       ".option klu\n"
 # every operating point of the IP: no first direct Newton try (from cold it fails on this
-# circuit, after 100 iterations), gmin then source stepping, and, where both fail, a
-# transient op of 100 us: ngspice's default 10 us left the bias unsettled at ss_cold, code
-# 0 (vb1 1.3 mV low, the gain 0.12 dB low; 100 us and gmin stepping agree within 1 nV)
-COLD_OP = "optran 0 1 1 100n 100u 0\n"
+# circuit, after 100 iterations), and gmin stepping with up to 200 iterations a step
+# (ngspice's 50 let it fail at ss_cold, code 0, in the core's run; source stepping failed
+# as well, and ngspice's transient op, which it falls back on, left the bias unsettled:
+# vb1 1.3 mV low, the gain 0.12 dB low). A run of the IP whose log shows the transient op
+# fails (OPTRAN_NOTE).
+COLD_OP = "option noopiter itl2=200\n"
+OPTRAN_NOTE = "Transient op started"
 
 
 def _top_split(text: str) -> str:
@@ -164,6 +168,17 @@ class Cond:
         self.tag = "_t" if tester else ""
         self.vdd = TESTER_VDD if tester else float(os.environ["SIGNOFF_VDD"])
         self.temp_c = TESTER_TEMP_C if tester else float(os.environ["SIGNOFF_TEMP"])
+
+
+def _run_ip(folder: Path, name: str, text: str) -> None:
+    """One ngspice run of the IP (pomna.trimbench._run), which fails where an operating
+    point fell back on ngspice's transient op."""
+    _run(folder, name, text)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if OPTRAN_NOTE in log:
+        raise MeasureError(f"{name}.sp: an operating point fell back on the transient op "
+                           f"(gmin and source stepping failed), which leaves the bias "
+                           f"unsettled")
 
 
 def _deck(folder: Path, title: str, cond: Cond, body: str, control: str,
@@ -291,8 +306,8 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
     case = f"core{cond.tag}"
     if noise:
         control = COLD_OP + _pins(NOMINAL, 1, cond.vdd) + _noise(case, "out")
-        _run(folder, f"{case}_noise", _deck(folder, "model: core block, noise", cond, body,
-                                            control))
+        _run_ip(folder, f"{case}_noise", _deck(folder, "model: core block, noise", cond,
+                                               body, control))
     body = ("* port 1: the pad's Thevenin source into rfin; port 2 on out behind a DC block\n"
             f"vs src_a 0 dc 0 portnum 1 z0 {z_pad.real!r}\n"
             + _reactance("src_a", "vin", z_pad.imag, "src") + "vjin vin rfin dc 0\n"
@@ -301,7 +316,7 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
     for code, hg in cases:
         control += (_pins(code, hg, cond.vdd) + f"sp lin 1 {F_HZ!r} {F_HZ!r}\n"
                     f"write {case}_{hg}_{code}_sp.raw z_1_1 z_1_2 z_2_1 z_2_2\n")
-    _run(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
+    _run_ip(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
     res = {"core": {}, "z_in": {}}
     for code, hg in cases:
         p = read_plot(folder / f"{case}_{hg}_{code}_sp.raw", "SP Analysis")
@@ -326,8 +341,8 @@ def run_balun(folder: Path, cond: Cond, z_core: complex, noise: bool, ac: bool =
         control += (f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\nlet va_ = v(src_a)\n"
                     f"let vi_ = v(vin)\nlet vp_ = v(outp)\nlet vn_ = v(outn)\n"
                     f"write {case}_ac.raw vs_ va_ vi_ vp_ vn_\n")
-    _run(folder, case, _deck(folder, "model: balun block", cond,
-                             ("" if noise else KLU) + body, control))
+    _run_ip(folder, case, _deck(folder, "model: balun block", cond,
+                                ("" if noise else KLU) + body, control))
     res = {}
     if ac:
         p = read_plot(folder / f"{case}_ac.raw", "AC Analysis")
@@ -352,15 +367,15 @@ def run_ip(folder: Path, cond: Cond, cases) -> dict:
                    + f"op\nlet outp_ = v(outp)\nlet outn_ = v(outn)\n"
                    f"let rfin_ = v(rfin)\nlet idd_ = -i(vsup)\n"
                    f"write {case}_op.raw outp_ outn_ rfin_ idd_\n")
-        _run(folder, f"{case}_noise", _deck(folder, "model: the whole IP, noise", cond, body,
-                                            control, ip="whole"))
+        _run_ip(folder, f"{case}_noise", _deck(folder, "model: the whole IP, noise", cond,
+                                               body, control, ip="whole"))
     control = COLD_OP
     for code, hg in cases:
         control += (_pins(code, hg, cond.vdd) + f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\n"
                     f"let vp_ = v(outp)\nlet vn_ = v(outn)\nwrite {case}_{hg}_{code}.raw "
                     f"vs_ vp_ vn_\n")
-    _run(folder, case, _deck(folder, "model: the whole IP", cond, KLU + body, control,
-                             ip="whole"))
+    _run_ip(folder, case, _deck(folder, "model: the whole IP", cond, KLU + body, control,
+                                ip="whole"))
     gains = {}
     for code, hg in cases:
         p = read_plot(folder / f"{case}_{hg}_{code}.raw", "AC Analysis")
@@ -438,9 +453,10 @@ def run_tran(folder: Path, block: str, small_gain: float, steps, body_rest: str,
     amplitudes, cycles = [a / scale for a, _ in steps], [c for _, c in steps]
     body = TRAN_OPTIONS + stepped_source("vs", amplitudes, cycles) + body_rest
     name = f"tran_{block}"
-    _run(folder, name, _deck(folder, f"model: {block} compression", Cond(False), body,
-                             _tran_control(name, cycles, out, "" if ip == "pad" else COLD_OP),
-                             ip=ip))
+    run = _run if ip == "pad" else _run_ip
+    run(folder, name, _deck(folder, f"model: {block} compression", Cond(False), body,
+                            _tran_control(name, cycles, out, "" if ip == "pad" else COLD_OP),
+                            ip=ip))
     pt = read_plot(folder / f"{name}.raw", "Transient Analysis")
     levels, gains = step_gains(pt.vec("time"), pt.vec("vs_"), pt.vec("vo_"), cycles, scale)
     (folder / f"{name}_steps.txt").write_text(
