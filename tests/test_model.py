@@ -306,3 +306,18 @@ def test_open_two_port_of_a_series_and_shunt_network():
 def test_open_two_port_fails_on_garbled_parameters(z):
     with pytest.raises((modelbench.MeasureError, ValueError)):
         modelbench.open_two_port(z, 50.0, 0.0, 0.0)
+
+
+def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
+    logs = {"good": "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping "
+                    "completed\n",
+            "bad": "Warning: source stepping failed\nNote: Transient op started\n"
+                   "Note: Transient op finished successfully\n"}
+
+    def fake_run(folder, name, text):
+        (folder / f"{name}.log").write_text(logs[name])
+
+    monkeypatch.setattr(modelbench, "_run", fake_run)
+    modelbench._run_ip(tmp_path, "good", "deck")
+    with pytest.raises(modelbench.MeasureError, match="transient op"):
+        modelbench._run_ip(tmp_path, "bad", "deck")
