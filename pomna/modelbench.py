@@ -104,12 +104,12 @@ R_PORT = 50.0                # the reference of the S-parameter port on the core
 # MEASURE_CYCLES cycles. The tanks (loaded Q about 3) settle in about a cycle, but the
 # core's compression also deepens while a tone stays on, by about 0.1 dB at -30 dBm with a
 # time constant of about 9 cycles (its cause, likely a bias network that self-biases, is
-# not traced here), so that a reading follows the steps' timing: the steps are long enough for that to settle (24 cycles after
-# the jump from the reference, 14 for each 2 dB after it), and the core steps through the
-# same plan, referred to its input, as the whole IP does in its check (bench ip1dbcheck).
-# The first step, 13 dB or more under the chain's 1 dB point, is the small-signal
-# reference (the tone starts from rest); the last lies past each block's own 1 dB point
-# at every corner (-22 to -25 dBm).
+# not traced here), so that a reading follows the steps' timing. The steps are long enough
+# for that to settle (24 cycles after the jump from the reference, 14 for each 2 dB after
+# it), and the core steps through the same plan, referred to its input, as the whole IP
+# does in its check (bench ip1dbcheck). The first step, 13 dB or more under the chain's
+# 1 dB point, is the small-signal reference (the tone starts from rest); the last lies
+# past each block's own 1 dB point at every corner (-23 to -25 dBm).
 PLAN = ((-40.0, 10), (-31.0, 24), (-29.0, 14), (-27.0, 14), (-25.0, 14), (-23.0, 14),
         (-21.0, 14))
 # the balun's compression does not drift while the tone stays on (its curve through PLAN
