@@ -5,7 +5,10 @@ stability: Pomna S-parameters 0.1-20 GHz, both gain modes, trim codes 0, 8, 15 (
 * prints the lowest Rollett K and mu over all six; and zvdd.raw, the impedance of the
 * supply node as the core sees it (bond wire and on-chip decoupling, DR-9), from a 1 A
 * AC current injected at vdd. The sweeps run to 21.1 GHz so that the grid covers 20 GHz;
-* the post takes 0.1-20 GHz.
+* the post takes 0.1-20 GHz. And loop.raw: the stack loop's closed-loop response (design
+* review R-11), the island resistor's drop vdd - vddl (the stack current) for a 1 A AC
+* current injected into vb1, the loop's output node, 1 kHz to 1 GHz; the post prints its
+* peaking and its -3 dB bandwidth.
 .include benches/harness.sp
 vp1 port 0 dc 0 ac 1 portnum 1 z0 50
 cp2p outp p2p 1n
@@ -15,6 +18,7 @@ vp2 p2p p2n dc 0 ac 0 portnum 2 z0 100
 rbp p2p 0 1meg
 rbn p2n 0 1meg
 iz 0 vdd dc 0 ac 0
+iloop 0 xdut.vb1 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -40,5 +44,11 @@ alter iz acmag=1
 ac dec 40 0.1e9 22e9
 let zvdd = v(vdd)
 write zvdd.raw zvdd
+* the stack loop: ports and supply injection silent, 1 A into vb1
+alter iz acmag=0
+alter iloop acmag=1
+ac dec 20 1e3 1e9
+let hloop = v(vdd) - v(xdut.vddl)
+write loop.raw hloop
 .endc
 .end

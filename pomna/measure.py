@@ -10,7 +10,8 @@ non-zero with no figure printed: all figures are computed before the first is pr
 Benches (architecture, section 4; file and vector names are the decks' contract):
   ac         ac_hg.raw, ac_lg.raw: gain, flatness, S11, gain step, balun imbalance
   noise      noise.raw: noise figure over 3.1-4.9 GHz
-  stability  sp_{hg,lg}_c{0,8,15}.raw, zvdd.raw: Rollett K, mu', supply impedance
+  stability  sp_{hg,lg}_c{0,8,15}.raw, zvdd.raw, loop.raw: Rollett K, mu', supply
+             impedance, the stack loop's closed-loop peaking and bandwidth
   startup    op.raw, tran.raw, run.log: reference current after the ramp (DR-10), power
   tone       tone.raw: gain of a 4 GHz tone in transient
 """
@@ -131,6 +132,26 @@ def post_stability(sp: dict, zvdd: Plot) -> dict:
     }
 
 
+def post_loop(plot: Plot) -> dict:
+    """The stack loop's closed-loop response (design review R-11): |hloop| against its
+    value at the lowest frequency of the sweep. loop_peak_db, the largest rise above that
+    value (0 dB for a response that never rises: a second-order loop peaks 0.4 dB at a
+    phase margin near 60 degrees), and loop_bw_khz, where it first falls 3 dB under it
+    (log-interpolated); a response that never falls 3 dB fails."""
+    f = _freq(plot)
+    h = np.abs(np.asarray(plot.vec("hloop")))
+    if len(f) < 2 or not np.all(np.isfinite(h)) or h[0] <= 0.0:
+        raise MeasureError(f"{plot.source}: no usable loop response")
+    rel = 20.0 * np.log10(h / h[0])
+    below = np.flatnonzero(rel <= -3.0103)
+    if len(below) == 0:
+        raise MeasureError(f"{plot.source}: the loop's response never falls 3 dB "
+                           f"(up to {f[-1]:.3g} Hz)")
+    i = below[0]
+    lf = np.interp(-3.0103, [rel[i], rel[i - 1]], [np.log10(f[i]), np.log10(f[i - 1])])
+    return {"loop_peak_db": float(np.max(rel)), "loop_bw_khz": float(10.0 ** lf / 1e3)}
+
+
 def post_startup(op: Plot, tran: Plot, log_text: str, corner: str,
                  vdd: float) -> tuple[dict, list[str]]:
     """Start-up share of the reference current (withheld by DR-10) and supply power.
@@ -210,7 +231,8 @@ def _bench_noise():
 def _bench_stability():
     d = _run_dir()
     sp = {(m, c): read_plot(d / f"sp_{m}_c{c}.raw", "SP Analysis") for m, c in SP_CASES}
-    return post_stability(sp, read_plot(d / "zvdd.raw", "AC Analysis")), []
+    return {**post_stability(sp, read_plot(d / "zvdd.raw", "AC Analysis")),
+            **post_loop(read_plot(d / "loop.raw", "AC Analysis"))}, []
 
 
 def _bench_startup():

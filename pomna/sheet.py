@@ -39,7 +39,8 @@ from pomna import trim
 from pomna.measure import MeasureError, parse_figures
 from pomna.trimbench import TESTER_TEMP_C, TESTER_VDD
 
-SECTIONS = ("rows", "corners", "modes", "trim", "sources", "pins", "printed", "model")
+SECTIONS = ("rows", "corners", "modes", "trim", "spread", "sources", "pins", "printed",
+            "model")
 NOMINAL = 8                       # the nominal trim code of the untrimmed rows
 DECIMALS = {"dB": 2, "dBm": 2, "V": 3, "level": 3, "deg": 1, "mW": 2, "mA": 2, "%": 1,
             "": 2, "code": 0, "codes": 0, "um2": 0}
@@ -268,7 +269,8 @@ def section_rows(s: Sheet) -> list[str]:
         out.append([row["name"], row["about"], limit_text(row), fmt(value, unit), unit, where,
                     f"{fmt(min(values), unit)} to {fmt(max(values), unit)}",
                     "" if m is None else fmt(m, unit), "yes" if row.get("stretch") else "no",
-                    status, "model" if row["figure"].startswith("model.") else core])
+                    status, "model" if row["figure"].split(".")[0] in ("model", "modelnf")
+                    else core])
     return [f"Every row of the specification and the project's own, in the run's verdict "
             f"{s.report['verdict']}. Source \"{core}\": the whole IP with "
             f"{s.extracted_text()} (the run's netlists); \"model\": the model bench. Worst: "
@@ -545,9 +547,53 @@ def section_model(s: Sheet) -> list[str]:
         table(["Figure"] + s.corners, rows) + [""]
 
 
+SPREAD_CASES = (("nominal", "nominal"), ("rdc_low", "inductors' DC resistance 0.25 of R4"),
+                ("rdc_high", "inductors' DC resistance 1.0 of R4"),
+                ("l_low", "inductors 5 % low"), ("l_high", "inductors 5 % high"),
+                ("fixture_low", "tester's readings 0.3 dB low"),
+                ("fixture_high", "tester's readings 0.3 dB high"))
+
+
+def section_spread(s: Sheet) -> list[str]:
+    rows = []
+    for case, what in SPREAD_CASES:
+        rows.append([f"{what}: code, gain at 4 GHz (dB)", "spread"]
+                    + [f"{fmt(s.run.fig('spread', c, f'code_{case}'), 'code')}, "
+                       f"{fmt(s.run.fig('spread', c, f'gain_{case}_db'), 'dB')}"
+                       for c in s.corners])
+    rows += [bench_row(s, "NF, high gain, worst over the band and the cases (dB)", "spread",
+                       "nf_max_db", "dB"),
+             bench_row(s, "S11, worse mode, worst over the band and the cases (dB)", "spread",
+                       "s11_max_db", "dB"),
+             bench_row(s, "M1 vds - vdsat, worse mode, least over the cases (V)", "spread",
+                       "m1_margin_min_v", "V"),
+             bench_row(s, "Stack current at code 8, DC resistance 0.25 of R4 (mA)", "spread",
+                       "istack_rdc_low_ma", "mA"),
+             bench_row(s, "Stack current at code 8, DC resistance 1.0 of R4 (mA)", "spread",
+                       "istack_rdc_high_ma", "mA"),
+             bench_row(s, "Its change (%)", "spread", "istack_change_pct", "%"),
+             bench_row(s, "Highest code keeping the margins, DC resistance 1.0 of R4", "spread",
+                       "top_code_rdc_high", "code")]
+    figs = s.report["figures"]
+    goals = []
+    for key, what in (("goals.spread_window_above_db", "above"),
+                      ("goals.spread_window_below_db", "below")):
+        if key not in figs:
+            raise SheetError(f"report.json has no figure {key}")
+        goals.append(f"{what} {fmt(figs[key], 'dB')} dB")
+    return [f"The spread bench (design review R-11, R-12) at each corner's own temperature and "
+            f"supply on the whole IP with {s.extracted_text()}: each case trimmed by the "
+            f"tester's procedure at 27 C and 1.2 V, then its small-signal gain, NF, S11 and "
+            f"M1's margin at its pick. R4 is each inductor's 4 GHz loss (2.513 ohm per nH). The "
+            f"trimmed gain over the cases and corners against the typical corner's nominal: "
+            f"{' and '.join(goals)} (goals spread_window_above_db and spread_window_below_db, "
+            f"at most 1.0 dB each).", ""] + \
+        table(["Case or figure", "From"] + s.corners, rows) + [""]
+
+
 FILL = {"rows": section_rows, "corners": section_corners, "modes": section_modes,
-        "trim": section_trim, "sources": section_sources, "pins": section_pins,
-        "printed": section_printed, "model": section_model}
+        "trim": section_trim, "spread": section_spread, "sources": section_sources,
+        "pins": section_pins, "printed": section_printed, "model": section_model}
 
 
 def fill(text: str, filled: dict) -> str:

@@ -6,34 +6,46 @@
 
 signoff runs each as a command bench once per corner, in $SIGNOFF_DIR, with the corner's
 models, temperature and supply in $SIGNOFF_HEADER and the blocks (extracted where drawn)
-in $SIGNOFF_NETLIST. Both start as the production tester does (specification, section 5;
-design review R-6): the part at the tester's condition, 27 C and 1.2 V with the corner's
-process, resistors and capacitors, is read at the two codes of pomna.trim.TESTER_CODES
-with a -40 dBm, 4 GHz tone in transient, and pomna.trim picks the code. Then:
+in $SIGNOFF_NETLIST. Each starts as the production tester does (specification, section 5;
+design review R-6, R-10): the part at the tester's condition, 27 C and 1.2 V with the
+corner's process, resistors and capacitors, its outputs on the tester's load
+(TESTER_LOAD: two 50 ohm channels behind DC blocks, beside the squarer's pair), is read at
+the two codes of pomna.trim.TESTER_CODES: the -40 dBm, 4 GHz tone's output power in small
+signal (.ac; the tone is 13 dB under the input compression) and the output's reflection
+S22; pomna.trim de-embeds each reading and picks the code. Then, on the product's load
+(the squarer's pair alone):
 
-  gain   runs the same tone at the picked code at the corner's own temperature and
-         supply and prints gain_db (the locked rows gain_trimmed, gain_trimmed_tt and
-         gain_trimmed_top), code, both readings (p_out_lo_dbm, p_out_hi_dbm, at the
-         lower and higher tester code) and shortfall_db.
-  check  at the corner's own condition: the noise figure in high gain (worst over
-         3.1-4.9 GHz) and S11 in both modes (worst over the band) at the picked code;
-         M1's vds - vdsat and vb2's distance under vdd at every code in both modes; at
-         the tester's condition the gain at 4 GHz at every code (.ac). It prints
-         nf_max_db, s11_max_db, m1_margin_v and vb2_margin_v (worse mode, picked code),
-         top_code (the highest code whose margins hold, DR-2 and R-7, in both modes),
-         ceiling_margin_codes (top_code less the procedure's CODE_CEILING, R-10) and
-         reach_margin_db: how far the target lies inside the tester gains of code 0
-         and of the lower of top_code and the ceiling (R-7), negative when outside; and
-         the per-code table. The tester's readings and the per-code gains are taken on
-         the tester's load (TESTER_LOAD, R-10); everything at the corner's own condition
-         on the product's load, the squarer's pair alone.
+  gain    runs the -40 dBm tone in transient at the picked code at the corner's own
+          temperature and supply and prints gain_db (the locked rows gain_trimmed,
+          gain_trimmed_tt and gain_trimmed_top), code, both readings (p_out_lo_dbm,
+          s22_lo_db, gain_lo_db at the lower tester code, the same _hi at the higher),
+          shortfall_db, and tone_minus_ac_db: the tone's gain less the .ac gain at the
+          same code (the integrator's loss at a 4 ps step, failures F56).
+  check   at the corner's own condition: the noise figure in high gain (worst over
+          3.1-4.9 GHz) and S11 in both modes (worst over the band) at the picked code;
+          M1's vds - vdsat and vb2's distance under vdd at every code in both modes; at
+          the tester's condition the gain at 4 GHz at every code on the product's load
+          (what the de-embedded reading returns). It prints nf_max_db, s11_max_db,
+          m1_margin_v and vb2_margin_v (worse mode, picked code), top_code (the highest
+          code whose margins hold, DR-2 and R-7, in both modes), ceiling_margin_codes
+          (top_code less the procedure's CODE_CEILING, R-10) and reach_margin_db: how far
+          the target lies inside the tester gains of code 0 and of the lower of top_code
+          and the ceiling (R-7), negative when outside; and the per-code table.
+  spread  repeats the tester's pick and the small-signal gain, NF, S11 and M1's margin at
+          each case's pick over what a build varies (R-11, R-12): the inductors' DC
+          resistance at both ends of its range, all three inductors 5 % low and high,
+          and the tester's readings 0.3 dB low and high; the stack current at code 8 at
+          both ends of the DC resistance range; the margins at every code with the full
+          loss at DC. It prints each case's code and gain, their least and greatest, the
+          worst NF, S11 and M1 margin over the cases, istack_change_pct, and
+          top_code_rdc_high with its ceiling_margin_codes.
 
 The margins come from node voltages only (R-8: extracted devices are renumbered and split
 finger by finger, so no probe of the IP's own devices survives): M1's vds is
 v(xdut.d1) - v(rfin), and its vdsat is that of a bench-side copy of one M1 finger held at
 M1's gate, drain and source voltages by voltage-controlled sources (the gate at vb1: the
-core's 2 kOhm gate feed carries no DC current). `gain` computes nothing that can fail
-once its simulations have run, apart from a missing or garbled record.
+core's 2 kOhm gate feed carries no DC current); the stack current is Ls's DC drop v(rfin)
+over its DC resistance. A run whose operating point falls back to a transient one fails.
 
 Each ngspice run that fails, and each record that is missing or garbled, fails the bench
 with exit 1 and no figure printed.

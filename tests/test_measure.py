@@ -11,7 +11,8 @@ import pytest
 
 from conftest import figures, measure
 from pomna import measure as post
-from pomna.raw import Plot
+from pomna.measure import MeasureError
+from pomna.raw import Plot, RawError
 
 FREQ = np.linspace(3.1e9, 4.9e9, 19)
 X = (FREQ - 3.1e9) / 1.8e9
@@ -195,6 +196,8 @@ def test_cli_stability(deck_run):
     assert 0.1 <= got["k_min_ghz"] <= 20.0
     assert abs(got["zvdd_peak_ohm"] - 20.0) < 1e-6
     assert abs(got["zvdd_peak_ghz"] - 2.0) < 1e-9
+    assert abs(got["loop_peak_db"]) < 1e-9
+    assert abs(got["loop_bw_khz"] - 1 / (2 * np.pi * 1e3 * 1e-9) / 1e3) < 2.0   # 159.2 kHz
 
 
 def test_cli_tone(deck_run):
@@ -207,3 +210,38 @@ def test_non_finite_figure_is_refused():
     with pytest.raises(post.MeasureError, match="finite"):
         post.format_figures({"s11_max_db": -np.inf})
     assert post.format_figures({"p_mw": 12.5, "k": 1e-5}) == ["p_mw = 12.5", "k = 1e-05"]
+
+
+LOOP_F = np.logspace(3, 9, 121)
+
+
+def _loop_plot(h):
+    return Plot("built", "AC Analysis", ("complex",),
+                OrderedDict(frequency=LOOP_F + 0j, hloop=np.asarray(h, dtype=complex)),
+                source="built loop")
+
+
+@pytest.mark.parametrize("zeta, fn", [(0.3, 2e5), (0.5, 1e6)])
+def test_loop_peaking_and_bandwidth_of_a_second_order_response(zeta, fn):
+    # H = wn^2 / (s^2 + 2 zeta wn s + wn^2): peak 1 / (2 zeta (1 - zeta^2)^0.5), and the
+    # -3 dB point wn (1 - 2 zeta^2 + ((1 - 2 zeta^2)^2 + 1)^0.5)^0.5
+    s = 2j * np.pi * LOOP_F
+    wn = 2 * np.pi * fn
+    got = post.post_loop(_loop_plot(-0.5 * wn ** 2 / (s * s + 2 * zeta * wn * s + wn ** 2)))
+    peak = 20 * np.log10(1 / (2 * zeta * np.sqrt(1 - zeta ** 2)))
+    assert abs(got["loop_peak_db"] - peak) < 0.05          # the grid's 20 points a decade
+    x = 1 - 2 * zeta ** 2
+    bw = fn * np.sqrt(x + np.sqrt(x * x + 1))
+    assert abs(got["loop_bw_khz"] / (bw / 1e3) - 1) < 0.01
+
+
+def test_a_loop_response_that_never_falls_3_db_fails():
+    with pytest.raises(MeasureError, match="never falls 3 dB"):
+        post.post_loop(_loop_plot(np.ones_like(LOOP_F)))
+
+
+def test_a_loop_record_without_its_vector_fails():
+    plot = _loop_plot(np.ones_like(LOOP_F))
+    del plot.vectors["hloop"]
+    with pytest.raises(RawError):
+        post.post_loop(plot)

@@ -69,7 +69,8 @@ layout = "build/layout/lna_core.gds"
 parasitics = "c"
 """ + "".join(f'[[bench]]\nname = "{b}"\ndeck = "benches/{b}.sp"\npost = "p"\n'
               for b in ("ac", "noise", "stability", "startup")) \
-    + "".join(f'[[bench]]\nname = "{b}"\ncommand = "c"\n' for b in ("trim", "trimcheck", "model"))
+    + "".join(f'[[bench]]\nname = "{b}"\ncommand = "c"\n'
+              for b in ("trim", "trimcheck", "model", "spread"))
 
 MODEL = ["nf_db", "ip_nf_db", "nf_error_db", "ip1db_dbm", "gain_db", "gain_lg_db", "step_db",
          "gain_tester_lo_db", "gain_tester_hi_db", "gain_trimmed_db", "vdc_outp_v",
@@ -87,6 +88,12 @@ LOGS = {
                               "gain_lo_db", "gain_hi_db", "shortfall_db"],
     ("trimcheck", "command.log"): [f"gain_tester_c{n}_db" for n in trim.CODES],
     ("model", "command.log"): MODEL,
+    ("spread", "command.log"): [f"{k}_{case}{u}" for case in
+                                ("nominal", "rdc_low", "rdc_high", "l_low", "l_high",
+                                 "fixture_low", "fixture_high")
+                                for k, u in (("code", ""), ("gain", "_db"))] +
+    ["nf_max_db", "s11_max_db", "m1_margin_min_v", "istack_rdc_low_ma", "istack_rdc_high_ma",
+     "istack_change_pct", "top_code_rdc_high"],
 }
 
 MARKDOWN = ("# Datasheet\r\nHand-written, with CRLF, \u00b5 and trailing spaces  \r\n\r\n"
@@ -108,7 +115,8 @@ def make_project(root):
     for c in CORNERS:
         for (bench, log), names in LOGS.items():
             (run / "spec" / bench / c).mkdir(parents=True, exist_ok=True)
-            lines = [f"{n} = {1.0 + 0.01 * i!r}" for i, n in enumerate(names)]
+            lines = [f"{n} = {float(i) if n.startswith(('code_', 'top_code')) else 1.0 + 0.01 * i!r}"
+                     for i, n in enumerate(names)]
             if bench in ("trim", "model"):
                 lines.append("code = 4.0")
             (run / "spec" / bench / c / log).write_text("\n".join(lines) + "\n")
@@ -130,7 +138,9 @@ def make_project(root):
         + "".join(f"| {a} | x | {v} | dB | {w} | 0 | 1 | met on the schematic |\n"
                   for a, (v, w) in zip(about, worst.values())))
     (run / "report.json").write_text(json.dumps(
-        {"verdict": "PASS", "figures": {f"spec.{k}": v for k, (v, _) in worst.items()},
+        {"verdict": "PASS", "figures": {**{f"spec.{k}": v for k, (v, _) in worst.items()},
+                                        "goals.spread_window_above_db": 0.5,
+                                        "goals.spread_window_below_db": 1.2},
          "checks": {"spec": {"items": []}}}))
     block = root / "build" / "signoff" / "lna_core"
     block.mkdir(parents=True)

@@ -102,12 +102,19 @@ Every row of the specification and the project's own, in the run's verdict PASS.
 
 <!-- /sheet:rows -->
 
-**Trim.** The tester reads the output power of a -40 dBm, 4 GHz tone at codes 4 and 12 at
-27 C and 1.2 V, and `pomna/trim.py` picks the code whose gain on the line through the two
-readings lies nearest the target, **27.9 dB** (one number for every part, set on the
-extracted core). The trim bench runs that procedure on the transistors at each corner's
-process and then the tone at the corner's own temperature and supply; the model bench runs
-it on the model. In R1 both pick code 4 at tt, 2 at ss_hot and ss_cold and 6 at ff_cold.
+**Trim.** The tester probes outp and outn on two 50 ohm channels behind DC blocks, reads
+the output power of a -40 dBm, 4 GHz tone and the output's reflection S22 at codes 4 and
+12 at 27 C and 1.2 V, and de-embeds each reading to the product's gain (the squarer alone
+on the outputs); `pomna/trim.py` picks the code whose gain on the line through the two
+readings lies nearest the target, **27.85 dB**, never above code 8 (the highest code whose
+headroom holds at every corner with any DC resistance of the inductors), and refuses a
+target more than 1 dB out of reach (design review R-10; the datasheet, section 5). The
+trim bench runs that procedure on the transistors at each corner's process with exactly
+that load and then the tone at the corner's own temperature and supply; the trimcheck
+bench checks NF, S11 and headroom at the pick; the spread bench repeats the trim over the
+inductors' DC resistance (0.25 and 1.0 of their 4 GHz loss) and value (+-5 %) and a
++-0.3 dB reading error; the model bench runs the procedure on the model.
+R1_TRIM_SENTENCE
 
 **Drawn blocks** (each block's own configuration in R1, extracted, at tt, ss_hot and
 ff_cold):
@@ -155,6 +162,8 @@ Two commands do all the set-up on a fresh machine:
     make test        # the unit tests of the product's Python code
 
 While designing: `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner,
+`make ip1db-check` runs the model's input compression against one stepped transient of the
+whole extracted IP at each corner (design review R-16; too long for CI),
 `make op CORNER=ss_hot` prints the operating points, `make layout` draws the three blocks'
 GDS into build/layout/ from their scripts (make signoff does so first), and `make
 layout-png` redraws the layout pictures in docs/. After `make signoff`, `make
@@ -180,8 +189,10 @@ the extracted tt netlists of a `signoff sim` run of the same circuits).
   its pad in them), and bench parts `rf_pad.sp` and `squarer_load.sp`.
 - `pomna/` Python product code: the ngspice raw reader, the extractors and the benches'
   posts (`python3 -m pomna.measure BENCH`), the trim procedure (`pomna/trim.py`), the
-  trim benches (`python3 -m pomna.trimbench gain|check`), the cascade model
-  (`pomna/model.py`) and its bench (`python3 -m pomna.modelbench`), and the datasheet's
+  trim benches (`python3 -m pomna.trimbench gain|check|spread`: benches trim, trimcheck
+  and spread), the cascade model (`pomna/model.py`) and its benches (`python3 -m
+  pomna.modelbench`, `... nf` and `... check`: benches model, modelnf and ip1dbcheck), and
+  the datasheet's
   generators (`pomna/sheet.py` for the tables, `pomna/plots.py` for the plots).
 - `signoff/` the whole IP's configuration, each drawn block's, the locked limits copy, and
   `pending`.

@@ -382,14 +382,14 @@ Gain at 4 GHz, high gain, against the trim code: "tester" is the whole IP at the
 
 ### 5.1 The two picks
 
-In R1 the model's pick is the transistors' at all four corners: code 4 at tt, 2 at ss_hot
-and ss_cold, 6 at ff_cold, by the trim bench's tones and by the whole IP's .ac readings
-alike (table above; the project's row model_pick holds the difference within one code at
-every corner). The two agree because the model's gains at the tester's two codes lie
-0.008-0.011 dB under the whole IP's .ac gains at every corner (model bench, R1), against
-0.2-0.3 dB for one code: the procedure's line could round differently only where the
-target fell within about 0.01 dB of the midpoint between two codes' values. No pick
-differs, so no step count is given.
+R1_PICKS_TEXT
+
+### 5.2 Over what a build varies (the spread bench)
+
+<!-- sheet:spread -->
+<!-- /sheet:spread -->
+
+R1_SPREAD_TEXT
 
 ## 6. The cascade model
 
@@ -409,10 +409,25 @@ makes the runs at each corner; no parameter is typed in):
 Gain: G(code, mode) = H_pad H_core(code, mode) A_bal Z_in / (Z_in + Z_core(code, mode)).
 Noise (Friis, available gains G_av = |V_oc / V_s|^2 R_s / Re Z_out):
 F = F_pad + (F_core - 1) / G_av,pad + (F_bal - 1) / (G_av,pad G_av,core).
-Compression: each block's input 1 dB point from one stepped-amplitude 4 GHz transient
-(nine steps 3 dB apart; the pad on the core's small-signal input impedance, the core on the
-balun's, the balun on the squarer's pair), referred to the input through the Thevenin
-gains before it; the points add as 1/P = sum 1/P_k.
+Compression (design review R-16): each block's curve from one stepped 4 GHz transient,
+its gain against its own first step (so that the integrator's small-signal error cancels).
+The core and the balun step through one plan at the IP's input (-40 dBm, then -31 to
+-21 dBm in 2 dB steps), through the small-signal gains in front of them; the pad keeps its
+own plan up to +20 dBm. The core holds 24 cycles, then 14 a step, because its gain keeps
+falling while a tone stays on (time constant about 2 ns; failures F62); the balun holds 6.
+Each block sits on its next stage's small-signal input impedance (the pad on the core's,
+the core on the balun's, the balun on the squarer's pair). The curves cascade as the
+chain's voltages do, x_core = |H_pad| x_pad c_pad(x_pad), x_bal = |H_core| x_core
+c_core(x_core), C = c_pad c_core c_bal, and ip1db is the lowest input where |C| is 1 dB
+down. The former rule, 1/P = sum 1/P_k over the blocks' own points, is still printed
+(ip1db_sum_dbm) and reads 0.19-0.31 dB under the whole IP (F63). `make ip1db-check` (too
+long for CI) runs one stepped transient of the whole extracted IP through the same plan at
+each corner: the model reads -26.62 / -26.39 / -26.76 / -27.09 dBm against the whole IP's
+-26.72 / -26.41 / -26.84 / -27.24 dBm at tt / ss_hot / ss_cold / ff_cold, 0.10 / 0.02 /
+0.08 / 0.15 dB above it (runs of the ip1dbcheck bench on the circuits of this landing,
+extracted core, 2026-12-21; the model's AM-PM is not matched: the blocks' phase changes at
+the 1 dB point add to 0.10-0.59 deg against the whole IP's 1.12-2.24 deg, printed by that
+bench alone).
 
 The Thevenin chain is exact for linear blocks, so the model's gain and noise figure agree
 with the whole IP's to within what the blocks' coupling through the shared supply and bias
@@ -457,11 +472,11 @@ What the breakdown shows (R1, model bench, code 8, high gain):
   cost about 0.95 dB. The model's NF and the whole IP's .noise agree within 0.002 dB at
   every corner (the locked row model_nf allows 0.5 dB).
 - **Compression.** The core's and the balun's own 1 dB points, referred to the input, lie
-  within 0.1-1.7 dB of each other (-23.0 to -24.7 dBm), so the chain compresses about
-  3 dB below either: -26.9 to -27.3 dBm at the input. The pad's ESD diodes compress only
-  above +13 dBm. The compression is the fast one of a short tone burst (each step 2 ns),
-  as an impulse-radio pulse sees it: the bias networks' slow self-biasing under a long
-  tone is not in it.
+  near each other (table above), so the chain compresses a few dB below either (the
+  model's ip1db in the table). The pad's ESD diodes compress only above +13 dBm. The
+  compression is that of a tone held 3.5-6 ns a step, settled within the core's 2 ns
+  time constant (F62): the bias networks' slower self-biasing under a long tone is not in
+  it.
 - **Gain.** The model's gain at every code is within 0.009 dB of the whole IP's .ac gain at
   every corner.
 
@@ -579,55 +594,61 @@ are cascoded with their drains held near the diodes' own voltages, so the loop s
    18.7 / 21.1 / 24.0 uA at -20 / 27 / 85 C; 19.2 / 21.1 / 23.3 uA at ss / tt / ff, 27 C.
 2. *Mirror units and the trim.* One reference PMOS unit (8 um / 1 um) carries MP2's
    current / 8, 2.3 uA at tt (MNa gets eight through MP1 and one through MNcd); vbn takes 57
-   of them. The two LNA replicas use a narrower unit, 5.7 um / 1 um at the same gate (5.7/8
-   of a reference unit), each (24 + code) units, code 0..15 by binary legs of 1, 2, 4 and 8
-   units (code 0: 0.75x, code 8: 1.00x, code 15: 1.22x of nominal); code 8 is 32 units, and
-   the stack carries 2.62 mA at tt. A leg is switched at its gate (to the mirror gate or to
-   vdd), so no switch sits in a current path.
-3. *vb1.* vb1 comes from branch A, a 1/48 replica of the stack's lower half (DR-7): M1r (one
-   2.5 um finger of M1's 48) with 48 x R_Ls in its source, M1r's drain on 48 x R_L1 up to
-   M2ra whose gate is vb2. M1r's gate is tied to the drain of M2ra (a cascoded diode), so
-   M1r sits at M1's gate, source and drain voltages and the stack carries 48 times the
-   branch current.
+   of them. The stack's trimmed current I_t and branch B use a narrower unit, 4.95 um /
+   1 um at the same gate, each (24 + code) units, code 0..15 by binary legs of 1, 2, 4 and
+   8 units (code 0: 0.75x, code 8: 1.00x, code 15: 1.22x of nominal). A leg is switched at
+   its gate (to the mirror gate or to vdd), so no switch sits in a current path.
+3. *vb1: the stack's loop (R-11).* The core's island resistor xriso (rsil 10 um x 11 um,
+   8.58 ohm at tt) from vdd to vddl carries exactly the stack current in both modes: Ld's
+   current and, in low gain, M3's both come back through L1, M1 and Ls. I_t (49 uA at tt,
+   code 8) goes through a cascoded 1:1 NMOS mirror (MNt, MNs, cascodes at vcn) and pulls
+   itself through R_ref, six rsil of 1.25 um x 11 um in series (407 ohm, 47.4 x xriso at the
+   same length, so body and heads scale alike over the resistor corners and temperature).
+   A common-gate PMOS pair compares the two drops: MLb, diode-connected, its source on
+   vref = vdd - (I_t + I_b) R_ref; MLa, on the same gate, its source on vddl, its drain on
+   vb1; both on cascoded sinks of I_b (2.5 uA). The pair needs no room under vdd (an NMOS
+   or PMOS differential pair has none at 20-30 mV under vdd). When vddl falls under vref
+   (the stack too high) MLa carries less than I_b and vb1 falls: I_stack = 47.4 (I_t + I_b)
+   - I_b, 2.49 mA at tt, code 8. The loop's DC gain is gm(MLa) (ro(MLa) || the cascoded
+   sink) times M1's degenerated gm times 8.6 ohm: about 50, judged from the 0.6 % that it
+   leaves of the 30 % that the former replica moved (an estimate, not a loop-gain run); its
+   dominant pole is at vb1
+   (MLa's output resistance with xcb1's 2 pF and the core's 3 pF gate capacitor behind
+   2 kOhm), the next at the gate filter (26 MHz) and at vddl (8.6 ohm with 20 pF, 1 GHz),
+   so it crosses over far below both. The stack current then moves 0.53-0.63 % between
+   0.25 and 1.0 of the inductors' 4 GHz loss at DC at the four corners (spread bench, R1),
+   against 30 % for the former replica with its copies of R_Ls and R_L1 (design review
+   R-11). The loop's first cut moved 7 % (failures F52); the uncascoded NMOS mirror read
+   8-14 % high (F53).
 4. *vb2.* vb2 comes from branch B, M2rb (M2's current density at I_stack / 48,
-   diode-connected, body at vss) whose source s2b sits on a 3.46 kOhm rppd that also carries
-   a fixed 27 units (63 uA at tt) from the reference mirror:
-   v(s2b) = 3.46 kOhm x (63 uA + I_B), 0.22 V + 72 ohm x I_stack at tt. The source of M2rb
-   then sits where M2's source should: s2 must clear the inductor drops
-   I x (R_Ls + R_L1) = 48.3 ohm x I plus M1's vdsat + 0.05 V, which an ideal vb2 gives at
-   about 0.200 V + 71 ohm x I at tt, 0.206 V + 72 ohm x I at ss_hot, 0.177 V + 74 ohm x I
-   at ss_cold. The first cut took the constant part from a divider of vdd (0.195 vdd), which
-   moved M1's vds, and so the gain, with the supply, and gave the same constant at hot and
-   cold; the fixed current times an rppd does not follow vdd and rises about 0.24 %/K,
-   55 mV from -20 to 85 C, near the 29 mV that M1 needs. M2rb carries about M2's current
-   density at M2's source voltage, so vb2 = v(s2b) + vgs2 includes M2's body effect. The
-   feed is a PMOS mirror, which carries vb2 to within 0.05 V of vdd (an NMOS follower could
-   not); below about 0.15 V across it, it gives less current, which holds vb2 down near
-   vdd. That costs gain at low vdd: at 1.14 V, tt, code 8, vb2 sits 0.10 V under vdd,
-   branch B carries 5 % less than at 1.2 V, and s2 sits 13 mV under where an ideal current
-   in place of the feed holds it, about 0.05 dB of gain (whole-IP runs, extracted core,
-   R-6).
+   diode-connected, body at vss) whose source s2b sits on a target that also sets s2:
+   4 reference units (9 uA at tt) and I_B into Rbot (4.17 kOhm rppd) with Rtop (20.4 kOhm
+   rppd) from vdd, v(s2b) = 0.17 vdd + 3.46 kOhm x (I_fix + I_B), about 0.39 V at tt. s2 must
+   clear the inductor drops I x (R_Ls + R_L1), 12 to 48 ohm x I over the DC resistance
+   range, plus M1's vdsat + 0.05 V, and stay under vdd - vgs2 - 0.05 V. The 0.17 vdd share
+   gives M1 the headroom that the higher supply brings: with a target that held no vdd, M1
+   kept only 0.038 V at ff_cold (1.26 V) with the full loss at DC while ss_hot (1.14 V) had
+   no room to raise s2 under vb2's margin (F54). M2rb carries about M2's current density at
+   M2's source voltage, so vb2 = v(s2b) + vgs2 includes M2's body effect; its feed is a PMOS
+   mirror, which carries vb2 to within 0.05 V of vdd.
 5. *vbn.* A cascoded replica of one finger of M4 and M5 (R-6). M5r, at vbc, holds the
    replica M4r's drain where M5 holds M4's drain X, and M4r's gate (vbn) is tied to M5r's
    drain: M4 carries 16 x the branch current whatever X is (a diode-connected replica at
    vds = vgs had let M4's current move +-5 % with X). 57 units (133 uA at tt) give M4
    2.14 mA, as the balun was sized for.
-6. *vbc (R-6).* The balun's cascode gate was vdd through 39.2 kOhm, so X = vdd - vgs5 moved
-   with the supply (0.38 / 0.43 / 0.49 V at 1.14 / 1.2 / 1.26 V, tt) and with it M4's gain:
-   the balun took 0.31 dB of the 0.47 dB that the whole IP lost from 1.2 to 1.14 V
-   (extracted, tt, code 8). Now vbc is a vgs multiplier, vbc = vgs(MVM) (1 + R1 / R2), with
-   MVM at M5's current density (its vgs follows vgs5 over process and temperature) and R1,
-   R2 of one material (the ratio holds over temperature and resistor corners). vbc is
-   1.01 V at tt and 0.96 / 1.05 / 1.08 V at ff_cold / ss_hot / ss_cold, and X = vbc - vgs5
-   stays at 0.35-0.38 V at the four corners (whole IP, extracted balun); vbc falls about
-   0.3 mV/K (ss, 1.2 V: 1.085 V at 27 C, 1.066 V at 85 C). Its feed is a PMOS mirror of
-   14 units with 0.09 V across it at ss_hot and 0.06 V at ss_cold (1.14 V), where it runs
-   short: at ss, 27 C, vbc is 1.064 V at 1.14 V against 1.085 V at 1.2 V, so X still falls
-   20 mV there (0.006 V at tt).
+6. *vbc (R-6, R-13).* The balun's cascode gate is a vgs multiplier, vbc = vgs(MVM)
+   (1 + R1 / R2), with MVM at M5's current density (its vgs follows vgs5 over process and
+   temperature) and R1, R2 of one material, rppd (16.2 and 25.0 kOhm, 0.5 um wide; the
+   specification's device list, R-13), so that the ratio holds over temperature and the
+   resistor corners. The divider carries 24 uA, four times the former rhigh divider's, so
+   that it stays 81 um long; the feed is 22 reference units. vbc is 1.01 V at tt (op bench,
+   schematic), X = vbc - vgs5 0.36 V. Its feed runs short where vdd is low: at 1.14 V, X
+   falls some 20 mV (ss), a part of the balun's share of the supply slope (F60).
 
-**Headroom cap on the stack current (DR-2, DR-3).** With an ideal vb2, M1 vds - vdsat
->= 0.05 V and vb2 <= vdd - 0.05 V together allow at most 3.57 mA at tt, 2.70 mA at ss_hot,
-2.56 mA at ss_cold and 4.57 mA at ff_cold (high gain).
+**Headroom (DR-2, DR-3, R-10).** With the inductors' full 4 GHz loss at DC, M1's vds - vdsat
+>= 0.05 V and vb2 <= vdd - 0.05 V hold at every code at tt, ss_cold and ff_cold and up to
+code 8 at ss_hot (spread bench, R1): the trim's ceiling. At the nominal 0.3 of the loss
+every corner keeps all 16 codes (trimcheck bench, R1).
 
 **Start-up.** With the loop off (vn = 0, vp at vdd) the detector node sdet is held low by a
 weak long NMOS (xsa), so the PMOS xsu conducts from vp into vn and turns both mirrors on;

@@ -505,3 +505,53 @@ tt). Fix: `.option gmin=1e-10` in the trim benches' decks (ngspice's junction co
 1e-12 S by default): dynamic gmin stepping completes (vb1 0.6720 V, d1 0.2754 V, rfin
 0.0219 V, the same within 10 uV as with rshunt) at the usual speed. Runs: scratch copies
 of the spread bench's ss_cold corner deck and of its tt deck.
+
+## The model bench's compression and cost (design review R-16)
+
+Runs: `signoff sim signoff/pomna.toml model` and `ip1dbcheck` (make ip1db-check) at the
+corners named, extracted core; "scratch" whole-IP decks at tt.
+
+**F62. The whole IP's 1 dB point followed the stepped tone's timing.** At tt the whole IP
+read -26.28 dBm with 6-cycle steps, -26.76 dBm with 8-cycle steps of 1 dB and -26.88 dBm
+with 40-cycle steps; against the AC gain instead of its first step, -27.33 to -27.38 dBm.
+Cause: the core's gain keeps falling while a tone stays on, about 0.1 dB at -30 dBm with a
+time constant of about 9 cycles (where in the circuit was not traced); short steps catch
+only part of it, and the gear, 4 ps transient reads 0.06-0.09 dB under the AC gain at small
+signal. Fix: one input-referred plan for the core's run and the whole-IP check, long enough
+to settle (24 cycles, then 14 a step), every curve against its own first step. Runs:
+scratch decks at tt; ip1dbcheck at tt with 6-cycle steps (model -26.13, IP -26.28 dBm) and
+with the final plan (-26.60, -26.73 dBm).
+
+**F63. Adding the blocks' 1 dB points as 1/P reads 0.19-0.31 dB pessimistic.** On the same
+runs the 1/P = sum 1/P_k rule (ip1db_sum_dbm) read 0.19-0.31 dB under the whole IP at the
+four corners. Cause: the rule assumes third-order curves, and each block's own point lies
+2-4 dB above where it works when the chain is 1 dB down. Fix: the model cascades the
+blocks' measured AM-AM curves (monotone cubic in dB between steps). Run: make ip1db-check.
+
+**F64. At ss_cold, code 0, the model bench's operating point fell back to a transient
+one.** vb1 came out 1.3 mV low and the gain 0.12 dB low, in the old bench's whole-IP deck
+and then in the new core deck. Cause: gmin and source stepping fail there, and ngspice's
+fallback transient operating point (10 us) leaves the bias unsettled (100 us: still 6 uV
+short). Fix: `itl2=200` in the model bench's runs of the IP, with which gmin stepping
+converges (within about 2 nV of the whole-IP solution); a run that still falls back fails.
+The same point failed in the spread bench (F61), which takes gmin = 1e-10 S instead.
+Runs: the model bench at ss_cold, scratch operating-point decks.
+
+**F65. The Ls fault stopped applying, and once re-cut, the trim pick hid the NF row.**
+`git apply` failed on ip/pomna.sp after the inductor lines gained their parameters; with
+the patch re-cut, the model bench stopped on "target 27.90 dB lies 3.38 dB beyond the
+line's reach" (the procedure's new refusal), so model_nf_4g read "not measured" rather
+than missed. Fix: the patch re-cut, and model_nf_4g moved to the bench modelnf (the
+model's NF alone: the pad, core and balun runs, no transient, no trim), which the fault
+reruns at every corner. The gain-switch fault's patch was re-cut the same way for the
+top's new bias line (caught: gain step 0.0009 dB at ff_cold). Runs: the modelnf bench with
+each patch applied to a copy; the ac bench at ff_cold with the gain-switch patch.
+
+**F66. The model bench cost 545-670 CPU-s a corner.** Cause: every operating point
+solved from cold (about 466 Newton iterations: 100 failed direct tries, then gmin
+stepping; the old `_pins` docstring's "the op starts warm" was wrong), two operating points
+a code, and 19 ns gear transients at 4 ps. Fix: `noopiter`, KLU in the runs without
+`.noise`, one S-parameter analysis a code, trapezoidal integration at 8 ps for the
+compression steps (its curves within 0.009 dB of gear at 4 ps; gear at 8 ps damps by level
+and cannot be referred to a first step), and the bench modelnf for the fault: 231 / 200 /
+277 / 213 CPU-s a corner, modelnf 16-23 s, the fault's rerun 18-27 s (machine shared).

@@ -72,5 +72,5 @@ trimmed by the procedure at 27 C / 1.2 V and run at the corner's own condition.
 | R-13 a resistor outside the specification's device list | R1 and R2 of the vbc multiplier are rppd (16.2 and 25.0 kOhm, 0.5 um wide) at 24 uA, four times the former divider current, in ip/bias.sp and in the balun's block bench; the README's device list | no rhigh in ip/ or benches/; vbc 1.01 V at tt as before (op bench) | answered |
 | R-14 capacitance-only extraction and ideal wires round the core | not answered by this landing: the whole macro drawn and extracted with resistance is later work | | open |
 | R-15 the bias network sets a wake-up of about 0.2 us | not answered by this landing: the power modes are later work; the stack's loop adds a node that a standby must hold (vb1's 2 pF with the loop's 2.6 uA sinks slews about 1.3 V/us) | | open |
-| R-16 the model's input compression reads optimistic | R16_PLACEHOLDER | | |
+| R-16 the model's input compression reads optimistic | the model cascades the blocks' measured AM-AM curves from one input-referred stepped plan instead of adding their 1 dB points as 1/P (pomna/model.py; failures F62, F63); `make ip1db-check` runs one stepped transient of the whole extracted IP through the same plan at each corner (bench ip1dbcheck, too long for CI; runs of 2026-12-21 on this landing's circuits); tests of the curve, cascade and compression point in tests/test_model.py | model -26.62 / -26.39 / -26.76 / -27.09 dBm against the whole IP's -26.72 / -26.41 / -26.84 / -27.24 dBm at tt / ss_hot / ss_cold / ff_cold: 0.10 / 0.02 / 0.08 / 0.15 dB above it (within 0.3 dB). No project row holds it: the check is too long for CI, and the datasheet (section 6) states both figures and the run. The review's own case (15 ns records from rest on the earlier circuit) was not rerun; AM-PM is not matched (0.10-0.59 against 1.12-2.24 deg) | answered, extracted |
 | R-17 the balun's imbalance leaves little for mismatch | not answered by this landing: the balun's re-centring comes with the outputs' levelling (later work) | | open |
