@@ -88,7 +88,8 @@ import numpy as np
 from pomna import model, rf, trim
 from pomna.measure import MeasureError, format_figures, require_env
 from pomna.raw import RawError, read_plot
-from pomna.trimbench import TESTER_TEMP_C, TESTER_VDD, _run, deck_text
+from pomna.trimbench import (OPTRAN_NOTE, TESTER_TEMP_C, TESTER_VDD, _run, deck_text,
+                             run_settled)
 
 F_HZ = rf.F_REF_HZ
 W = 2.0 * math.pi * F_HZ
@@ -135,7 +136,6 @@ KLU = "* the KLU solver: the same solution as Sparse, in fewer seconds (not for 
 # vb1 1.3 mV low, the gain 0.12 dB low). A run of the IP whose log shows the transient op
 # fails (OPTRAN_NOTE).
 COLD_OP = "option noopiter itl2=200\n"
-OPTRAN_NOTE = "Transient op started"
 
 
 def _top_split(text: str) -> str:
@@ -168,17 +168,6 @@ class Cond:
         self.tag = "_t" if tester else ""
         self.vdd = TESTER_VDD if tester else float(os.environ["SIGNOFF_VDD"])
         self.temp_c = TESTER_TEMP_C if tester else float(os.environ["SIGNOFF_TEMP"])
-
-
-def _run_ip(folder: Path, name: str, text: str) -> None:
-    """One ngspice run of the IP (pomna.trimbench._run), which fails where an operating
-    point fell back on ngspice's transient op."""
-    _run(folder, name, text)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if OPTRAN_NOTE in log:
-        raise MeasureError(f"{name}.sp: an operating point fell back on the transient op "
-                           f"(gmin and source stepping failed), which leaves the bias "
-                           f"unsettled")
 
 
 def _deck(folder: Path, title: str, cond: Cond, body: str, control: str,
@@ -306,7 +295,7 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
     case = f"core{cond.tag}"
     if noise:
         control = COLD_OP + _pins(NOMINAL, 1, cond.vdd) + _noise(case, "out")
-        _run_ip(folder, f"{case}_noise", _deck(folder, "model: core block, noise", cond,
+        run_settled(folder, f"{case}_noise", _deck(folder, "model: core block, noise", cond,
                                                body, control))
     body = ("* port 1: the pad's Thevenin source into rfin; port 2 on out behind a DC block\n"
             f"vs src_a 0 dc 0 portnum 1 z0 {z_pad.real!r}\n"
@@ -316,7 +305,7 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
     for code, hg in cases:
         control += (_pins(code, hg, cond.vdd) + f"sp lin 1 {F_HZ!r} {F_HZ!r}\n"
                     f"write {case}_{hg}_{code}_sp.raw z_1_1 z_1_2 z_2_1 z_2_2\n")
-    _run_ip(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
+    run_settled(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
     res = {"core": {}, "z_in": {}}
     for code, hg in cases:
         p = read_plot(folder / f"{case}_{hg}_{code}_sp.raw", "SP Analysis")
@@ -341,7 +330,7 @@ def run_balun(folder: Path, cond: Cond, z_core: complex, noise: bool, ac: bool =
         control += (f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\nlet va_ = v(src_a)\n"
                     f"let vi_ = v(vin)\nlet vp_ = v(outp)\nlet vn_ = v(outn)\n"
                     f"write {case}_ac.raw vs_ va_ vi_ vp_ vn_\n")
-    _run_ip(folder, case, _deck(folder, "model: balun block", cond,
+    run_settled(folder, case, _deck(folder, "model: balun block", cond,
                                 ("" if noise else KLU) + body, control))
     res = {}
     if ac:
@@ -367,14 +356,14 @@ def run_ip(folder: Path, cond: Cond, cases) -> dict:
                    + f"op\nlet outp_ = v(outp)\nlet outn_ = v(outn)\n"
                    f"let rfin_ = v(rfin)\nlet idd_ = -i(vsup)\n"
                    f"write {case}_op.raw outp_ outn_ rfin_ idd_\n")
-        _run_ip(folder, f"{case}_noise", _deck(folder, "model: the whole IP, noise", cond,
+        run_settled(folder, f"{case}_noise", _deck(folder, "model: the whole IP, noise", cond,
                                                body, control, ip="whole"))
     control = COLD_OP
     for code, hg in cases:
         control += (_pins(code, hg, cond.vdd) + f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\n"
                     f"let vp_ = v(outp)\nlet vn_ = v(outn)\nwrite {case}_{hg}_{code}.raw "
                     f"vs_ vp_ vn_\n")
-    _run_ip(folder, case, _deck(folder, "model: the whole IP", cond, KLU + body, control,
+    run_settled(folder, case, _deck(folder, "model: the whole IP", cond, KLU + body, control,
                                 ip="whole"))
     gains = {}
     for code, hg in cases:
@@ -453,7 +442,7 @@ def run_tran(folder: Path, block: str, small_gain: float, steps, body_rest: str,
     amplitudes, cycles = [a / scale for a, _ in steps], [c for _, c in steps]
     body = TRAN_OPTIONS + stepped_source("vs", amplitudes, cycles) + body_rest
     name = f"tran_{block}"
-    run = _run if ip == "pad" else _run_ip
+    run = _run if ip == "pad" else run_settled
     run(folder, name, _deck(folder, f"model: {block} compression", Cond(False), body,
                             _tran_control(name, cycles, out, "" if ip == "pad" else COLD_OP),
                             ip=ip))

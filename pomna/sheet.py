@@ -431,7 +431,7 @@ def section_sources(s: Sheet) -> list[str]:
     if not s.schematic:
         return ["No schematic run was given (--schematic), so no figure is set beside its "
                 "schematic value here.", ""]
-    rows, used, unused, seen = [], [], [], set()
+    rows, used, unused, seen, failed = [], [], [], set(), []
     for sch in s.schematic:
         extracted, _ = sch.cells()
         if extracted:
@@ -446,6 +446,13 @@ def section_sources(s: Sheet) -> list[str]:
                 if (bench, corner) in seen:
                     raise SheetError(f"{sch.dir}: a second schematic run of {bench} at {corner}")
                 seen.add((bench, corner))
+                try:
+                    sch.figures(bench, corner)
+                except SheetError:
+                    # a schematic run that printed no figure: named, with its own words
+                    text = read_text(sch.log_path(bench, corner)).strip().splitlines()
+                    failed.append(f"{bench}/{corner} ({text[0] if text else 'an empty log'})")
+                    continue
                 used.append(f"{bench}/{corner}")
                 for b, name, what, model_name in COMPARED:
                     if b != bench:
@@ -464,7 +471,9 @@ def section_sources(s: Sheet) -> list[str]:
             f"{s.extracted_text()}. Model: the model bench of {s.label}, where it prints a "
             f"figure of the same definition."
             + (f" Not compared (other benches or conditions): {', '.join(unused)}."
-               if unused else ""),
+               if unused else "")
+            + (f" Not measured on the schematic, so not compared: {'; '.join(failed)}."
+               if failed else ""),
             ""] + \
         table(["Figure", "Corner", "Schematic", "Extracted", "Extracted - schematic", "Model"],
               rows) + [""]

@@ -118,13 +118,16 @@ def corner_vdd() -> float:
 # ngspice's gmin, the conductance across every junction, at 1e-10 S instead of 1e-12 S (no
 # figure moves: vb1 within 10 uV): at ss_cold with the inductors' full loss at DC the
 # operating point at code 0 failed gmin and source stepping and fell back to a transient
-# one without it (failures F61)
+# one without it (failures F61). The trimcheck bench's corner run goes without it: there
+# it lost the operating point at ss_cold, low gain, code 0, which converges without it
+# (F61)
 GMIN = ".option gmin=1e-10\n"
 
 
-def _deck(title: str, tester: bool, body: str, control: str) -> str:
-    """A run deck of the whole IP in the harness (benches/harness.sp)."""
-    return deck_text(title, tester, ".include benches/harness.sp\n", GMIN + body, control)
+def _deck(title: str, tester: bool, body: str, control: str, gmin: bool = True) -> str:
+    """A run deck of the whole IP in the harness (benches/harness.sp); `gmin` adds GMIN."""
+    return deck_text(title, tester, ".include benches/harness.sp\n",
+                     (GMIN if gmin else "") + body, control)
 
 
 def pins(code: int, hg: int, vdd: float) -> str:
@@ -152,14 +155,27 @@ def _run(folder: Path, name: str, text: str) -> None:
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice on {deck.name} ran over {NGSPICE_TIMEOUT_S} s") from None
     text = log.read_text(errors="replace") if log.exists() else ""
-    # a failed operating point that ngspice replaces by a transient one is no answer
-    # (architecture, section 4; ngspice 45 prints "Transient op started")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower() or "transient op" in line.lower()]
+           or "simulation(s) aborted" in line.lower()]
     if done.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed on {deck.name} (exit {done.returncode}): "
                            f"{'; '.join(bad[:3]) or done.stderr.strip()[-300:]}")
+
+
+OPTRAN_NOTE = "Transient op started"   # what ngspice 45 prints when it falls back
+
+
+def run_settled(folder: Path, name: str, text: str) -> None:
+    """One ngspice run of the whole IP or its blocks (_run), which also fails where an
+    operating point fell back on ngspice's transient op: that leaves the bias unsettled
+    (failures F61, F64) and is no answer."""
+    _run(folder, name, text)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if OPTRAN_NOTE in log:
+        raise MeasureError(f"{name}.sp: an operating point fell back on the transient op "
+                           f"(gmin and source stepping failed), which leaves the bias "
+                           f"unsettled")
 
 
 def _s22_lines(raw: str) -> str:
@@ -213,7 +229,7 @@ def tester_pick(folder: Path, more: str = "") -> tuple[trim.Pick, dict]:
     `more`, control lines run after them in the same run with the tester's load off."""
     lo, hi = sorted(trim.TESTER_CODES)
     control = "".join(_reading_lines(code, f"tester_{tag}") for code, tag in ((lo, "lo"), (hi, "hi")))
-    _run(folder, "tester", _deck("trim tester: the tester's readings at its two codes, 27 C, 1.2 V",
+    run_settled(folder, "tester", _deck("trim tester: the tester's readings at its two codes, 27 C, 1.2 V",
                                  True, SOURCE + TESTER_LOAD, control + (LOAD_OFF + more if more else "")))
     readings, figures = [], {}
     for code, tag in ((lo, "lo"), (hi, "hi")):
@@ -230,7 +246,7 @@ def bench_gain(folder: Path) -> dict:
     vdd = corner_vdd()
     small = (f"{pins(result.code, 1, vdd)}ac lin 1 4e9 4e9\nlet vsrc = v(vs)\n"
              "let voutp = v(outp)\nlet voutn = v(outn)\nwrite trimmed_ac.raw vsrc voutp voutn\n")
-    _run(folder, "trimmed", _deck("trim: the tone at the picked code, the corner's own condition",
+    run_settled(folder, "trimmed", _deck("trim: the tone at the picked code, the corner's own condition",
                                   False, SOURCE, _tone_lines(result.code, "trimmed.raw", vdd)
                                   + small))
     plot = read_plot(folder / "trimmed.raw", "Transient Analysis")
@@ -321,9 +337,9 @@ def bench_check(folder: Path) -> dict:
     for code in trim.CODES:
         plot = read_plot(folder / f"ac4_c{code}.raw", "AC Analysis")
         gains[code] = float(rf.gain_db(plot.vec("voutp"), plot.vec("voutn"), plot.vec("vsrc"))[0])
-    _run(folder, "corner", _deck("trimcheck: margins at every code, NF and S11 at the pick",
+    run_settled(folder, "corner", _deck("trimcheck: margins at every code, NF and S11 at the pick",
                                  False, SOURCE + M1_COPY, _picked_lines(result.code, corner_vdd())
-                                 + _op_table(corner_vdd())))
+                                 + _op_table(corner_vdd()), gmin=False))
     table = margins(folder)
     top = top_code(table)
     noise = post_noise(read_plot(folder / "noise.raw", "Noise Spectral Density Curves"),
@@ -410,7 +426,7 @@ def stack_ma(plot, kdc: float, scale: float) -> float:
 
 
 def bench_spread(folder: Path) -> dict:
-    _run(folder, "tester", _deck("spread tester: each inductor case on the tester's load, 27 C, "
+    run_settled(folder, "tester", _deck("spread tester: each inductor case on the tester's load, 27 C, "
                                  "1.2 V", True,
                                  SOURCE + TESTER_LOAD,
                                  _tester_cases()))
@@ -434,7 +450,7 @@ def bench_spread(folder: Path) -> dict:
             control += f"{_params(kdc, scale)}reset\n"
             last = (kdc, scale)
         control += _point_lines(tag, code, 2 * i + 1, vdd)
-    _run(folder, "corner", _deck("spread: each case at its pick, the corner's own condition",
+    run_settled(folder, "corner", _deck("spread: each case at its pick, the corner's own condition",
                                  False, SOURCE + M1_COPY,
                                  control + _rdc_high_table(vdd)))
     temp = float(os.environ["SIGNOFF_TEMP"])

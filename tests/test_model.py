@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pomna import model, modelbench, trim
+from pomna import model, modelbench, trim, trimbench
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -317,7 +317,7 @@ def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
     def fake_run(folder, name, text):
         (folder / f"{name}.log").write_text(logs[name])
 
-    monkeypatch.setattr(modelbench, "_run", fake_run)
-    modelbench._run_ip(tmp_path, "good", "deck")
+    monkeypatch.setattr(trimbench, "_run", fake_run)
+    trimbench.run_settled(tmp_path, "good", "deck")
     with pytest.raises(modelbench.MeasureError, match="transient op"):
-        modelbench._run_ip(tmp_path, "bad", "deck")
+        trimbench.run_settled(tmp_path, "bad", "deck")

@@ -213,3 +213,26 @@ def test_a_missing_marker_fails(tmp_path, monkeypatch, capsys):
     assert run_sheet(tmp_path, monkeypatch) == 1
     assert "/sheet:pins" in capsys.readouterr().err
     assert (tmp_path / "datasheet.md").read_bytes() == text.encode()
+
+
+def test_a_schematic_run_that_printed_nothing_is_named_not_compared(tmp_path, monkeypatch):
+    make_project(tmp_path)
+    sch = tmp_path / "build" / "signoff" / "pomna.sim.trim"
+    (sch / "netlists").mkdir(parents=True)
+    (sch / "netlists" / "lna_core.schematic.spice").write_text("* schematic\n")
+    for c in CORNERS:
+        (sch / "spec" / "trim" / c).mkdir(parents=True)
+    good, bad = CORNERS[0], CORNERS[1]
+    (sch / "spec" / "trim" / good / "command.log").write_text("gain_db = 27.5\ncode = 4.0\n")
+    (sch / "spec" / "trim" / bad / "command.log").write_text(
+        "trimbench gain: ngspice failed on trimmed.sp (exit 0): Note: Transient op started\n")
+    for c in CORNERS[2:]:
+        (sch / "spec" / "trim" / c / "command.log").write_text("gain_db = 27.0\ncode = 5.0\n")
+    monkeypatch.chdir(tmp_path)
+    assert sheet.main(["--run", "build/signoff/pomna", "--label", "R-test",
+                       "--schematic", str(sch), "--schematic-label", "R-sch",
+                       "datasheet.md"]) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert f"Not measured on the schematic, so not compared: trim/{bad} (trimbench gain: " \
+           "ngspice failed on trimmed.sp" in text
+    assert f"| {good} | 27.50 |" in text.replace("Trimmed gain at 4 GHz, -40 dBm tone (dB) ", "")

@@ -555,3 +555,14 @@ a code, and 19 ns gear transients at 4 ps. Fix: `noopiter`, KLU in the runs with
 compression steps (its curves within 0.009 dB of gear at 4 ps; gear at 8 ps damps by level
 and cannot be referred to a first step), and the bench modelnf for the fault: 231 / 200 /
 277 / 213 CPU-s a corner, modelnf 16-23 s, the fault's rerun 18-27 s (machine shared).
+
+**F67. On the schematic the trimmed tone's operating point at ss_cold falls back to a
+transient one.** In R2 (`make schematic-runs`) the trim bench at ss_cold printed no figure:
+the tone transient's operating point at code 4 failed dynamic and true gmin stepping and
+source stepping, and ngspice's transient operating point finished it, which the trim
+benches now refuse (F51). gmin = 1e-10 S, `itl2=200`, `noopiter` and `rshunt=1e12`, alone
+and together, did not make it converge in scratch copies of that deck. The extracted core
+converges at the same point (R1). Not fixed: R2's trim at ss_cold stays unmeasured, and the
+datasheet's schematic column says so; the stack loop's high DC gain is the likely reason
+that Newton's method and its stepping lose the operating point there, not traced further.
+Runs: R2; scratch copies of R2's ss_cold trimmed deck with each option.
