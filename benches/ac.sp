@@ -18,9 +18,9 @@ let voutn = v(outn)
 let vd1 = v(xdut.d1)
 let vout = v(xdut.out)
 write ac_hg.raw vsrc vport voutp voutn vd1 vout
-* low gain
-alterparam hg=0
-reset
+* low gain: the hg pin's source set to 0 V by alter (no reset, which would read and expand
+* the whole netlist again)
+alter vhg dc = 0
 ac lin 37 3.1e9 4.9e9
 let vsrc = v(vs)
 let vport = v(port)

@@ -585,8 +585,8 @@ def section_spread(s: Sheet) -> list[str]:
                        "top_code_rdc_high", "code")]
     figs = s.report["figures"]
     goals = []
-    for key, what in (("goals.spread_window_above_db", "above"),
-                      ("goals.spread_window_below_db", "below")):
+    for key, what in (("spread_window_above_db", "above"),
+                      ("spread_window_below_db", "below")):
         if key not in figs:
             raise SheetError(f"report.json has no figure {key}")
         goals.append(f"{what} {fmt(figs[key], 'dB')} dB")

@@ -442,14 +442,17 @@ def bench_spread(folder: Path) -> dict:
     points = {}                        # (kdc, scale, code) -> tag, each simulated once
     for case, code in picks.items():
         points.setdefault((*params[case], code), f"p{len(points)}")
-    for kdc in (INDUCTOR_CASES["rdc_low"][0], INDUCTOR_CASES["rdc_high"][0]):
-        points.setdefault((kdc, NOMINAL_SCALE, 8), f"p{len(points)}")     # the stack at code 8
+    # the stack current at code 8 at both ends of the DC resistance range: an operating
+    # point each, after the cases' points
     vdd, control, last = corner_vdd(), "", None
     for i, ((kdc, scale, code), tag) in enumerate(sorted(points.items())):
         if (kdc, scale) != last:
             control += f"{_params(kdc, scale)}reset\n"
             last = (kdc, scale)
         control += _point_lines(tag, code, 2 * i + 1, vdd)
+    for kdc in (INDUCTOR_CASES["rdc_low"][0], INDUCTOR_CASES["rdc_high"][0]):
+        control += (f"{_params(kdc, NOMINAL_SCALE)}reset\n{pins(8, 1, vdd)}op\n"
+                    f"let vls = v(rfin)\nwrite istack_{kdc!r}.raw vls\n")
     run_settled(folder, "corner", _deck("spread: each case at its pick, the corner's own condition",
                                  False, SOURCE + M1_COPY,
                                  control + _rdc_high_table(vdd)))
@@ -463,7 +466,7 @@ def bench_spread(folder: Path) -> dict:
         ops = [read_plot(folder / f"{tag}_op_{m}.raw", "Operating Point") for m in (1, 0)]
         m1 = min(float(np.real(o.vec("vds1")[0] - o.vec("vdsat1")[0])) for o in ops)
         at[(kdc, scale, code)] = {"gain": ac["gain_4g_db"], "nf": nf, "s11": ac["s11_max_db"],
-                                  "m1": m1, "istack": stack_ma(ops[0], kdc, scale)}
+                                  "m1": m1}
     figures = {}
     cases = {case: at[(*params[case], code)] for case, code in picks.items()}
     for case, code in picks.items():
@@ -474,8 +477,9 @@ def bench_spread(folder: Path) -> dict:
     figures["nf_max_db"] = max(v["nf"] for v in cases.values())
     figures["s11_max_db"] = max(v["s11"] for v in cases.values())
     figures["m1_margin_min_v"] = min(v["m1"] for v in cases.values())
-    i_lo = at[(INDUCTOR_CASES["rdc_low"][0], NOMINAL_SCALE, 8)]["istack"]
-    i_hi = at[(INDUCTOR_CASES["rdc_high"][0], NOMINAL_SCALE, 8)]["istack"]
+    i_lo, i_hi = (stack_ma(read_plot(folder / f"istack_{kdc!r}.raw", "Operating Point"), kdc,
+                           NOMINAL_SCALE)
+                  for kdc in (INDUCTOR_CASES["rdc_low"][0], INDUCTOR_CASES["rdc_high"][0]))
     figures["istack_rdc_low_ma"], figures["istack_rdc_high_ma"] = i_lo, i_hi
     figures["istack_change_pct"] = abs(i_hi - i_lo) / min(i_lo, i_hi) * 100.0
     top = top_code(margins(folder))

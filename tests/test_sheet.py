@@ -139,8 +139,8 @@ def make_project(root):
                   for a, (v, w) in zip(about, worst.values())))
     (run / "report.json").write_text(json.dumps(
         {"verdict": "PASS", "figures": {**{f"spec.{k}": v for k, (v, _) in worst.items()},
-                                        "goals.spread_window_above_db": 0.5,
-                                        "goals.spread_window_below_db": 1.2},
+                                        "spread_window_above_db": 0.5,
+                                        "spread_window_below_db": 1.2},
          "checks": {"spec": {"items": []}}}))
     block = root / "build" / "signoff" / "lna_core"
     block.mkdir(parents=True)

@@ -503,8 +503,13 @@ source steps failed the same way. `.option rshunt=1e12` (1e-12 S from every node
 ground) made it converge but slowed every operating point six to eight times (25-30 s at
 tt). Fix: `.option gmin=1e-10` in the trim benches' decks (ngspice's junction conductance,
 1e-12 S by default): dynamic gmin stepping completes (vb1 0.6720 V, d1 0.2754 V, rfin
-0.0219 V, the same within 10 uV as with rshunt) at the usual speed. Runs: scratch copies
-of the spread bench's ss_cold corner deck and of its tt deck.
+0.0219 V, the same within 10 uV as with rshunt) at the usual speed. But the raised gmin
+lost another point: in the trimcheck bench's corner run at ss_cold (nominal inductors),
+low gain, code 0 then failed every method and ngspice's transient operating point ended in
+"timestep too small" (run R1's first attempt); without it that run converges at every
+corner. So the spread and trim benches take gmin = 1e-10 S and the trimcheck bench's
+corner run does not. Runs: scratch copies of the spread bench's ss_cold corner deck and of
+its tt deck; the trimcheck bench at ss_cold with and without the option.
 
 ## The model bench's compression and cost (design review R-16)
 

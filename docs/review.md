@@ -67,7 +67,7 @@ trimmed by the procedure at 27 C / 1.2 V and run at the corner's own condition.
 | Finding | Test or run that answers it | Result | Status |
 |---|---|---|---|
 | R-10 the trim reads a power that no tester can read, aims at one absolute number and has no ceiling | The tester's port, load and de-embedding stated (the datasheet, section 5, the tester's table) and put in the trim benches as they are (two 50 ohm channels behind DC blocks on outp and outn; S22 from a 1 A differential injection); the procedure de-embeds each reading, G = P_out - P_in + 3.01 dB + 20 log10 \|2 / (1 - S22)\|; the target 27.85 dB is the typical part's gain read so; the pick is clamped at code 8 (CODE_CEILING) and a target more than 1 dB out of reach fails (pomna/trim.py). Tests: de-embedding known answers, a +-0.5 dB fixture offset moves the pick by two codes at 0.25 dB a code, +-10 dB fails with a clear error, no offset from -10 to +10 dB gives a code above the ceiling (tests/test_trim.py); the rows trim_ceiling (trimcheck) and spread_ceiling (spread: the margins at every code with the full loss at DC) | S22 -8.8 dB at tt, -7.9 at ss, -10.1 at ff: a de-embedding of 9.70 / 10.27 / 9.09 dB; every corner picks code 4; the highest safe code with the full loss at DC is 8 at ss_hot (15 elsewhere), the ceiling's margin 0 codes; at the nominal resistance every corner keeps all 16 codes | answered, extracted |
-| R-11 the bias copies the stand-in inductors' DC resistance | ip/inductor.sp: Q = 10 and the inductance at 4 GHz at any DC resistance (tests/test_inductor.py: from the model's own impedance at kdc 0.25, 0.3, 0.5, 1.0); vb1 from a loop that holds the island resistor's drop (the stack current) at 47.4 copies of it carrying the trimmed current (ip/bias.sp, branch A); the spread bench's row spread_istack and its NF, S11 and M1 rows at each case's pick; the TopMetal2 spiral estimate and the inductors' table (the datasheet, section 3.1) | stack current at code 8 moves 0.53-0.63 % between kdc 0.25 and 1.0 at the four corners (limit 5 %); NF at most 4.43 dB (ss_hot), S11 at most -8.54 dB (ss_hot), M1's margin at least 0.066 V (ss_hot) over every case's pick; spiral estimates 0.25-0.35 of the 4 GHz loss, the locked rows at 0.3 | met, extracted |
+| R-11 the bias copies the stand-in inductors' DC resistance | ip/inductor.sp: Q = 10 and the inductance at 4 GHz at any DC resistance (tests/test_inductor.py: from the model's own impedance at kdc 0.25, 0.3, 0.5, 1.0); vb1 from a loop that holds the island resistor's drop (the stack current) at 47.4 copies of it carrying the trimmed current (ip/bias.sp, branch A); the spread bench's row spread_istack and its NF, S11 and M1 rows at each case's pick; the loop's stability from its closed-loop response in the stability bench (row loop_peaking); the TopMetal2 spiral estimate and the inductors' table (the datasheet, section 3.1) | stack current at code 8 moves 0.53-0.63 % between kdc 0.25 and 1.0 at the four corners (limit 5 %); the loop's closed-loop response from vb1 to the stack current shows no peaking at any corner, bandwidth 179-234 kHz (stability bench, row loop_peaking, at most 0.4 dB); NF at most 4.43 dB (ss_hot), S11 at most -8.54 dB (ss_hot), M1's margin at least 0.066 V (ss_hot) over every case's pick; spiral estimates 0.25-0.35 of the 4 GHz loss, the locked rows at 0.3 | met, extracted |
 | R-12 the room-temperature trim over-corrects process | the de-embedded reading sees the loads' spread that the 50 ohm channels hid (failures F55): on the tester the ss part now reads 0.12 dB over tt and ff 0.04 dB over, and all three pick code 4; the spread bench runs the readings 0.3 dB low and high, and every case at its own pick; the goals spread_window_above_db and spread_window_below_db | window of the locked rows 0.00 dB above and 0.67 dB under tt (limit 1.0); over the spread's cases 0.47 dB above and 1.18 dB under tt's nominal (ss_cold with the readings 0.3 dB high: code 2); at one code the ss corners read 0.72 / 0.78 dB under their tester reading (R-6); three attempts at the hold recorded (failures F58-F60) | window met; the spread's lower side open, in signoff/pending with its best figure |
 | R-13 a resistor outside the specification's device list | R1 and R2 of the vbc multiplier are rppd (16.2 and 25.0 kOhm, 0.5 um wide) at 24 uA, four times the former divider current, in ip/bias.sp and in the balun's block bench; the README's device list | no rhigh in ip/ or benches/; vbc 1.01 V at tt as before (op bench) | answered |
 | R-14 capacitance-only extraction and ideal wires round the core | not answered by this landing: the whole macro drawn and extracted with resistance is later work | | open |
