@@ -184,7 +184,19 @@ fills the datasheet's generated tables and this README's results table from the 
 (`pomna.sheet`) and redraws the plots (`make plots`, `pomna.plots`). CI is `.ci/run`: it installs what it
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 
-CI_TIMES_PARAGRAPH
+CI time, `time .ci/run` on a clean clone with an empty HOME, both on this 8-core machine on
+2026-12-21: the landed commit d8f8d9a (before this work) took 1596 s wall and 8754 CPU-s
+(user + sys; the machine also ran other simulations then, which lengthened its wall time),
+this work's commit cfbdd56 took 1058 s wall and 6490 CPU-s on an otherwise idle machine:
+74 % of the former CPU time, short of the two thirds (5836 CPU-s) that the issue asks
+(listed in `signoff/pending` as ci-cpu-time). Both ended green; the later run's 364
+figures equal R1's. Seconds of each bench in that run (its runs' wall times added up, all
+corners and mismatch samples; before, from the landed commit's run): ac 1759 (1016: the
+stack loop's operating points take longer), spread 1306 (new), model 853 (2277), trimcheck
+834 (1580), trim 568 (1135), tone 445 (453), startup 169 (150), stability 124 (136),
+modelnf 51 (new), noise 20 (18); the whole IP's spec check 932 s wall, its two circuit
+faults 24 s (the Ls fault reran the whole model bench before, about 2200 CPU-s); drawing,
+DRC, LVS and extraction of the three blocks a few seconds each.
 
 ## Files
 

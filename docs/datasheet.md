@@ -28,17 +28,20 @@ the squarer's input pair. Its chain:
   from M5's source), its loads on a filtered supply.
 - **bias** (schematic): a weak-inversion beta-multiplier reference with start-up, whose
   current follows temperature and 1/R of the poly so that the gain holds after a single
-  trim at 27 C; a 4-bit binary trim of the amplifier's current; replicas that set M1's,
-  M2's and the balun's gate biases.
+  trim at 27 C; a 4-bit binary trim of the amplifier's current; a loop on the core's
+  island resistor that holds the stack current whatever the inductors' DC resistance
+  (M1's gate bias, design review R-11); replicas that set M2's and the balun's gate
+  biases.
 - **Ls, L1, Ld**: the specification's lumped inductors (Q = 10 at 4 GHz), outside the
-  drawn core.
+  drawn core, with their DC resistance as a parameter of its own (section 3.1).
 
 ```
   rfin --+-- lna_core: M1 (CG) --d1--L1--s2-- M2 (CS) --out--+-- balun --> outp
          |                              |          Ld to vddl |          --> outn
         Ls to vss                  gain_switch (M3, low gain) |   (to the squarer's
                                                               |    input pair,
-  hg, t3..t0 --> bias: reference, start-up, trim, replicas ---+    AC-coupled)
+  hg, t3..t0 --> bias: reference, start-up, trim, loop, ------+    AC-coupled)
+                 replicas (senses vddl for the loop)
   vdd, vss
 ```
 
