@@ -182,10 +182,10 @@ xrtop vdd s2b vss rppd w=0.5u l=39.9u
 * --- bypass (whole-IP runs at tt, code 8: noise with and without each capacitor) ---------
 * vb1: 2 pF. With it the bias block adds 4e-5 to the noise factor at 3.1 GHz; without it
 * 3.0e-3 (0.002 dB of noise figure), the largest bias share, from the mirror and M1r
-* through the core's 2 kOhm / 3 pF gate filter. Branch A's output resistance is 2.85 kOhm
-* (tt, code 8): with the gate filter the pole at vb1 is at 12.6 MHz without this capacitor
-* and 9.1 MHz with it; branch A settles without overshoot either way (code step 8-15-0 on
-* the block with its IP loads, tt).
+* through the core's 2 kOhm / 3 pF gate filter (run with the former replica branch A).
+* With the stack loop it also sets the loop's dominant pole with MLa's output resistance:
+* the loop's closed-loop response from vb1 to the stack current has no peaking and a
+* bandwidth of 179-234 kHz at the four corners (stability bench, R1 of the datasheet).
 xcb1 vb1 vss cap_cmim w=36.51u l=36.51u
 * vb2: 2 pF. In low gain the gain switch connects M3's 2 pF gate capacitor, discharged, to
 * vb2: with this capacitor vb2 dips to 0.67 V and the stack to 2.19 mA at the switch to low

@@ -88,7 +88,7 @@ import numpy as np
 from pomna import model, rf, trim
 from pomna.measure import MeasureError, format_figures, require_env
 from pomna.raw import RawError, read_plot
-from pomna.trimbench import (OPTRAN_NOTE, TESTER_TEMP_C, TESTER_VDD, _run, deck_text,
+from pomna.trimbench import (OPTRAN_NOTE, TESTER_TEMP_C, TESTER_VDD, _run, deck_text, pins,
                              run_settled)
 
 F_HZ = rf.F_REF_HZ
@@ -211,13 +211,6 @@ BIN_DC = "* a DC path for the balun's AC-coupled input when nothing drives it (n
          "rbin bin 0 1meg noisy=0\n"
 
 
-def _pins(code: int, hg: int, vdd: float) -> str:
-    """The pins' sources set to a code and mode (alter, no reset)."""
-    bits = [(code >> 3) & 1, (code >> 2) & 1, (code >> 1) & 1, code & 1]
-    return "".join(f"alter vt{3 - i} dc = {vdd * b!r}\n" for i, b in enumerate(bits)) \
-        + f"alter vhg dc = {vdd * hg!r}\n"
-
-
 def _ac_z(case: str, out: str) -> str:
     """.ac with the source on, then with the 1 A probe on instead, at 4 GHz."""
     ac = f"ac lin 1 {F_HZ!r} {F_HZ!r}\n"
@@ -294,7 +287,7 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
             + BIN_DC)
     case = f"core{cond.tag}"
     if noise:
-        control = COLD_OP + _pins(NOMINAL, 1, cond.vdd) + _noise(case, "out")
+        control = COLD_OP + pins(NOMINAL, 1, cond.vdd) + _noise(case, "out")
         run_settled(folder, f"{case}_noise", _deck(folder, "model: core block, noise", cond,
                                                body, control))
     body = ("* port 1: the pad's Thevenin source into rfin; port 2 on out behind a DC block\n"
@@ -303,7 +296,7 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
             f"vpz pz 0 dc 0 portnum 2 z0 {R_PORT!r}\ncpz pz out {DC_BLOCK_F!r}\n" + BIN_DC)
     control = COLD_OP
     for code, hg in cases:
-        control += (_pins(code, hg, cond.vdd) + f"sp lin 1 {F_HZ!r} {F_HZ!r}\n"
+        control += (pins(code, hg, cond.vdd) + f"sp lin 1 {F_HZ!r} {F_HZ!r}\n"
                     f"write {case}_{hg}_{code}_sp.raw z_1_1 z_1_2 z_2_1 z_2_2\n")
     run_settled(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
     res = {"core": {}, "z_in": {}}
@@ -360,7 +353,7 @@ def run_ip(folder: Path, cond: Cond, cases) -> dict:
                                                body, control, ip="whole"))
     control = COLD_OP
     for code, hg in cases:
-        control += (_pins(code, hg, cond.vdd) + f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\n"
+        control += (pins(code, hg, cond.vdd) + f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\n"
                     f"let vp_ = v(outp)\nlet vn_ = v(outn)\nwrite {case}_{hg}_{code}.raw "
                     f"vs_ vp_ vn_\n")
     run_settled(folder, case, _deck(folder, "model: the whole IP", cond, KLU + body, control,
