@@ -20,7 +20,7 @@ rt1 t1s t1 1k
 vt0 t0s 0 0
 rt0 t0s t0 1k
 
-xb t3 t2 t1 t0 vb1 vb2 vbn vbc vddblk 0 bias
+xb t3 t2 t1 t0 vb1 vb2 vbn vbc vddblk vddblk vddblk 0 bias
 
 * loads as in the IP (gate networks only, no DC current)
 * vb1: the core's 2 kOhm / 3 pF at M1's gate

@@ -32,7 +32,7 @@ vs src 0 dc 0 ac 1
 rs src srcr 50
 cblk srcr in 1n
 
-xcore in d1 s2 out vb1 vb2 vddl vddc 0 lna_core
+xcore in d1 s2 out vb1 vb2 vddl vddc vddc 0 lna_core
 * the balun's input on out (its 541 fF MIM in series with M4's gate: 94 fF)
 cload out 0 94f
 

@@ -6,7 +6,7 @@ stability: Pomna S-parameters 0.1-20 GHz, both gain modes, trim codes 0, 8, 15 (
 * supply node as the core sees it (bond wire and on-chip decoupling, DR-9), from a 1 A
 * AC current injected at vdd. The sweeps run to 21.1 GHz so that the grid covers 20 GHz;
 * the post takes 0.1-20 GHz. And loop.raw: the stack loop's closed-loop response (design
-* review R-11), the island resistor's drop vdd - vddl (the stack current) for a 1 A AC
+* review R-11), the island resistor's drop vdds - vddl (the stack current) for a 1 A AC
 * current injected into vb1, the loop's output node, 1 kHz to 1 GHz; the post prints its
 * peaking and its -3 dB bandwidth.
 .include benches/harness.sp
@@ -48,7 +48,7 @@ write zvdd.raw zvdd
 alter iz acmag=0
 alter iloop acmag=1
 ac dec 20 1e3 1e9
-let hloop = v(vdd) - v(xdut.vddl)
+let hloop = v(xdut.vdds) - v(xdut.vddl)
 write loop.raw hloop
 .endc
 .end

@@ -1,7 +1,7 @@
 * bias: Pomna's bias block (architecture, section 2; design review findings DR-2, DR-3,
-* DR-7, DR-10, R-6, R-11, R-13). It stays a schematic until the specification stands
+* DR-7, DR-10, R-6, R-11, R-13, R-19, R-20). It stays a schematic until the specification stands
 * (architecture).
-* Ports: t3 t2 t1 t0 vb1 vb2 vbn vbc vddl vdd vss
+* Ports: t3 t2 t1 t0 vb1 vb2 vbn vbc vddl vdds vdd vss
 *   t3..t0  LNA current trim, CMOS levels, t3 the MSB, a pin high = 1; nominal code 8
 *   vb1     gate bias of M1 (the core's common-gate device), through the core's 2 kOhm
 *   vb2     gate bias of M2 (the core's common-source device) and, in low gain, of M3
@@ -9,6 +9,9 @@
 *   vbc     the balun's cascode gate: about 1.0 V from a vgs multiplier, not following vdd
 *   vddl    sense input: the core's supply island, below the island resistor xriso that
 *           carries the stack current (a PMOS source draws I_b, about 2.6 uA, from it)
+*   vdds    sense input: the island resistor's supply end, on a line of its own from the
+*           core's vdds port (R_ref's top; it draws I_t + I_b, about 57 uA, design review
+*           R-20)
 * No DC current is drawn from vb1..vbc by the other blocks.
 * Job: a cascoded beta multiplier in weak inversion, I = n VT ln(K') / Rs, with its
 * start-up, sets one reference current; mirror units from it feed the outputs: vb1 from a
@@ -17,18 +20,21 @@
 * of nominal), vb2 through a replica of M2 at 1/48 with the same legs, vbn through a
 * cascoded replica of M4 and M5, vbc through a vgs multiplier.
 * Derivation: the datasheet, Design notes, Bias block.
-.subckt bias t3 t2 t1 t0 vb1 vb2 vbn vbc vddl vdd vss
+.subckt bias t3 t2 t1 t0 vb1 vb2 vbn vbc vddl vdds vdd vss
 
 * --- reference: weak-inversion beta multiplier, cascoded ------------------------------
-* PMOS mirror, 8 units each (18.7 uA at tt); L = 1 um as every unit it mirrors to
-xmp2 vp vp vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xmp1 pa vp vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+* PMOS mirror, 8 units each (18.7 uA at tt); a unit is 16 um / 2 um, as every unit it
+* mirrors to. L = 2 um, four times the first 1 um units' area at the same W/L: the
+* mirror's mismatch was about 1.1 % of the stack current (1 sigma, tt, schematic), the
+* largest share after the loop's (R-19; the datasheet, Design notes, Bias block)
+xmp2 vp vp vdd vdd sg13_lv_pmos w=128u l=2u ng=8
+xmp1 pa vp vdd vdd sg13_lv_pmos w=128u l=2u ng=8
 * MP1c: cascode of MP1, so that MP1's drain pa sits at vp (MP2's vsd) whatever vdd is
-xmp1c vn vpc pa vdd sg13_lv_pmos w=64u l=1u ng=8
+xmp1c vn vpc pa vdd sg13_lv_pmos w=128u l=2u ng=8
 * vpc = vp - vsg of MPcd, one unit at MP1c's current density, source on vp (so that
 * MP1c's source lands on vp); fed by a long NMOS off vn (about 2 uA; l = 4 um so that its
 * current does not follow its drain, which moves with vdd)
-xmpcd vpc vpc vp vdd sg13_lv_pmos w=8u l=1u ng=1
+xmpcd vpc vpc vp vdd sg13_lv_pmos w=16u l=2u ng=1
 xmncs vpc vn vss vss sg13_lv_nmos w=20u l=4u ng=2
 * MNa: 200 um / 1 um (W/L = 200) at about 20 uA: weak inversion, where the loop gives
 * I = n VT ln(K') / Rs. Twenty fingers
@@ -50,7 +56,7 @@ xmnbc vp vcn nb vss sg13_lv_nmos w=64u l=2u ng=8
 * joins MNa's.
 * A quarter unit here left vcn at 0.6 uA, and ngspice's operating point failed at ss,
 * -20 C (gmin stepping, source stepping and the transient op all failed)
-xmpcn vcn vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1
+xmpcn vcn vp vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 xmncd vcn vcn vn vss sg13_lv_nmos w=0.5u l=1u ng=1
 * Rs: 3.4 kOhm rppd (12.9 um at 1 um) in series with 0.75 kOhm rsil (53 um at 0.5 um): the
 * rsil share sets the TC of the current, about 0.24 %/K. A third of rsil put tt's gain at
@@ -61,13 +67,13 @@ xrs ns nsm vss rppd w=1u l=12.9u
 xrs2 nsm vss vss rsil w=0.5u l=53u
 * start-up: detector xsb (4 units) against the weak pull-down xsa (0.5 um / 50 um, its gate at
 * vdd: far weaker than the four units); xsu injects from vp into vn while sdet is low
-xsb sdet vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xsb sdet vp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 xsa sdet vdd vss vss sg13_lv_nmos w=0.5u l=50u ng=1
-xsu vn sdet vp vdd sg13_lv_pmos w=1u l=1u ng=1
+xsu vn sdet vp vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * --- vbn: the balun's M4 bias, a cascoded replica of one finger of M4 and of M5 ----------
 * 57 units from the reference mirror (133 uA at tt; M4's 16 fingers carry 16 x that)
-xmpbn vbn vp vdd vdd sg13_lv_pmos w=456u l=1u ng=57
+xmpbn vbn vp vdd vdd sg13_lv_pmos w=912u l=2u ng=57
 * M5r: one 5 um finger of M5 (80 um at 2.14 mA, 16 x this branch) at M5's current density,
 * gate at vbc as M5's: it holds M4r's drain xr where M5 holds M4's drain X
 xm5r vbn vbc xr vss sg13_lv_nmos w=5u l=0.13u ng=1
@@ -76,7 +82,7 @@ xmbn xr vbn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
 * --- vbc: the balun's cascode gate, a vgs multiplier that does not follow vdd (R-6) -------
 * feed: 22 reference units (51 uA at tt, by hand): 27 uA into MVM, 24 uA into R1 + R2
-xpvc vbc vp vdd vdd sg13_lv_pmos w=176u l=1u ng=22
+xpvc vbc vp vdd vdd sg13_lv_pmos w=352u l=2u ng=22
 * R1 (16.2 kOhm) and R2 (25.0 kOhm), rppd 0.5 um wide (508 ohm/um and 134 ohm of heads at
 * tt): R1 / R2 = 0.65 sets vbc = 1.65 vgs(MVM), 1.01 V at tt. rppd, one of the
 * specification's resistors (R-13), at 24 uA, four times the 6 uA of the rhigh divider it
@@ -110,18 +116,18 @@ xs3 g3 t3b vp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xu3 g3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * --- branch A: vb1 from a loop on the core's island resistor (design review R-11) -------
-* The core's xriso (rsil 10 um x 11 um, 8.58 ohm at tt) from vdd to vddl carries exactly
+* The core's xriso (rsil 10 um x 22 um, 17 ohm at tt) from vdds to vddl carries exactly
 * the stack current in both modes (Ld's and M3's currents both return through L1, M1 and
 * Ls). The loop drives M1's gate so that its drop equals the drop of I_t + I_b on R_ref,
 * 47.4 copies of xriso: I_stack = 47.4 (I_t + I_b) - I_b, whatever the inductors' DC
 * resistance, which no replica can copy (the datasheet, Design notes, Bias block).
-* I_t: fixed 24 units (0.75x) plus the binary legs, units of 5.7 um / 1 um: about 55 uA at
+* I_t: fixed 24 units (0.75x) plus the binary legs, units of 9.9 um / 2 um: about 55 uA at
 * code 8 (code 0: 0.75x, code 15: 1.22x of code 8's I_t)
-xmpa nt vp vdd vdd sg13_lv_pmos w=118.8u l=1u ng=24
-xmpa0 nt g0 vdd vdd sg13_lv_pmos w=4.95u l=1u ng=1
-xmpa1 nt g1 vdd vdd sg13_lv_pmos w=9.9u l=1u ng=2
-xmpa2 nt g2 vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
-xmpa3 nt g3 vdd vdd sg13_lv_pmos w=39.6u l=1u ng=8
+xmpa nt vp vdd vdd sg13_lv_pmos w=237.6u l=2u ng=24
+xmpa0 nt g0 vdd vdd sg13_lv_pmos w=9.9u l=2u ng=1
+xmpa1 nt g1 vdd vdd sg13_lv_pmos w=19.8u l=2u ng=2
+xmpa2 nt g2 vdd vdd sg13_lv_pmos w=39.6u l=2u ng=4
+xmpa3 nt g3 vdd vdd sg13_lv_pmos w=79.2u l=2u ng=8
 * MNt, MNs: 1:1 NMOS mirror that pulls I_t through R_ref from vdd, cascoded by MNtc and
 * MNsc at vcn so that both drains sit at one voltage (MNs's own drain would sit near vdd:
 * uncascoded, it read 8-14 % over MNt, more at the higher supply; the datasheet, Design
@@ -130,30 +136,34 @@ xmnt ntx nt vss vss sg13_lv_nmos w=20u l=4u ng=2
 xmntc nt vcn ntx vss sg13_lv_nmos w=20u l=1u ng=2
 xmns nsx nt vss vss sg13_lv_nmos w=20u l=4u ng=2
 xmnsc vref vcn nsx vss sg13_lv_nmos w=20u l=1u ng=2
-* R_ref: six rsil of 1.25 um x 11 um in series, each 1/7.9 of xriso's 10 um x 11 um at the
+* R_ref: six rsil of 1.25 um x 22 um in series, each 1/7.9 of xriso's 10 um x 22 um at the
 * same length, so that body and heads scale alike and the ratio 47.4 holds over the
-* resistor corners and temperature; 25 mV at code 8 (tt)
-xrr1 vdd rr1 vss rsil w=1.25u l=11u
-xrr2 rr1 rr2 vss rsil w=1.25u l=11u
-xrr3 rr2 rr3 vss rsil w=1.25u l=11u
-xrr4 rr3 rr4 vss rsil w=1.25u l=11u
-xrr5 rr4 rr5 vss rsil w=1.25u l=11u
-xrr6 rr5 vref vss rsil w=1.25u l=11u
+* resistor corners and temperature; 47 mV at code 8 (tt). Its top is vdds, the island
+* resistor's own supply end (R-20): no strap of the macro lies between the two
+xrr1 vdds rr1 vss rsil w=1.25u l=22u
+xrr2 rr1 rr2 vss rsil w=1.25u l=22u
+xrr3 rr2 rr3 vss rsil w=1.25u l=22u
+xrr4 rr3 rr4 vss rsil w=1.25u l=22u
+xrr5 rr4 rr5 vss rsil w=1.25u l=22u
+xrr6 rr5 vref vss rsil w=1.25u l=22u
 * MLb, MLa: a common-gate PMOS pair, sources on vref and on vddl, both near vdd (an NMOS or
 * PMOS differential pair has no room there); MLb diode-connected on a sink I_b, MLa into an
 * equal sink at vb1. When vddl falls under vref (stack current high) MLa carries less than
-* I_b and vb1 falls: negative feedback. l = 2 um for matching and output resistance
-xmlb gl gl vref vdd sg13_lv_pmos w=16u l=4u ng=2
-xmla vb1 gl vddl vdd sg13_lv_pmos w=16u l=4u ng=2
+* I_b and vb1 falls: negative feedback. 64 um / 8 um: weak inversion at I_b, 512 um2 a
+* device for matching (16 um / 4 um left the loop's offset at about 1.1 mV, 1 sigma, R-19)
+xmlb gl gl vref vdd sg13_lv_pmos w=64u l=8u ng=8
+xmla vb1 gl vddl vdd sg13_lv_pmos w=64u l=8u ng=8
 * the two sinks I_b: one reference unit (2.3 uA at tt) into the diode MLd, copied 1:1;
-* l = 4 um for their output resistance. The loop's DC gain is gm(MLa) (ro(MLa) || ro(MLsa))
-* times M1's gm over its degeneration times xriso; the pole at vb1 (this output resistance
+* 32 um / 16 um: a high overdrive and 512 um2 a device, so that their current mismatch
+* over the pair's gm stays a small offset (8 um / 4 um sinks were the largest part of the
+* loop's 1.1 mV, R-19), and a high output resistance. The loop's DC gain is gm(MLa)
+* (ro(MLa) || ro(MLsa)) times M1's gm over its degeneration times xriso; the pole at vb1 (this output resistance
 * with xcb1 and the core's 3 pF gate capacitor) is the loop's dominant pole (the
 * datasheet, Design notes, Bias block)
-xmpl ld vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1
-xmld ld ld vss vss sg13_lv_nmos w=8u l=4u ng=1
-xmlsb lsb ld vss vss sg13_lv_nmos w=8u l=4u ng=1
-xmlsa lsa ld vss vss sg13_lv_nmos w=8u l=4u ng=1
+xmpl ld vp vdd vdd sg13_lv_pmos w=16u l=2u ng=1
+xmld ld ld vss vss sg13_lv_nmos w=32u l=16u ng=4
+xmlsb lsb ld vss vss sg13_lv_nmos w=32u l=16u ng=4
+xmlsa lsa ld vss vss sg13_lv_nmos w=32u l=16u ng=4
 * their cascodes at vcn (the reference's cascode gate), so that both sinks sit at one
 * drain voltage whatever vb1 is, and the output resistance at vb1 is MLa's alone
 xmlcb gl vcn lsb vss sg13_lv_nmos w=8u l=1u ng=1
@@ -161,11 +171,11 @@ xmlca vb1 vcn lsa vss sg13_lv_nmos w=8u l=1u ng=1
 
 * --- branch B: vb2, I_stack / 48 through a replica of M2 on the s2 target ---------------
 * fixed 24 units plus the binary legs, as branch A
-xmpb vb2 vp vdd vdd sg13_lv_pmos w=118.8u l=1u ng=24
-xmpb0 vb2 g0 vdd vdd sg13_lv_pmos w=4.95u l=1u ng=1
-xmpb1 vb2 g1 vdd vdd sg13_lv_pmos w=9.9u l=1u ng=2
-xmpb2 vb2 g2 vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
-xmpb3 vb2 g3 vdd vdd sg13_lv_pmos w=39.6u l=1u ng=8
+xmpb vb2 vp vdd vdd sg13_lv_pmos w=237.6u l=2u ng=24
+xmpb0 vb2 g0 vdd vdd sg13_lv_pmos w=9.9u l=2u ng=1
+xmpb1 vb2 g1 vdd vdd sg13_lv_pmos w=19.8u l=2u ng=2
+xmpb2 vb2 g2 vdd vdd sg13_lv_pmos w=39.6u l=2u ng=4
+xmpb3 vb2 g3 vdd vdd sg13_lv_pmos w=79.2u l=2u ng=8
 * M2rb: 2.08 um = 2.5 um x 40/48, M2's current density at I_stack / 48, diode-connected,
 * its source at the s2 target (its vds = vgs, 0.6-0.7 V, is near M2's: no correction)
 xm2rb vb2 vb2 s2b vss sg13_lv_nmos w=2.08u l=0.13u ng=1
@@ -175,7 +185,7 @@ xm2rb vb2 vb2 s2b vss sg13_lv_nmos w=2.08u l=0.13u ng=1
 * inductors' full 4 GHz loss at DC (the spread bench's upper end) M1 kept only 0.038 V at
 * ff_cold (1.26 V) with a target that held no vdd, while ss_hot (1.14 V) has no room to
 * raise s2 under vb2's margin (the datasheet, Design notes, Bias block)
-xpfix s2b vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xpfix s2b vp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 xrbot s2b vss vss rppd w=1u l=15.95u
 xrtop vdd s2b vss rppd w=0.5u l=39.9u
 

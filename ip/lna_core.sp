@@ -7,9 +7,11 @@
 * at AC ground by cb.
 * Ports: in (M1's source, the RF input; Ls to vss outside), d1, s2, out, vb1 (M1's gate
 * bias), vb2 (M2's gate bias), vddl (the core's own supply island, where Ld's top and the
-* out damping return; it keeps Ld's circulating current off vdd), vdd, vss.
+* out damping return; it keeps Ld's circulating current off vdd), vdds (the island
+* resistor's supply end: the stack's feed, and the bias loop's sense point, design review
+* R-20), vdd (the decoupling), vss.
 * Derivation: the datasheet, Design notes, LNA core.
-.subckt lna_core in d1 s2 out vb1 vb2 vddl vdd vss
+.subckt lna_core in d1 s2 out vb1 vb2 vddl vdds vdd vss
 
 * M1, common gate, 120 um / 0.13 um in all (48 fingers of 2.5 um), 2.6 mA: gm1 about
 * 28 mS so that the input conductance with d1's load sets Rin near 50 ohm; wider than the
@@ -72,10 +74,13 @@ xcddd vdd dd cap_cmim w=68.31u l=68.31u
 xcdde vdd dd cap_cmim w=68.31u l=68.31u
 xrdd dd vss vss rsil w=5u l=6u
 
-* Supply island for Ld: 8 ohm rsil from vdd (24 mV at 3 mA) and 20 pF to vss (2.6 ohm at
-* 3.1 GHz), so the tank's circulating current closes through the island's capacitor and
-* the ripple that reaches vdd falls about 3 times
-xriso vdd vddl vss rsil w=10u l=11u
+* Supply island for Ld: 17 ohm rsil from vdds (43 mV at 2.5 mA) and 20 pF to vss (2.6 ohm
+* at 3.1 GHz), so the tank's circulating current closes through the island's capacitor and
+* the ripple that reaches vdd falls about 6 times. Its drop is the stack loop's measure of
+* the stack current (ip/bias.sp): 22 um long, twice the first 11 um, so that the loop's
+* offset is half as large a share of it (R-19). Both terminals are ports, vdds and vddl,
+* each on a line of its own to the bias block's comparison (R-20)
+xriso vdds vddl vss rsil w=10u l=22u
 * (20 pF as three MIM devices of 66.68 um square, MIM.g, R-3)
 xcisl vddl vss cap_cmim w=66.68u l=66.68u
 xcislb vddl vss cap_cmim w=66.68u l=66.68u
