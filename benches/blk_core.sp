@@ -21,9 +21,9 @@ vmeas vddb vddc 0
 * bias: the whole IP's vb1 and vb2 at trim code 8, high gain, read from its schematic
 * operating point at this configuration's three corners (tt 1.2 V, ss_hot 1.14 V, ff_cold
 * 1.26 V: the supply tells them apart), so that the core carries the stack current that the
-* bias block gives it at each corner (2.59, 2.79 and 2.55 mA in the whole IP)
-.param vb1v = {vdd < 1.17 ? 0.70715 : (vdd > 1.23 ? 0.62227 : 0.66034)}
-.param vb2v = {vdd < 1.17 ? 1.0715 : (vdd > 1.23 ? 1.0539 : 1.0828)}
+* bias block gives it at each corner (2.46, 2.50 and 2.47 mA in the whole IP)
+.param vb1v = {vdd < 1.17 ? 0.65294 : (vdd > 1.23 ? 0.5865 : 0.62007)}
+.param vb2v = {vdd < 1.17 ? 1.0525 : (vdd > 1.23 ? 1.0012 : 1.0427)}
 vb1 vb1 0 {vb1v}
 vb2 vb2 0 {vb2v}
 

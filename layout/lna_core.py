@@ -22,6 +22,10 @@
 #     ground) sits above the rows. The s2 strap runs right, 7 um wide, into the s2 bypass.
 #   - vddl reaches the left edge as one TopMetal1 strap from the island's three MIMs, above
 #     the RF straps and clear of them.
+#   - xriso (rsil, 22 um) lies across the margin just above that strap, cg1 raised over it:
+#     its right end drops onto the vddl strap, its left end is the vdds pad at the edge,
+#     beside vddl, so that each of the resistor's terminals is a port on a line of its own
+#     (design review R-20). vdd, on the array's right, feeds the decoupling MIMs only.
 import os
 import pya
 
@@ -169,7 +173,7 @@ vias(1, rb2[0].left, rb2[0].bottom, rb2[0].right, rb2[0].top)
 label("vb2", 1, rb2[1].center().x, rb2[1].center().y)
 
 # ---- M1's gate: cg1 above the rows, 2 kOhm from vb1 ------------------------------------
-cg1 = cap(44.72, 1.0, 86.0)  # 3 pF: the gate's AC ground
+cg1 = cap(44.72, 1.0, 94.0)  # 3 pF: the gate's AC ground, above xriso
 # g1 leaves the ring's right side on Metal2 (the sources' Metal2 fills its lower side) and
 # rises beside the rows to cg1's top plate; xrg1 joins it there
 box(MET[2], x1end + 0.22, YM1 - 0.51, x1end + 1.62, 84.6)
@@ -204,6 +208,15 @@ box(MET[2], rd[1].left - 0.1, 73.8, 8.2, 74.3)
 stack(6.0, 73.8, 10.4, 76.3, 2, 6)
 box(MET[6], 0, 73.8, XA + 1.5, 79.0)
 label("vddl", 6, 1.0, 76.5)
+# xriso: the island's 17 ohm rsil across the margin above the vddl strap (1.8 um clear of
+# it), vdds (left, a TopMetal1 pad at the edge) to vddl (right, down onto the strap)
+YR = 81.0
+riso = pcell("rsil", {"w": "10u", "l": "22u"}, 30.3, YR, 1)
+stack(riso[0].left - 1.9, YR - 0.2, riso[0].right, YR + 10.2, 1, 6)
+box(MET[6], 0, YR - 0.2, riso[0].left - 1.9, YR + 10.2)
+label("vdds", 6, 1.0, YR + 5.0)
+stack(riso[1].left, YR - 0.2, riso[1].right + 1.9, YR + 10.2, 1, 6)
+box(MET[6], riso[1].left, 78.0, riso[1].right + 1.9, YR)
 
 # ---- the MIM array ----------------------------------------------------------------------
 # 4 columns at 72 um; row 1 the 10 pF units (s2 bypass, then the plain vdd decoupling),
@@ -240,14 +253,6 @@ box(MET[5], cg1.right + 0.5, 100.0, XA + 0.1, 110.0)
 stack(XA - 4.5, YM2 - 1.9, XA - 2.5, YM2 + 4.3, 3, 6)
 box(MET[6], XA - 2.5, YM2 - 1.9, caps[0, 0].left - 0.5, YM2 + 4.3)
 
-# xriso: the island's 8 ohm rsil, vdd (row 1, column 3) to vddl (row 2, column 3)
-gx = caps[0, 2].right + 2.0
-riso = pcell("rsil", {"w": "10u", "l": "11u"}, gx, YA + 43.0)
-stack(gx - 0.2, riso[0].bottom - 1.9, gx + 10.2, riso[0].top, 1, 6)
-box(MET[6], caps[0, 2].right + 0.5, riso[0].bottom - 1.9, caps[0, 3].left - 0.5, riso[0].top)
-stack(gx - 0.2, riso[1].bottom, gx + 10.2, riso[1].top + 1.9, 1, 1)
-stack(gx + 2.0, riso[1].bottom, gx + 8.0, riso[1].top + 1.9, 1, 6)  # 1.64 um clear of row 1
-box(MET[6], gx + 2.0, riso[1].top + 1.0, gx + 8.0, caps[1, 2].bottom - 0.5)
 # xrdd: the 10 ohm rsil in series with the 35 pF (dd) to vss, right of row 1
 gx = caps[0, 3].right + 3.0
 rdd = pcell("rsil", {"w": "5u", "l": "6u"}, gx, YA + 49.0)
