@@ -12,6 +12,12 @@
 #   make datasheet             the datasheet's generated tables and the README's results
 #                              table from the last make signoff (R1) and make
 #                              schematic-runs (R2), and the plots
+#   make trim-mismatch         design review R-19, too long for CI (never run by make signoff
+#                              or make test): the trimmc bench on 100 fixed-seed mismatch
+#                              samples at each corner and the spread bench's nominal at tt,
+#                              into build/signoff/pomna.tm.*; pomna.mismatch prints each
+#                              corner's share trimmed inside the 1.0 dB window, its rejects
+#                              and failed samples, and the stack current's spread
 #   make ip1db-check           design review R-16, too long for CI (never run by make signoff
 #                              or make test): the model's input 1 dB compression against one
 #                              stepped transient of the whole extracted IP at each corner
@@ -34,7 +40,7 @@ KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: venv test signoff sim op layout layout-png schematic-runs plots datasheet clean \
-	ip1db-check $(IP1DB_RUNS)
+	ip1db-check $(IP1DB_RUNS) trim-mismatch
 
 venv: $(VENV)/.done
 
@@ -102,3 +108,16 @@ $(IP1DB_RUNS): ip1db-check-%: venv layout
 
 clean:
 	rm -rf build
+
+# R-19: 100 samples a corner through the tester's procedure (the trimmc bench); a corner
+# whose samples failed still goes on, and pomna.mismatch counts each failed sample
+TM_CORNERS := tt ss_hot ss_cold ff_cold
+TM_SAMPLES := 100
+trim-mismatch: venv layout
+	signoff sim signoff/pomna.toml spread --corner tt --out build/signoff/pomna.tm.spread
+	@for c in $(TM_CORNERS); do \
+	  signoff sim signoff/pomna.toml trimmc --corner $$c --samples $(TM_SAMPLES) -j 8 \
+	    --out build/signoff/pomna.tm.$$c || echo "== trimmc $$c: some samples failed (counted below)"; \
+	done
+	$(PY) -m pomna.mismatch --nominal build/signoff/pomna.tm.spread --samples $(TM_SAMPLES) \
+	  $(addprefix build/signoff/pomna.tm.,$(TM_CORNERS))

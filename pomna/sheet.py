@@ -253,6 +253,21 @@ def margin(row: dict, value: float) -> float | None:
     return min(inside) if inside else None
 
 
+def magnitude(row: dict) -> bool:
+    """A row whose lower bound is 0 guards a magnitude against a sign slip (the locked
+    limits' own rule): its worst is its largest value, not the one nearest 0."""
+    return row.get("min") == 0.0 and row.get("max") is not None
+
+
+def shown_worst(s: Sheet, row: dict) -> tuple[float, str]:
+    """The worst that the results table shows: signoff's (Sheet.worst), or for a
+    magnitude the largest value over the corners and samples, and where it lies."""
+    value, where = s.worst(row)
+    if magnitude(row):
+        where, value = max(s.values[row["name"]], key=lambda pair: pair[1])
+    return value, where
+
+
 def section_rows(s: Sheet) -> list[str]:
     extracted, _ = s.run.cells()
     core = "extracted core" if extracted else "schematic"
@@ -260,7 +275,7 @@ def section_rows(s: Sheet) -> list[str]:
                if "pending" in i}
     out = []
     for row in s.config["spec"]:
-        value, where = s.worst(row)
+        value, where = shown_worst(s, row)
         unit = row.get("unit", "")
         values = [v for _, v in s.values[row["name"]]]
         m = margin(row, value)
@@ -274,7 +289,8 @@ def section_rows(s: Sheet) -> list[str]:
     return [f"Every row of the specification and the project's own, in the run's verdict "
             f"{s.report['verdict']}. Source \"{core}\": the whole IP with "
             f"{s.extracted_text()} (the run's netlists); \"model\": the model bench. Worst: "
-            f"signoff's figure, the value nearest a bound; the range is over every corner and "
+            f"signoff's figure, the value nearest a bound, except for a magnitude (a row whose "
+            f"lower bound is 0), whose worst is its largest value; the range is over every corner and "
             f"mismatch sample; the margin is the distance inside the nearest bound, negative "
             f"outside.", ""] + \
         table(["Row", "About", "Limit", "Worst", "Unit", "Where", "Range", "Margin", "Stretch",

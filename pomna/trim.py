@@ -68,9 +68,13 @@ CODE_CEILING = 8
 # corner in both modes with the inductors' DC resistance anywhere in its range: ss_hot with
 # the full 4 GHz loss at DC keeps them up to code 8 (the spread bench's top_code_rdc_high;
 # at the nominal resistance every corner keeps all 16 codes, the trimcheck bench's table).
-MAX_SHORTFALL_DB = 1.0
+MAX_SHORTFALL_DB = 0.2
 # A target that the line misses by more than this at code 0 or at the ceiling is a
-# fixture, calibration or part fault: TrimError. Within it the end code is picked.
+# fixture, calibration or part fault: TrimError, a tester reject. Within it the end code
+# is picked. Set so that a part that it passes lies inside the 1.0 dB window at every
+# corner (design review R-19): the ss_cold part trims about 0.7 dB under the typical one
+# at its own condition (trim bench), which leaves 0.3 dB less half a code (0.1 dB) of
+# room under the window for a part that falls short.
 TARGET_GAIN_DB = 27.85
 # The target: the product's gain of the typical part as the tester reads it (extracted core,
 # tt process at 27 C and 1.2 V, de-embedded from the tester's load). On the tester's lines

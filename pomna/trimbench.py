@@ -3,6 +3,7 @@
     python3 -m pomna.trimbench gain     bench `trim`: the trimmed gain
     python3 -m pomna.trimbench check    bench `trimcheck`: NF, S11, margins, reach at the pick
     python3 -m pomna.trimbench spread   bench `spread`: the trim over what a build varies
+    python3 -m pomna.trimbench trimmc   bench `trimmc`: the trim of one mismatch draw
 
 signoff runs each as a command bench once per corner, in $SIGNOFF_DIR, with the corner's
 models, temperature and supply in $SIGNOFF_HEADER and the blocks (extracted where drawn)
@@ -31,13 +32,24 @@ S22; pomna.trim de-embeds each reading and picks the code. Then, on the product'
           (top_code less the procedure's CODE_CEILING, R-10) and reach_margin_db: how far
           the target lies inside the tester gains of code 0 and of the lower of top_code
           and the ceiling (R-7), negative when outside; and the per-code table.
+  trimmc  one fixed-seed mismatch draw of the whole IP (signoff runs it once a sample):
+          the tester's readings and pick at 27 C / 1.2 V with the corner's process, then
+          at the corner's own temperature and supply with the same draw the small-signal
+          gain at 4 GHz at the pick and the stack current at code 8 in high gain (design
+          review R-19). It prints code, gain_db, istack_ma, the readings' gains, the line's
+          gain at the pick and its shortfall; a part that the procedure refuses (its
+          shortfall above pomna.trim.MAX_SHORTFALL_DB) is a tester reject: the bench says so
+          and fails, and the sample is a failed one. Every operating point of its analyses
+          is ngspice's own DC solution (CHECKED below).
   spread  repeats the tester's pick and the small-signal gain, NF, S11 and M1's margin at
           each case's pick over what a build varies (R-11, R-12): the inductors' DC
           resistance at both ends of its range, all three inductors 5 % low and high,
           and the tester's readings 0.3 dB low and high; the stack current at code 8 at
           both ends of the DC resistance range; the margins at every code with the full
-          loss at DC. It prints each case's code and gain, their least and greatest, the
-          worst NF, S11 and M1 margin over the cases, istack_change_pct, and
+          loss at DC; and the stack current at code 8 with 0.2 ohm more in each of the
+          top's two straps, the core's supply feed and the island's run (R-20). It prints
+          each case's code and gain, their least and greatest, the worst NF, S11 and M1
+          margin over the cases, istack_change_pct, istack_strap_pct, and
           top_code_rdc_high with its ceiling_margin_codes.
 
 The margins come from node voltages only (R-8: extracted devices are renumbered and split
@@ -382,6 +394,17 @@ LS_NH = 5.9                                # Ls's nominal value in ip/pomna.sp
 W0 = 2.0 * np.pi * 4e9
 
 
+# the top's straps (ip/pomna.sp's rw_core, from vdd to the core's vdds, and rw_isl, from
+# the core's vddl to Ld and the gain switch): their estimate, and what the spread bench's
+# strap case adds to each (design review R-20)
+STRAP_NOMINAL_OHM, STRAP_ADDED_OHM = 0.05, 0.2
+
+
+def _straps(added: float) -> str:
+    r = STRAP_NOMINAL_OHM + added
+    return f"alterparam rw_core={r!r}\nalterparam rw_isl={r!r}\n"
+
+
 def _params(kdc: float, scale: float) -> str:
     return f"alterparam ind_kdc={kdc!r}\nalterparam ind_scale={scale!r}\n"
 
@@ -453,6 +476,12 @@ def bench_spread(folder: Path) -> dict:
     for kdc in (INDUCTOR_CASES["rdc_low"][0], INDUCTOR_CASES["rdc_high"][0]):
         control += (f"{_params(kdc, NOMINAL_SCALE)}reset\n{pins(8, 1, vdd)}op\n"
                     f"let vls = v(rfin)\nwrite istack_{kdc!r}.raw vls\n")
+    # the straps (R-20): the stack current at code 8 at the nominal inductors, with the
+    # top's straps at their estimate and with STRAP_ADDED_OHM more in each
+    for tag, added in (("straps", 0.0), ("straps_added", STRAP_ADDED_OHM)):
+        control += (f"{_params(NOMINAL_KDC, NOMINAL_SCALE)}{_straps(added)}reset\n"
+                    f"{pins(8, 1, vdd)}op\nlet vls = v(rfin)\nwrite istack_{tag}.raw vls\n")
+    control += _straps(0.0)
     run_settled(folder, "corner", _deck("spread: each case at its pick, the corner's own condition",
                                  False, SOURCE + M1_COPY,
                                  control + _rdc_high_table(vdd)))
@@ -482,19 +511,127 @@ def bench_spread(folder: Path) -> dict:
                   for kdc in (INDUCTOR_CASES["rdc_low"][0], INDUCTOR_CASES["rdc_high"][0]))
     figures["istack_rdc_low_ma"], figures["istack_rdc_high_ma"] = i_lo, i_hi
     figures["istack_change_pct"] = abs(i_hi - i_lo) / min(i_lo, i_hi) * 100.0
+    i_0, i_added = (stack_ma(read_plot(folder / f"istack_{tag}.raw", "Operating Point"),
+                             NOMINAL_KDC, NOMINAL_SCALE) for tag in ("straps", "straps_added"))
+    figures["istack_straps_ma"], figures["istack_straps_added_ma"] = i_0, i_added
+    figures["istack_strap_pct"] = abs(i_added - i_0) / i_0 * 100.0
     top = top_code(margins(folder))
     figures["top_code_rdc_high"] = top
     figures["ceiling_margin_codes"] = top - trim.CODE_CEILING
     return figures
 
 
-BENCHES = {"gain": bench_gain, "check": bench_check, "spread": bench_spread}
+# --- the trim over mismatch (design review R-19) ------------------------------------------
+
+# A mismatch draw's operating point, at ss_cold, can fail gmin and source stepping and
+# fall back on ngspice's transient op, which leaves the bias unsettled and is no answer
+# (failures F61, F68). Each analysis of the trimmc bench runs between two markers, and no
+# transient op may run between them (checked_log): its operating point is ngspice's own DC
+# solution. Every operating point skips ngspice's first direct Newton try, which fails on
+# this circuit from cold (COLD_OP, as the model bench's). A run in which one fell back is
+# run again with a warm-up `op` before each marked analysis: the warm-up may fall back on
+# the transient op, and the analysis's own operating point, solved again from the
+# warm-up's state, must then converge by gmin stepping (the warm-up only gives the
+# starting point; seen on the schematic at ss_cold, failures F68).
+MARK_BEGIN, MARK_END = "pomna-checked-begin", "pomna-checked-end"
+COLD_OP = "option noopiter\n"
+
+
+def checked(lines: str, warm: bool) -> str:
+    """Control lines whose analyses must find their operating point without the transient
+    op: `lines` between the markers, after a warm-up op if `warm`."""
+    return f"{'op' + chr(10) if warm else ''}echo {MARK_BEGIN}\n{lines}echo {MARK_END}\n"
+
+
+class FellBack(MeasureError):
+    """A marked analysis's operating point fell back on the transient op."""
+
+
+def checked_log(text: str, expected: int, name: str) -> int:
+    """Checks a run's log: `expected` marked stretches, each whole and free of the
+    transient op (FellBack otherwise). Returns how many warm-ups fell back on it."""
+    lines = text.splitlines()
+    begins = [i for i, ln in enumerate(lines) if ln.strip() == MARK_BEGIN]
+    ends = [i for i, ln in enumerate(lines) if ln.strip() == MARK_END]
+    if len(begins) != expected or len(ends) != expected or \
+            any(not b < e for b, e in zip(begins, ends)) or \
+            any(e > b for e, b in zip(ends, begins[1:])):
+        raise MeasureError(f"{name}: {len(begins)} and {len(ends)} markers of {expected} "
+                           f"checked analyses")
+    for b, e in zip(begins, ends):
+        if any(OPTRAN_NOTE in ln for ln in lines[b:e]):
+            raise FellBack(f"{name}: an analysis's operating point fell back on the "
+                           f"transient op (no DC solution)")
+    return sum(OPTRAN_NOTE in ln for ln in lines)
+
+
+def run_checked(folder: Path, name: str, deck, expected: int) -> tuple[int, int]:
+    """ngspice on deck(warm=False) (_run), checked; where an analysis fell back, once more
+    on deck(warm=True). Returns (runs with warm-ups, warm-ups on the transient op)."""
+    for warm in (False, True):
+        _run(folder, name, deck(warm))
+        try:
+            return int(warm), checked_log((folder / f"{name}.log").read_text(errors="replace"),
+                                          expected, f"{name}.sp")
+        except FellBack:
+            if warm:
+                raise
+    raise AssertionError("unreachable")
+
+
+def bench_trimmc(folder: Path) -> dict:
+    lo, hi = sorted(trim.TESTER_CODES)
+
+    def tester(warm: bool) -> str:
+        control = COLD_OP + "".join(
+            pins(code, 1, TESTER_VDD) + checked(_reading_lines(code, f"tester_{tag}"), warm)
+            for code, tag in ((lo, "lo"), (hi, "hi")))
+        return _deck("trimmc tester: the tester's readings at its two codes, 27 C, 1.2 V", True,
+                     SOURCE + TESTER_LOAD, control)
+
+    rerun_t, warm_t = run_checked(folder, "tester", tester, 2)
+    readings, figures = [], {}
+    for code, tag in ((lo, "lo"), (hi, "hi")):
+        reading = reading_from(folder, f"tester_{tag}", code)
+        readings.append(reading)
+        figures[f"gain_{tag}_db"] = trim.gain_db(reading[1], reading[2], TONE_DBM)
+    try:
+        result = trim.pick(readings, trim.TARGET_GAIN_DB, TONE_DBM)
+    except trim.TrimError as exc:
+        raise MeasureError(f"tester reject: {exc}") from None
+    vdd = corner_vdd()
+    ac = ("ac lin 1 4e9 4e9\nlet vsrc = v(vs)\nlet voutp = v(outp)\nlet voutn = v(outn)\n"
+          "write picked_ac.raw vsrc voutp voutn\n")
+    op = "op\nlet vls = v(rfin)\nwrite istack.raw vls\n"
+
+    def corner(warm: bool) -> str:
+        return _deck("trimmc: the pick and code 8, the corner's own condition", False, SOURCE,
+                     COLD_OP + pins(result.code, 1, vdd) + checked(ac, warm)
+                     + pins(8, 1, vdd) + checked(op, warm))
+
+    rerun_c, warm_c = run_checked(folder, "corner", corner, 2)
+    plot = read_plot(folder / "picked_ac.raw", "AC Analysis")
+    figures.update({
+        "code": result.code,
+        "gain_db": float(rf.gain_db(plot.vec("voutp"), plot.vec("voutn"), plot.vec("vsrc"))[0]),
+        "istack_ma": stack_ma(read_plot(folder / "istack.raw", "Operating Point"), NOMINAL_KDC,
+                              NOMINAL_SCALE),
+        "gain_line_db": result.gain_line_db,
+        "shortfall_db": result.shortfall_db,
+        "runs_with_warmups": rerun_t + rerun_c,
+        "warmups_on_transient_op": warm_t + warm_c,
+    })
+    return figures
+
+
+BENCHES = {"gain": bench_gain, "check": bench_check, "spread": bench_spread,
+           "trimmc": bench_trimmc}
 
 
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) != 1 or args[0] not in BENCHES:
-        print("usage: python3 -m pomna.trimbench {gain,check,spread}", file=sys.stderr)
+        print("usage: python3 -m pomna.trimbench {gain,check,spread,trimmc}", file=sys.stderr)
         return 2
     try:
         require_env("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",

@@ -236,3 +236,19 @@ def test_a_schematic_run_that_printed_nothing_is_named_not_compared(tmp_path, mo
     assert f"Not measured on the schematic, so not compared: trim/{bad} (trimbench gain: " \
            "ngspice failed on trimmed.sp" in text
     assert f"| {good} | 27.50 |" in text.replace("Trimmed gain at 4 GHz, -40 dBm tone (dB) ", "")
+
+
+def test_a_magnitude_rows_worst_is_its_largest_value(tmp_path, monkeypatch):
+    # imbalance_gain (0 to 1 dB): signoff's worst is 0.4 at tt sample 1, nearest the bound
+    # 0; the samples reach 0.5 (sample 2 of each corner, tt first): the table shows 0.50
+    # at tt sample 2, with its margin to 1 dB
+    make_project(tmp_path)
+    assert run_sheet(tmp_path, monkeypatch) == 0
+    new = (tmp_path / "datasheet.md").read_text()
+    line = next(ln for ln in new.splitlines() if ln.startswith("| imbalance_gain |"))
+    cells = [c.strip() for c in line.strip("|").split("|")]
+    assert cells[3:6] == ["0.50", "dB", "tt sample 2"]
+    assert cells[7] == "0.50"
+    # nf (0 to 5.5 dB): its largest value, 4.0 at ss_hot, is also signoff's
+    line = next(ln for ln in new.splitlines() if ln.startswith("| nf |"))
+    assert [c.strip() for c in line.strip("|").split("|")][3:6] == ["4.00", "dB", "ss_hot"]

@@ -92,11 +92,12 @@ def test_readings_in_either_order_give_the_same_pick():
 
 def test_the_pick_never_passes_the_ceiling():
     # rising 0.25 dB a code from 24.0 dB at code 0: the ceiling's line value is 24 + 0.25 TOP;
-    # a target 0.5 dB above it gets the ceiling and a 0.5 dB shortfall, never a higher code
+    # a target 0.15 dB above it gets the ceiling and a 0.15 dB shortfall, never a higher
+    # code
     top_gain = 24.0 + 0.25 * TOP
-    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], top_gain + 0.5, P_IN)
+    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], top_gain + 0.15, P_IN)
     assert result.code == TOP
-    assert result.shortfall_db == pytest.approx(0.5)
+    assert result.shortfall_db == pytest.approx(0.15)
 
 
 def test_a_target_far_beyond_the_ceiling_fails():
@@ -106,18 +107,25 @@ def test_a_target_far_beyond_the_ceiling_fails():
 
 
 def test_a_falling_curve_reaches_its_low_gains_only_up_to_the_ceiling():
-    # falling 0.3 dB a code from 28.6 dB at code 0: a target 0.6 dB under the ceiling's
-    # line value gets the ceiling and a 0.6 dB shortfall
+    # falling 0.3 dB a code from 28.6 dB at code 0: a target 0.12 dB under the ceiling's
+    # line value gets the ceiling and a 0.12 dB shortfall
     top_gain = 28.6 - 0.3 * TOP
-    result = trim.pick([rd(2, 28.0), rd(10, 25.6)], top_gain - 0.6, P_IN)
+    result = trim.pick([rd(2, 28.0), rd(10, 25.6)], top_gain - 0.12, P_IN)
     assert result.code == TOP
-    assert result.shortfall_db == pytest.approx(0.6)
+    assert result.shortfall_db == pytest.approx(0.12)
 
 
 def test_target_below_reach_of_a_rising_curve_gets_code_zero():
-    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], 23.0, P_IN)
+    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], 23.85, P_IN)
     assert result.code == 0
-    assert result.shortfall_db == pytest.approx(1.0)
+    assert result.shortfall_db == pytest.approx(0.15)
+
+
+def test_a_shortfall_over_the_limit_is_a_tester_reject():
+    # 0.25 dB under code 0's line value (24.0 dB): past the 0.2 dB limit, the part is refused
+    with pytest.raises(trim.TrimError, match="not trimmed"):
+        trim.pick([rd(4, 25.0), rd(12, 27.0)], 23.75, P_IN)
+    assert trim.MAX_SHORTFALL_DB == 0.2
 
 
 # --- fixture offsets (R-10) -----------------------------------------------------------

@@ -143,3 +143,76 @@ def test_command_without_its_environment_fails():
     assert result.returncode == 1
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# --- the trimmc bench's checked operating points (failures F68) -------------------------
+
+def _log(*stretches: list[str], before=("Note: Transient op started",)) -> str:
+    lines = list(before)
+    for s in stretches:
+        lines += [trimbench.MARK_BEGIN, *s, trimbench.MARK_END]
+    return "\n".join(lines) + "\n"
+
+
+def test_checked_log_counts_the_warmups_on_the_transient_op():
+    # a warm-up fell back before the first stretch; both stretches converged on their own
+    text = _log(["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"],
+                ["x = 1"])
+    assert trimbench.checked_log(text, 2, "t") == 1
+    assert trimbench.checked_log(_log(["x = 1"], before=()), 1, "t") == 0
+
+
+def test_checked_log_fails_on_a_transient_op_inside_a_stretch():
+    text = _log(["Note: Transient op started", "Note: Transient op finished successfully"])
+    with pytest.raises(trimbench.FellBack, match="fell back on the transient op"):
+        trimbench.checked_log(text, 1, "t")
+
+
+@pytest.mark.parametrize("text", [
+    _log(["x"]),                                         # one stretch of two
+    _log(["x"]).replace(trimbench.MARK_END, ""),         # a stretch never closed
+    f"{trimbench.MARK_END}\n{trimbench.MARK_BEGIN}\n",   # markers out of order
+    "",                                                  # no log at all
+])
+def test_checked_log_fails_where_a_stretch_is_missing(text):
+    with pytest.raises(MeasureError, match="markers"):
+        trimbench.checked_log(text, 2, "t")
+
+
+def test_checked_wraps_the_analysis_after_a_warmup_if_asked():
+    assert trimbench.checked("ac lin 1 4e9 4e9\n", True) == \
+        f"op\necho {trimbench.MARK_BEGIN}\nac lin 1 4e9 4e9\necho {trimbench.MARK_END}\n"
+    assert trimbench.checked("ac lin 1 4e9 4e9\n", False) == \
+        f"echo {trimbench.MARK_BEGIN}\nac lin 1 4e9 4e9\necho {trimbench.MARK_END}\n"
+
+
+def test_a_run_that_fell_back_runs_again_with_warmups(tmp_path, monkeypatch):
+    # the first run's analysis fell back, the second (with warm-ups) converged after one
+    # warm-up on the transient op; a second fall-back fails
+    logs = iter([_log(["Note: Transient op started"], before=()), _log(["x = 1"])])
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        (folder / f"{name}.log").write_text(next(logs))
+
+    monkeypatch.setattr(trimbench, "_run", fake_run)
+    assert trimbench.run_checked(tmp_path, "r", lambda warm: f"warm={warm}", 1) == (1, 1)
+    assert decks == ["warm=False", "warm=True"]
+    logs = iter([_log(["Note: Transient op started"])] * 2)
+    with pytest.raises(trimbench.FellBack):
+        trimbench.run_checked(tmp_path, "r", lambda warm: "", 1)
+
+
+def test_the_spread_benchs_nominal_case_and_straps_are_the_tops():
+    # the bench's nominal inductors and strap estimate are ip/pomna.sp's global parameters
+    text = (ROOT / "ip" / "pomna.sp").read_text()
+    params = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                params[name] = float(value)
+    assert params["ind_kdc"] == trimbench.NOMINAL_KDC
+    assert params["ind_scale"] == trimbench.NOMINAL_SCALE
+    assert params["rw_core"] == params["rw_isl"] == trimbench.STRAP_NOMINAL_OHM
