@@ -75,13 +75,17 @@ MAX_SHORTFALL_DB = 0.2
 # corner (design review R-19): the ss_cold part trims about 0.7 dB under the typical one
 # at its own condition (trim bench), which leaves 0.3 dB less half a code (0.1 dB) of
 # room under the window for a part that falls short.
-TARGET_GAIN_DB = 27.85
+TARGET_GAIN_DB = 27.80
 # The target: the product's gain of the typical part as the tester reads it (extracted core,
-# tt process at 27 C and 1.2 V, de-embedded from the tester's load). On the tester's lines
-# (trim bench, codes 4 and 12) the tt part reads 27.79 dB at code 4 and 0.210 dB a code,
-# the ss part 27.91 dB and 0.208, the ff part 27.83 dB and 0.209: 27.85 dB lies at code 4.3
-# for tt, 3.7 for ss and 4.1 for ff, so each picks code 4, and the corners then read their
-# own temperature and supply's loss alone (R-10, R-12; the datasheet, Tester).
+# tt process at 27 C and 1.2 V, de-embedded from the tester's load), at code 4.4 on its
+# line. On the tester's lines (trim bench, codes 4 and 12) the tt part reads 27.71 dB at
+# code 4 and 0.215 dB a code, the ss part 27.96 dB and 0.210, the ff part 27.61 dB and
+# 0.217: 27.80 dB lies at code 4.4 for tt, 3.2 for ss and 4.9 for ff, so tt picks code 4,
+# ss code 3 and ff code 5. Set under the point where the typical part's pick rounds up
+# (27.82 dB, code 4.5): the typical part, the window's centre, lands 0.09 dB under the
+# target, which leaves the most room under the window for the ss corners, which lose about
+# 0.75 dB from the tester's condition to their own (design review ); 27.85
+# dB put tt on code 5 and ss on code 3, 0.93 dB apart (failures F71).
 
 
 class TrimError(ValueError):

@@ -178,16 +178,39 @@ def _run(folder: Path, name: str, text: str) -> None:
 OPTRAN_NOTE = "Transient op started"   # what ngspice 45 prints when it falls back
 
 
-def run_settled(folder: Path, name: str, text: str) -> None:
-    """One ngspice run of the whole IP or its blocks (_run), which also fails where an
-    operating point fell back on ngspice's transient op: that leaves the bias unsettled
-    (failures F61, F64) and is no answer."""
-    _run(folder, name, text)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if OPTRAN_NOTE in log:
-        raise MeasureError(f"{name}.sp: an operating point fell back on the transient op "
-                           f"(gmin and source stepping failed), which leaves the bias "
-                           f"unsettled")
+# The ngspice settings that run_settled tries in turn where an operating point of a run fell
+# back on the transient op: the run as written, then with the first direct Newton try
+# skipped (`noopiter`), then with ngspice's own gmin (1e-12 S) in place of the benches'
+# GMIN, then both. Which converges differs from circuit to circuit and corner to corner
+# (failures F61, F68, F71); each is a setting of the solver's path alone, and the run's
+# answer is a DC solution whichever converged.
+PLAIN_GMIN = ".option gmin=1e-12\n"
+SETTLE_ATTEMPTS = (("", ""), ("", "option noopiter\n"), (PLAIN_GMIN, ""),
+                   (PLAIN_GMIN, "option noopiter\n"))
+
+
+def with_settings(text: str, netlist: str, control: str) -> str:
+    """`text` with option lines added before its .control and control lines after its
+    first line in it (set num_threads=1)."""
+    if "\n.control\nset num_threads=1\n" not in text:
+        raise MeasureError("a run deck without `.control` and `set num_threads=1`")
+    return text.replace("\n.control\nset num_threads=1\n",
+                        f"\n{netlist}.control\nset num_threads=1\n{control}", 1)
+
+
+def run_settled(folder: Path, name: str, text: str) -> int:
+    """One ngspice run of the whole IP or its blocks (_run) in which no operating point may
+    fall back on ngspice's transient op: that leaves the bias unsettled (failures F61, F64)
+    and is no answer. Where one did, the run is made again with the next of
+    SETTLE_ATTEMPTS; it fails when none converged. Returns the attempt's index."""
+    for i, (netlist, control) in enumerate(SETTLE_ATTEMPTS):
+        _run(folder, name, with_settings(text, netlist, control))
+        if OPTRAN_NOTE not in (folder / f"{name}.log").read_text(errors="replace"):
+            return i
+    raise MeasureError(f"{name}.sp: an operating point fell back on the transient op "
+                       f"(gmin and source stepping failed) with each of "
+                       f"{len(SETTLE_ATTEMPTS)} solver settings, which leaves the bias "
+                       f"unsettled")
 
 
 def _s22_lines(raw: str) -> str:
@@ -527,14 +550,28 @@ def bench_spread(folder: Path) -> dict:
 # fall back on ngspice's transient op, which leaves the bias unsettled and is no answer
 # (failures F61, F68). Each analysis of the trimmc bench runs between two markers, and no
 # transient op may run between them (checked_log): its operating point is ngspice's own DC
-# solution. Every operating point skips ngspice's first direct Newton try, which fails on
-# this circuit from cold (COLD_OP, as the model bench's). A run in which one fell back is
-# run again with a warm-up `op` before each marked analysis: the warm-up may fall back on
-# the transient op, and the analysis's own operating point, solved again from the
-# warm-up's state, must then converge by gmin stepping (the warm-up only gives the
-# starting point; seen on the schematic at ss_cold, failures F68).
+# solution. Which of ngspice's settings converges differs from draw to draw (F68), so a run
+# in which an analysis fell back is run again with the next of ATTEMPTS, each a set of
+# ngspice settings and nothing else: `noopiter` skips the first direct Newton try (a third
+# of the time where it fails, the model bench's COLD_OP, F66), `warm` runs a warm-up `op`
+# before each marked analysis (it may fall back on the transient op; the analysis's own
+# operating point is then solved again from its state), `gmin` keeps GMIN. A draw that no
+# attempt converges is a failed sample.
 MARK_BEGIN, MARK_END = "pomna-checked-begin", "pomna-checked-end"
-COLD_OP = "option noopiter\n"
+ATTEMPTS = (
+    {"noopiter": True, "warm": False, "gmin": True},
+    {"noopiter": False, "warm": True, "gmin": True},
+    {"noopiter": False, "warm": True, "gmin": False},
+    {"noopiter": True, "warm": True, "gmin": False},
+)
+
+
+def settings(attempt: dict) -> str:
+    """The control lines that an attempt starts with."""
+    return "option noopiter\n" if attempt["noopiter"] else ""
+
+
+
 
 
 def checked(lines: str, warm: bool) -> str:
@@ -565,31 +602,34 @@ def checked_log(text: str, expected: int, name: str) -> int:
     return sum(OPTRAN_NOTE in ln for ln in lines)
 
 
-def run_checked(folder: Path, name: str, deck, expected: int) -> tuple[int, int]:
-    """ngspice on deck(warm=False) (_run), checked; where an analysis fell back, once more
-    on deck(warm=True). Returns (runs with warm-ups, warm-ups on the transient op)."""
-    for warm in (False, True):
-        _run(folder, name, deck(warm))
+def run_checked(folder: Path, name: str, deck, expected: int) -> int:
+    """ngspice on deck(attempt) for each of ATTEMPTS in turn (_run), until one whose
+    analyses all converged (checked_log); returns its index. FellBack if none did."""
+    for i, attempt in enumerate(ATTEMPTS):
+        _run(folder, name, deck(attempt))
         try:
-            return int(warm), checked_log((folder / f"{name}.log").read_text(errors="replace"),
-                                          expected, f"{name}.sp")
+            checked_log((folder / f"{name}.log").read_text(errors="replace"), expected,
+                        f"{name}.sp")
+            return i
         except FellBack:
-            if warm:
-                raise
+            if i == len(ATTEMPTS) - 1:
+                raise FellBack(f"{name}.sp: an analysis's operating point fell back on the "
+                               f"transient op in each of {len(ATTEMPTS)} attempts") from None
     raise AssertionError("unreachable")
 
 
 def bench_trimmc(folder: Path) -> dict:
     lo, hi = sorted(trim.TESTER_CODES)
 
-    def tester(warm: bool) -> str:
-        control = COLD_OP + "".join(
-            pins(code, 1, TESTER_VDD) + checked(_reading_lines(code, f"tester_{tag}"), warm)
+    def tester(attempt: dict) -> str:
+        control = settings(attempt) + "".join(
+            pins(code, 1, TESTER_VDD)
+            + checked(_reading_lines(code, f"tester_{tag}"), attempt["warm"])
             for code, tag in ((lo, "lo"), (hi, "hi")))
         return _deck("trimmc tester: the tester's readings at its two codes, 27 C, 1.2 V", True,
-                     SOURCE + TESTER_LOAD, control)
+                     SOURCE + TESTER_LOAD, control, gmin=attempt["gmin"])
 
-    rerun_t, warm_t = run_checked(folder, "tester", tester, 2)
+    attempt_t = run_checked(folder, "tester", tester, 2)
     readings, figures = [], {}
     for code, tag in ((lo, "lo"), (hi, "hi")):
         reading = reading_from(folder, f"tester_{tag}", code)
@@ -604,12 +644,12 @@ def bench_trimmc(folder: Path) -> dict:
           "write picked_ac.raw vsrc voutp voutn\n")
     op = "op\nlet vls = v(rfin)\nwrite istack.raw vls\n"
 
-    def corner(warm: bool) -> str:
-        return _deck("trimmc: the pick and code 8, the corner's own condition", False, SOURCE,
-                     COLD_OP + pins(result.code, 1, vdd) + checked(ac, warm)
-                     + pins(8, 1, vdd) + checked(op, warm))
+    def corner(attempt: dict) -> str:
+        return _deck("trimmc: the pick and code 8, the corner's own condition", False,
+                     SOURCE, settings(attempt) + pins(result.code, 1, vdd) + checked(ac, attempt["warm"])
+                     + pins(8, 1, vdd) + checked(op, attempt["warm"]), gmin=attempt["gmin"])
 
-    rerun_c, warm_c = run_checked(folder, "corner", corner, 2)
+    attempt_c = run_checked(folder, "corner", corner, 2)
     plot = read_plot(folder / "picked_ac.raw", "AC Analysis")
     figures.update({
         "code": result.code,
@@ -618,8 +658,8 @@ def bench_trimmc(folder: Path) -> dict:
                               NOMINAL_SCALE),
         "gain_line_db": result.gain_line_db,
         "shortfall_db": result.shortfall_db,
-        "runs_with_warmups": rerun_t + rerun_c,
-        "warmups_on_transient_op": warm_t + warm_c,
+        "attempt_tester": attempt_t + 1,
+        "attempt_corner": attempt_c + 1,
     })
     return figures
 

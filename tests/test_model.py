@@ -318,6 +318,31 @@ def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
         (folder / f"{name}.log").write_text(logs[name])
 
     monkeypatch.setattr(trimbench, "_run", fake_run)
-    trimbench.run_settled(tmp_path, "good", "deck")
+    deck = "t\n.control\nset num_threads=1\nop\n.endc\n"
+    assert trimbench.run_settled(tmp_path, "good", deck) == 0
     with pytest.raises(modelbench.MeasureError, match="transient op"):
-        trimbench.run_settled(tmp_path, "bad", "deck")
+        trimbench.run_settled(tmp_path, "bad", deck)
+
+
+def test_a_run_that_fell_back_is_made_again_with_other_settings(tmp_path, monkeypatch):
+    # the first two settings fall back, the third (ngspice's own gmin) converges; each deck differs
+    # from the bench's own by its settings alone
+    logs = iter(["Note: Transient op started\n"] * 2 + ["Note: Dynamic gmin stepping completed\n"])
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        (folder / f"{name}.log").write_text(next(logs))
+
+    monkeypatch.setattr(trimbench, "_run", fake_run)
+    deck = "t\nr1 a 0 1\n.control\nset num_threads=1\nop\n.endc\n"
+    assert trimbench.run_settled(tmp_path, "r", deck) == 2
+    assert decks[0] == deck
+    assert decks[1] == "t\nr1 a 0 1\n.control\nset num_threads=1\noption noopiter\nop\n.endc\n"
+    assert decks[2] == "t\nr1 a 0 1\n.option gmin=1e-12\n.control\nset num_threads=1\nop\n.endc\n"
+
+
+def test_a_deck_without_its_control_lines_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(trimbench, "_run", lambda *a: None)
+    with pytest.raises(modelbench.MeasureError, match="num_threads"):
+        trimbench.run_settled(tmp_path, "r", "t\nop\n")

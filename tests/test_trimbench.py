@@ -186,9 +186,9 @@ def test_checked_wraps_the_analysis_after_a_warmup_if_asked():
         f"echo {trimbench.MARK_BEGIN}\nac lin 1 4e9 4e9\necho {trimbench.MARK_END}\n"
 
 
-def test_a_run_that_fell_back_runs_again_with_warmups(tmp_path, monkeypatch):
-    # the first run's analysis fell back, the second (with warm-ups) converged after one
-    # warm-up on the transient op; a second fall-back fails
+def test_a_run_that_fell_back_runs_again_with_the_next_attempt(tmp_path, monkeypatch):
+    # the first attempt's analysis fell back, the second converged; when every attempt
+    # falls back the run fails
     logs = iter([_log(["Note: Transient op started"], before=()), _log(["x = 1"])])
     decks = []
 
@@ -197,11 +197,19 @@ def test_a_run_that_fell_back_runs_again_with_warmups(tmp_path, monkeypatch):
         (folder / f"{name}.log").write_text(next(logs))
 
     monkeypatch.setattr(trimbench, "_run", fake_run)
-    assert trimbench.run_checked(tmp_path, "r", lambda warm: f"warm={warm}", 1) == (1, 1)
-    assert decks == ["warm=False", "warm=True"]
-    logs = iter([_log(["Note: Transient op started"])] * 2)
-    with pytest.raises(trimbench.FellBack):
-        trimbench.run_checked(tmp_path, "r", lambda warm: "", 1)
+    assert trimbench.run_checked(tmp_path, "r", lambda a: repr(a), 1) == 1
+    assert decks == [repr(a) for a in trimbench.ATTEMPTS[:2]]
+    logs = iter([_log(["Note: Transient op started"])] * len(trimbench.ATTEMPTS))
+    with pytest.raises(trimbench.FellBack, match="each of"):
+        trimbench.run_checked(tmp_path, "r", lambda a: "", 1)
+
+
+def test_the_attempts_differ_in_settings_alone():
+    keys = {tuple(sorted(a)) for a in trimbench.ATTEMPTS}
+    assert keys == {("gmin", "noopiter", "warm")}
+    assert len({tuple(sorted(a.items())) for a in trimbench.ATTEMPTS}) == len(trimbench.ATTEMPTS)
+    assert trimbench.settings({"noopiter": True}) == "option noopiter\n"
+    assert trimbench.settings({"noopiter": False}) == ""
 
 
 def test_the_spread_benchs_nominal_case_and_straps_are_the_tops():

@@ -641,34 +641,60 @@ are cascoded with their drains held near the diodes' own voltages, so the loop s
    Rs x I = 71 mV at tt. Whole-IP runs (schematic, code 8): Iref (MNa's drain current, the
    feeds included) 21.1 uA at tt; 20.9 / 21.2 uA at 1.14 / 1.26 V (+-0.7 %);
    18.7 / 21.1 / 24.0 uA at -20 / 27 / 85 C; 19.2 / 21.1 / 23.3 uA at ss / tt / ff, 27 C.
-2. *Mirror units and the trim.* One reference PMOS unit (8 um / 1 um) carries MP2's
+2. *Mirror units and the trim.* One reference PMOS unit (16 um / 2 um) carries MP2's
    current / 8, 2.3 uA at tt (MNa gets eight through MP1 and one through MNcd); vbn takes 57
-   of them. The stack's trimmed current I_t and branch B use a narrower unit, 4.95 um /
-   1 um at the same gate, each (24 + code) units, code 0..15 by binary legs of 1, 2, 4 and
+   of them. The stack's trimmed current I_t and branch B use a narrower unit, 9.9 um /
+   2 um at the same gate, each (24 + code) units, code 0..15 by binary legs of 1, 2, 4 and
    8 units (code 0: 0.75x, code 8: 1.00x, code 15: 1.22x of nominal). A leg is switched at
    its gate (to the mirror gate or to vdd), so no switch sits in a current path.
-3. *vb1: the stack's loop (R-11).* The core's island resistor xriso (rsil 10 um x 11 um,
-   8.58 ohm at tt) from vdd to vddl carries exactly the stack current in both modes: Ld's
+3. *vb1: the stack's loop (R-11, R-19, R-20).* The core's island resistor xriso (rsil
+   10 um x 22 um, 17 ohm at tt) from vdds to vddl carries exactly the stack current in both
+   modes: Ld's
    current and, in low gain, M3's both come back through L1, M1 and Ls. I_t (49 uA at tt,
    code 8) goes through a cascoded 1:1 NMOS mirror (MNt, MNs, cascodes at vcn) and pulls
-   itself through R_ref, six rsil of 1.25 um x 11 um in series (407 ohm, 47.4 x xriso at the
-   same length, so body and heads scale alike over the resistor corners and temperature).
+   itself through R_ref, six rsil of 1.25 um x 22 um in series (47.4 x xriso at the same
+   length, so body and heads scale alike over the resistor corners and temperature).
    A common-gate PMOS pair compares the two drops: MLb, diode-connected, its source on
-   vref = vdd - (I_t + I_b) R_ref; MLa, on the same gate, its source on vddl, its drain on
+   vref = vdds - (I_t + I_b) R_ref; MLa, on the same gate, its source on vddl, its drain on
    vb1; both on cascoded sinks of I_b (2.5 uA). The pair needs no room under vdd (an NMOS
-   or PMOS differential pair has none at 20-30 mV under vdd). When vddl falls under vref
+   or PMOS differential pair has none at 40-50 mV under vdd). When vddl falls under vref
    (the stack too high) MLa carries less than I_b and vb1 falls: I_stack = 47.4 (I_t + I_b)
    - I_b, 2.49 mA at tt, code 8. The loop's DC gain is gm(MLa) (ro(MLa) || the cascoded
-   sink) times M1's degenerated gm times 8.6 ohm: about 50, judged from the 0.6 % that it
-   leaves of the 30 % that the former replica moved (an estimate, not a loop-gain run); its
+   sink) times M1's degenerated gm times xriso: about 50 at 8.6 ohm, judged from the 0.6 %
+   that it left of the 30 % that the former replica moved (an estimate, not a loop-gain
+   run), about twice that at 17 ohm; its
    dominant pole is at vb1
    (MLa's output resistance with xcb1's 2 pF and the core's 3 pF gate capacitor behind
-   2 kOhm), the next at the gate filter (26 MHz) and at vddl (8.6 ohm with 20 pF, 1 GHz),
-   so it crosses over far below both. The stack current then moves 0.53-0.63 % between
-   0.25 and 1.0 of the inductors' 4 GHz loss at DC at the four corners (spread bench, R1),
+   2 kOhm), the next at the gate filter (26 MHz), at the pair's common gate gl (MLb's
+   1/gm with both gates, a few MHz) and at vddl (17 ohm with 20 pF, 0.5 GHz), so it crosses
+   over below them. The stack current then moved 0.53-0.63 % between
+   0.25 and 1.0 of the inductors' 4 GHz loss at DC at the four corners (spread bench, R1 of
+   the former landing, 11 um island resistor),
    against 30 % for the former replica with its copies of R_Ls and R_L1 (design review
    R-11). The loop's first cut moved 7 % (failures F52); the uncascoded NMOS mirror read
    8-14 % high (F53).
+
+   *Precision (R-19).* Mismatch moves the stack current through the loop's input offset
+   (over the compared drop) and through I_t (the PMOS mirror, the NMOS mirror MNt / MNs, the
+   reference). As first landed the loop compared 21 mV with an offset of about 1.1 mV
+   (1 sigma), mostly its 8 um / 4 um sinks: the stack current spread 4.4 % (1 sigma, tt,
+   schematic). Now the compared drop is 43 mV (xriso and R_ref both 22 um long), the pair is
+   64 um / 8 um (weak inversion at I_b, 512 um2 a device) and the sinks 32 um / 16 um (a
+   high overdrive, so that their current mismatch over the pair's gm is a small offset),
+   and every PMOS unit of the reference mirror is 2 um long (W doubled: four times the area
+   at the same W/L): 1.0-1.4 % over the four corners on the schematic (failures F70), the
+   rest of it now mostly the mirrors and the reference, which the tester's trim takes out
+   at 27 C. The extracted figures are the trimmc bench's (row istack_mismatch_pct, section
+   5.3).
+
+   *Sensing (R-20).* The loop compares the drop across xriso with R_ref's: any resistance
+   in series with either inside the comparison moves the stack current (1 % per 170 mohm
+   at 17 ohm). The core brings both of xriso's terminals to its edge as ports of their own,
+   vdds (its supply end, which also feeds the stack) and vddl (the island), and R_ref's top
+   sits on vdds: the macro's strap from vdd to vdds and the island's run from vddl to Ld
+   and the gain switch lie outside the comparison. The top carries both straps as
+   estimated resistances (0.05 ohm each, ip/pomna.sp) until the macro is drawn; the spread
+   bench adds 0.2 ohm to each (row istack_strap_pct).
 4. *vb2.* vb2 comes from branch B, M2rb (M2's current density at I_stack / 48,
    diode-connected, body at vss) whose source s2b sits on a target that also sets s2:
    4 reference units (9 uA at tt) and I_B into Rbot (4.17 kOhm rppd) with Rtop (20.4 kOhm

@@ -571,3 +571,40 @@ converges at the same point (R1). Not fixed: R2's trim at ss_cold stays unmeasur
 datasheet's schematic column says so; the stack loop's high DC gain is the likely reason
 that Newton's method and its stepping lose the operating point there, not traced further.
 Runs: R2; scratch copies of R2's ss_cold trimmed deck with each option.
+
+**F68. Mismatch draws at ss_cold lost their operating point.** Symptom: of 32 fixed-seed
+mismatch draws of the whole IP's schematic at ss_cold, code 8 (scratch runs of one
+operating point each), 6 fell back on ngspice's transient op after the first Newton try met
+a singular matrix on R_ref's chain (nodes rr4, rr5) and dynamic gmin, true gmin and source
+stepping failed; 3 of them ended in NaN. R-19 saw one such draw run 30 minutes. gmin =
+1e-10 S, `rshunt=1e12`, `noopiter itl2=200` each saved some draws and lost others (64
+draws: 8 and 7 fell back with the first two). Fixes: initial guesses (`.nodeset`) for R_ref's
+chain and the island resistor's two ends in the harness (benches/harness.sp), which took the
+32 draws' fall-backs from 6 to 1; and in the trimmc bench every analysis runs between two
+markers that no transient op may cross, and a run in which one did is run again with a
+warm-up `op` before each analysis: the warm-up may fall back, and the analysis's own
+operating point, solved again from the warm-up's state, converged by gmin stepping on the
+draws tried (pomna.trimbench.run_checked; tests in tests/test_trimbench.py). Skipping the
+first Newton try (`noopiter`, as the model bench does, F66) cut a trimmc sample's corner
+run from 39 s to 12 s. Runs: scratch decks of the schematic (32-64 seeds a corner), the
+trimmc bench at ss_cold with 4 samples.
+
+**F69. The bias block's own bench had one port too few.** benches/blk_bias.sp placed the
+bias block with 10 nodes for its 11 ports since the loop's sense port vddl was added (no
+row runs it, so nothing failed). Fix: the bench places it with all 12 ports of the current
+block, vddl and vdds on its supply (so its loop holds vb1 at a rail: the bench is for the
+reference and the other outputs). Found while adding vdds.
+
+**F70. The stack loop's offset (R-19): what each change bought.** The review saw the stack
+current spread 4.6-4.8 % (1 sigma) from mismatch at code 8. Scratch runs of the whole IP's
+schematic, one operating point a draw, 32 fixed seeds (sigma over mean, tt unless named):
+as landed 4.40 %; the pair at 32 um / 8 um and the sinks at 16 um / 16 um 2.04 %; with the
+island resistor and R_ref at 22 um (43 mV compared) 1.62 % (ss_hot 1.35, ff_cold 1.94,
+ss_cold 1.87 with two draws lost, F68); the pair at 64 um / 8 um and the sinks at
+32 um / 16 um 1.52 % (1.30, 1.77, 1.87); the loop's devices made far larger (128 / 16 and
+64 / 32) left 1.52 % at 22 um / 11 um, so the rest came from the reference's PMOS mirror
+(the units at 1 um long: about 1.1 %) and the NMOS mirror (MNt, MNs: about 0.5 %). Kept: the
+latter loop sizes, the 22 um resistors and every PMOS unit of the mirror at 2 um long (W
+doubled, the same W/L): 1.18 / 0.98 / 1.44 / 1.40 % at tt / ss_hot / ss_cold / ff_cold
+(64 draws at ss_cold and ff_cold, F68's harness). The run of record's figures are the
+trimmc bench's (extracted core, 10 samples a corner; the datasheet).
