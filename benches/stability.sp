@@ -19,6 +19,10 @@ rbp p2p 0 1meg
 rbn p2n 0 1meg
 iz 0 vdd dc 0 ac 0
 iloop 0 xdut.vb1 dc 0 ac 0
+* 1e12 ohm from every node to ground (1 pA a volt, no figure moves): without it the first
+* operating point at ss_cold failed gmin and source stepping and the transient op
+* (failures F71)
+.option rshunt=1e12
 
 .control
 set num_threads=1

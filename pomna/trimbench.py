@@ -179,14 +179,25 @@ OPTRAN_NOTE = "Transient op started"   # what ngspice 45 prints when it falls ba
 
 
 # The ngspice settings that run_settled tries in turn where an operating point of a run fell
-# back on the transient op: the run as written, then with the first direct Newton try
-# skipped (`noopiter`), then with ngspice's own gmin (1e-12 S) in place of the benches'
-# GMIN, then both. Which converges differs from circuit to circuit and corner to corner
-# (failures F61, F68, F71); each is a setting of the solver's path alone, and the run's
-# answer is a DC solution whichever converged.
+# back on the transient op: the run as written, then with RSHUNT (1e12 ohm from every node
+# to ground), with the first direct Newton try skipped (`noopiter`), with ngspice's own gmin
+# (1e-12 S) in place of the benches' GMIN, and pairs of these. Which converges differs from
+# circuit to circuit and corner to corner (failures F61, F68, F71); each is a setting of the
+# solver's path alone, and the run's answer is a DC solution whichever converged. Every
+# attempt cuts ngspice's transient op to 2 ns (FAST_OPTRAN), whose answer is refused anyway,
+# so that a failed attempt costs its stepping alone.
+RSHUNT = ".option rshunt=1e12\n"
 PLAIN_GMIN = ".option gmin=1e-12\n"
-SETTLE_ATTEMPTS = (("", ""), ("", "option noopiter\n"), (PLAIN_GMIN, ""),
-                   (PLAIN_GMIN, "option noopiter\n"))
+NOOPITER = "option noopiter\n"
+SETTLE_ATTEMPTS = (("", ""), (RSHUNT, ""), ("", NOOPITER), (RSHUNT, NOOPITER), (PLAIN_GMIN, ""),
+                   (PLAIN_GMIN + RSHUNT, ""))
+
+
+def fast_optran(text: str) -> str:
+    """ngspice's optran line: its first direct Newton try off where the run skips it (the
+    line's first entry overrides `noopiter`), gmin and source stepping on, the transient op
+    cut to 2 ns."""
+    return f"optran {0 if NOOPITER.strip() in text else 1} 1 1 1n 2n 0\n"
 
 
 def with_settings(text: str, netlist: str, control: str) -> str:
@@ -204,7 +215,7 @@ def run_settled(folder: Path, name: str, text: str) -> int:
     and is no answer. Where one did, the run is made again with the next of
     SETTLE_ATTEMPTS; it fails when none converged. Returns the attempt's index."""
     for i, (netlist, control) in enumerate(SETTLE_ATTEMPTS):
-        _run(folder, name, with_settings(text, netlist, control))
+        _run(folder, name, with_settings(text, netlist, fast_optran(text + control) + control))
         if OPTRAN_NOTE not in (folder / f"{name}.log").read_text(errors="replace"):
             return i
     raise MeasureError(f"{name}.sp: an operating point fell back on the transient op "
@@ -555,20 +566,30 @@ def bench_spread(folder: Path) -> dict:
 # ngspice settings and nothing else: `noopiter` skips the first direct Newton try (a third
 # of the time where it fails, the model bench's COLD_OP, F66), `warm` runs a warm-up `op`
 # before each marked analysis (it may fall back on the transient op; the analysis's own
-# operating point is then solved again from its state), `gmin` keeps GMIN. A draw that no
-# attempt converges is a failed sample.
+# operating point is then solved again from its state), `gmin` keeps GMIN, `rshunt` adds
+# RSHUNT. An attempt without warm-ups cuts the transient op short (fast_optran). A draw
+# that no attempt converges is a failed sample.
 MARK_BEGIN, MARK_END = "pomna-checked-begin", "pomna-checked-end"
 ATTEMPTS = (
-    {"noopiter": True, "warm": False, "gmin": True},
-    {"noopiter": False, "warm": True, "gmin": True},
-    {"noopiter": False, "warm": True, "gmin": False},
-    {"noopiter": True, "warm": True, "gmin": False},
+    {"noopiter": True, "warm": False, "gmin": True, "rshunt": False},
+    {"noopiter": True, "warm": False, "gmin": True, "rshunt": True},
+    {"noopiter": False, "warm": True, "gmin": True, "rshunt": False},
+    {"noopiter": False, "warm": True, "gmin": True, "rshunt": True},
+    {"noopiter": False, "warm": True, "gmin": False, "rshunt": False},
+    {"noopiter": True, "warm": True, "gmin": False, "rshunt": True},
 )
 
 
 def settings(attempt: dict) -> str:
-    """The control lines that an attempt starts with."""
-    return "option noopiter\n" if attempt["noopiter"] else ""
+    """The control lines that an attempt starts with: without a warm-up, whose state the
+    analyses start from, the transient op cut short (fast_optran)."""
+    noop = NOOPITER if attempt["noopiter"] else ""
+    return noop + ("" if attempt["warm"] else fast_optran(noop))
+
+
+def netlist_settings(attempt: dict) -> str:
+    """The option lines that an attempt adds to the netlist."""
+    return RSHUNT if attempt["rshunt"] else ""
 
 
 
@@ -627,7 +648,8 @@ def bench_trimmc(folder: Path) -> dict:
             + checked(_reading_lines(code, f"tester_{tag}"), attempt["warm"])
             for code, tag in ((lo, "lo"), (hi, "hi")))
         return _deck("trimmc tester: the tester's readings at its two codes, 27 C, 1.2 V", True,
-                     SOURCE + TESTER_LOAD, control, gmin=attempt["gmin"])
+                     netlist_settings(attempt) + SOURCE + TESTER_LOAD, control,
+                     gmin=attempt["gmin"])
 
     attempt_t = run_checked(folder, "tester", tester, 2)
     readings, figures = [], {}
@@ -646,7 +668,7 @@ def bench_trimmc(folder: Path) -> dict:
 
     def corner(attempt: dict) -> str:
         return _deck("trimmc: the pick and code 8, the corner's own condition", False,
-                     SOURCE, settings(attempt) + pins(result.code, 1, vdd) + checked(ac, attempt["warm"])
+                     netlist_settings(attempt) + SOURCE, settings(attempt) + pins(result.code, 1, vdd) + checked(ac, attempt["warm"])
                      + pins(8, 1, vdd) + checked(op, attempt["warm"]), gmin=attempt["gmin"])
 
     attempt_c = run_checked(folder, "corner", corner, 2)

@@ -325,7 +325,7 @@ def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
 
 
 def test_a_run_that_fell_back_is_made_again_with_other_settings(tmp_path, monkeypatch):
-    # the first two settings fall back, the third (ngspice's own gmin) converges; each deck differs
+    # the first two settings fall back, the third (noopiter) converges; each deck differs
     # from the bench's own by its settings alone
     logs = iter(["Note: Transient op started\n"] * 2 + ["Note: Dynamic gmin stepping completed\n"])
     decks = []
@@ -337,9 +337,11 @@ def test_a_run_that_fell_back_is_made_again_with_other_settings(tmp_path, monkey
     monkeypatch.setattr(trimbench, "_run", fake_run)
     deck = "t\nr1 a 0 1\n.control\nset num_threads=1\nop\n.endc\n"
     assert trimbench.run_settled(tmp_path, "r", deck) == 2
-    assert decks[0] == deck
-    assert decks[1] == "t\nr1 a 0 1\n.control\nset num_threads=1\noption noopiter\nop\n.endc\n"
-    assert decks[2] == "t\nr1 a 0 1\n.option gmin=1e-12\n.control\nset num_threads=1\nop\n.endc\n"
+    fast = "optran 1 1 1 1n 2n 0\n"
+    assert decks[0] == f"t\nr1 a 0 1\n.control\nset num_threads=1\n{fast}op\n.endc\n"
+    assert decks[1] == f"t\nr1 a 0 1\n.option rshunt=1e12\n.control\nset num_threads=1\n{fast}op\n.endc\n"
+    assert decks[2] == ("t\nr1 a 0 1\n.control\nset num_threads=1\noptran 0 1 1 1n 2n 0\n"
+                        "option noopiter\nop\n.endc\n")
 
 
 def test_a_deck_without_its_control_lines_is_refused(tmp_path, monkeypatch):

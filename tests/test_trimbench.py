@@ -206,10 +206,13 @@ def test_a_run_that_fell_back_runs_again_with_the_next_attempt(tmp_path, monkeyp
 
 def test_the_attempts_differ_in_settings_alone():
     keys = {tuple(sorted(a)) for a in trimbench.ATTEMPTS}
-    assert keys == {("gmin", "noopiter", "warm")}
+    assert keys == {("gmin", "noopiter", "rshunt", "warm")}
     assert len({tuple(sorted(a.items())) for a in trimbench.ATTEMPTS}) == len(trimbench.ATTEMPTS)
-    assert trimbench.settings({"noopiter": True}) == "option noopiter\n"
-    assert trimbench.settings({"noopiter": False}) == ""
+    assert trimbench.settings({"noopiter": True, "warm": True}) == "option noopiter\n"
+    assert trimbench.settings({"noopiter": False, "warm": True}) == ""
+    assert trimbench.settings({"noopiter": True, "warm": False}) == \
+        "option noopiter\noptran 0 1 1 1n 2n 0\n"
+    assert trimbench.settings({"noopiter": False, "warm": False}) == "optran 1 1 1 1n 2n 0\n"
 
 
 def test_the_spread_benchs_nominal_case_and_straps_are_the_tops():

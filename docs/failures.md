@@ -578,16 +578,20 @@ operating point each), 6 fell back on ngspice's transient op after the first New
 a singular matrix on R_ref's chain (nodes rr4, rr5) and dynamic gmin, true gmin and source
 stepping failed; 3 of them ended in NaN. R-19 saw one such draw run 30 minutes. gmin =
 1e-10 S, `rshunt=1e12`, `noopiter itl2=200` each saved some draws and lost others (64
-draws: 8 and 7 fell back with the first two). Fixes: initial guesses (`.nodeset`) for R_ref's
-chain and the island resistor's two ends in the harness (benches/harness.sp), which took the
-32 draws' fall-backs from 6 to 1; and in the trimmc bench every analysis runs between two
-markers that no transient op may cross, and a run in which one did is run again with a
-warm-up `op` before each analysis: the warm-up may fall back, and the analysis's own
-operating point, solved again from the warm-up's state, converged by gmin stepping on the
-draws tried (pomna.trimbench.run_checked; tests in tests/test_trimbench.py). Skipping the
-first Newton try (`noopiter`, as the model bench does, F66) cut a trimmc sample's corner
-run from 39 s to 12 s. Runs: scratch decks of the schematic (32-64 seeds a corner), the
-trimmc bench at ss_cold with 4 samples.
+draws: 8 and 7 fell back with the first two). Initial guesses (`.nodeset`) for R_ref's chain
+and the island resistor's ends in the harness took the 32 draws' fall-backs from 6 to 1,
+but ngspice's KLU solver refuses a nodeset on a node that it has no matrix element for,
+and the model bench's KLU runs of the whole IP aborted (R1 of this landing's first run):
+withdrawn. Fix: in the trimmc bench every analysis runs between two markers that no
+transient op may cross, and a run in which one did is run again with other solver
+settings in turn (pomna.trimbench.ATTEMPTS: the first direct Newton try skipped or not, a
+warm-up `op` before each analysis, whose state the analysis's own operating point starts
+from, the benches' gmin or ngspice's own); a draw that none converges is a failed sample
+(tests in tests/test_trimbench.py). The first draw of the run of record that needed it,
+ss_cold sample 9, converged on the second attempt. Skipping the first Newton try
+(`noopiter`, as the model bench does, F66) cut a trimmc sample's corner run from 39 s to
+12 s. Runs: scratch decks of the schematic (32-64 seeds a corner), the trimmc bench at
+ss_cold with 4 and 10 samples, the first whole run of this landing.
 
 **F69. The bias block's own bench had one port too few.** benches/blk_bias.sp placed the
 bias block with 10 nodes for its 11 ports since the loop's sense port vddl was added (no
@@ -608,3 +612,22 @@ latter loop sizes, the 22 um resistors and every PMOS unit of the mirror at 2 um
 doubled, the same W/L): 1.18 / 0.98 / 1.44 / 1.40 % at tt / ss_hot / ss_cold / ff_cold
 (64 draws at ss_cold and ff_cold, F68's harness). The run of record's figures are the
 trimmc bench's (extracted core, 10 samples a corner; the datasheet).
+
+**F71. This landing's circuits lost the nominal operating point at ss_cold, and the trim
+target's rounding split tt and ss by two codes.** Symptom: the first whole run of this
+landing (make signoff's spec check, 1968 s) had no figure at ss_cold from the stability,
+trimcheck and spread benches: gmin and source stepping failed ("singular matrix: check
+node xsq.tail", the squarer's tail, in source stepping) and the transient op failed or was
+refused; and with the target 27.85 dB tt picked code 5 and ss code 3, 0.93 dB apart
+(gain_window_below_db), where the landed circuits had picked code 4 at every corner. Cause:
+the operating point's path is chaotic on this circuit (F61, F67, F68): the new loop sizes
+and resistor lengths moved it; the loop's precision also moved the processes' tester
+readings (ss 0.26 dB over tt at code 4, ff 0.10 dB under, against 0.12 and 0.04 before)
+since the landed loop's systematic offset had followed process. Fix: `rshunt=1e12` in
+every run (signoff/pomna.toml's [spice] options), which converged the failing operating
+points of the stability and spread benches in scratch copies (gmin 1e-10 S, `noopiter`
+and the nodesets alone did not); run_settled and the trimmc bench retry a run that fell back
+with other solver settings (F68); the target moved to 27.80 dB, code 4.4 on the tt part's
+line (section 5 of the datasheet): tt picks code 4 and ss code 3, the centre lands 0.09 dB
+under the target and the ss corners keep the most room under the window. Runs: the first
+whole run of this landing, scratch copies of its failing decks, the trim bench's readings.
