@@ -209,16 +209,94 @@ def with_settings(text: str, netlist: str, control: str) -> str:
                         f"\n{netlist}.control\nset num_threads=1\n{control}", 1)
 
 
+ANALYSES = {"op", "ac", "noise", "tran", "sp", "dc"}
+STATE = {"alter", "alterparam", "reset", "save", "option", "optran", "set"}
+BLOCK_MARK = "pomna-block"
+
+
+def blocks_of(control: str) -> list[tuple[str, str]]:
+    """A run's control lines as (kind, lines): "state" for the lines that set what the
+    next analyses see (alter, alterparam, reset, save, option, set), "block" for one
+    analysis with the lines that read its results."""
+    out = []
+    for line in control.splitlines(keepends=True):
+        word = line.split()[0] if line.split() else ""
+        kind = "block" if word in ANALYSES else "state" if word in STATE or not out \
+            else out[-1][0]
+        if word in ANALYSES or not out or out[-1][0] != kind:
+            out.append([kind, line])
+        else:
+            out[-1][1] += line
+    return [(k, t) for k, t in out]
+
+
+def _renumber_noise(lines: str, first: int) -> tuple[str, int]:
+    """`setplot noiseN` of the run's own numbering put on the repair run's: the j-th noise
+    analysis of a run writes its spectrum to plot noise(2j - 1)."""
+    out, count = [], first
+    for line in lines.splitlines(keepends=True):
+        if line.split()[:1] == ["noise"]:
+            count += 1
+        if line.startswith("setplot noise"):
+            line = f"setplot noise{2 * count - 1}\n"
+        out.append(line)
+    return "".join(out), count
+
+
+def _control(blocks: list, keep: set) -> str:
+    """The control lines with every state line and the blocks in `keep` alone, each block
+    between its markers."""
+    out, noises = [], 0
+    for i, (kind, lines) in enumerate(blocks):
+        if kind == "state":
+            out.append(lines)
+        elif i in keep:
+            body, noises = _renumber_noise(lines, noises)
+            out.append(f"echo {BLOCK_MARK}-{i}-begin\n{body}echo {BLOCK_MARK}-{i}-end\n")
+    return "".join(out)
+
+
+def fallen_blocks(log: str, keep: set, name: str) -> set:
+    """The blocks of `keep` whose analysis fell back on the transient op; a block whose
+    markers are missing fails the run."""
+    lines = [ln.strip() for ln in log.splitlines()]
+    fallen = set()
+    for i in keep:
+        try:
+            b, e = lines.index(f"{BLOCK_MARK}-{i}-begin"), lines.index(f"{BLOCK_MARK}-{i}-end")
+        except ValueError:
+            raise MeasureError(f"{name}: no markers of its analysis {i}") from None
+        if not b < e:
+            raise MeasureError(f"{name}: the markers of its analysis {i} are out of order")
+        if any(OPTRAN_NOTE in ln for ln in lines[b:e]):
+            fallen.add(i)
+    return fallen
+
+
 def run_settled(folder: Path, name: str, text: str) -> int:
     """One ngspice run of the whole IP or its blocks (_run) in which no operating point may
     fall back on ngspice's transient op: that leaves the bias unsettled (failures F61, F64)
-    and is no answer. Where one did, the run is made again with the next of
-    SETTLE_ATTEMPTS; it fails when none converged. Returns the attempt's index."""
-    for i, (netlist, control) in enumerate(SETTLE_ATTEMPTS):
-        _run(folder, name, with_settings(text, netlist, fast_optran(text + control) + control))
-        if OPTRAN_NOTE not in (folder / f"{name}.log").read_text(errors="replace"):
+    and is no answer. Each analysis runs between markers; the analyses that fell back are
+    run again, alone with every line that sets their state (alter, alterparam, reset), with
+    the next of SETTLE_ATTEMPTS, until each converged (their records overwrite the failed
+    ones); the run fails when one converged with none. Returns the last attempt's index."""
+    head, sep, rest = text.partition("\n.control\nset num_threads=1\n")
+    control, end_sep, tail = rest.rpartition(".endc\n")
+    if not sep or not end_sep:
+        raise MeasureError(f"{name}: a run deck without `.control`, `set num_threads=1` and "
+                           f"`.endc`")
+    blocks = blocks_of(control)
+    todo = {i for i, (kind, _) in enumerate(blocks) if kind == "block"}
+    for i, (netlist, settings_) in enumerate(SETTLE_ATTEMPTS):
+        body = _control(blocks, todo)
+        deck = with_settings(f"{head}\n.control\nset num_threads=1\n{body}.endc\n{tail}",
+                             netlist, fast_optran(text + settings_) + settings_)
+        _run(folder, name, deck)
+        todo = fallen_blocks((folder / f"{name}.log").read_text(errors="replace"), todo,
+                             f"{name}.sp")
+        if not todo:
             return i
-    raise MeasureError(f"{name}.sp: an operating point fell back on the transient op "
+    raise MeasureError(f"{name}.sp: {len(todo)} operating points fell back on the transient op "
                        f"(gmin and source stepping failed) with each of "
                        f"{len(SETTLE_ATTEMPTS)} solver settings, which leaves the bias "
                        f"unsettled")

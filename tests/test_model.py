@@ -308,14 +308,23 @@ def test_open_two_port_fails_on_garbled_parameters(z):
         modelbench.open_two_port(z, 50.0, 0.0, 0.0)
 
 
-def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
-    logs = {"good": "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping "
-                    "completed\n",
-            "bad": "Warning: source stepping failed\nNote: Transient op started\n"
-                   "Note: Transient op finished successfully\n"}
+def _marked_log(deck: str, fallen=()) -> str:
+    """The log that ngspice would write for `deck`: each analysis's markers, with a
+    transient op between those of the analyses in `fallen`."""
+    out = []
+    for line in deck.splitlines():
+        if line.startswith(f"echo {trimbench.BLOCK_MARK}-"):
+            mark = line.split()[1]
+            out.append(mark)
+            i = int(mark.split("-")[2])
+            if mark.endswith("-begin") and i in fallen:
+                out.append("Note: Transient op started")
+    return "\n".join(out) + "\n"
 
+
+def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
     def fake_run(folder, name, text):
-        (folder / f"{name}.log").write_text(logs[name])
+        (folder / f"{name}.log").write_text(_marked_log(text, fallen={0} if name == "bad" else ()))
 
     monkeypatch.setattr(trimbench, "_run", fake_run)
     deck = "t\n.control\nset num_threads=1\nop\n.endc\n"
@@ -324,27 +333,41 @@ def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
         trimbench.run_settled(tmp_path, "bad", deck)
 
 
-def test_a_run_that_fell_back_is_made_again_with_other_settings(tmp_path, monkeypatch):
-    # the first two settings fall back, the third (noopiter) converges; each deck differs
-    # from the bench's own by its settings alone
-    logs = iter(["Note: Transient op started\n"] * 2 + ["Note: Dynamic gmin stepping completed\n"])
+def test_the_analyses_that_fell_back_run_again_alone_with_other_settings(tmp_path, monkeypatch):
+    # of three analyses the last falls back with the first two settings; the repair runs
+    # hold every state line and that analysis alone, and the third settings converge it
     decks = []
 
     def fake_run(folder, name, text):
         decks.append(text)
-        (folder / f"{name}.log").write_text(next(logs))
+        (folder / f"{name}.log").write_text(_marked_log(text, fallen={4} if len(decks) < 3 else ()))
 
     monkeypatch.setattr(trimbench, "_run", fake_run)
-    deck = "t\nr1 a 0 1\n.control\nset num_threads=1\nop\n.endc\n"
+    deck = ("t\nr1 a 0 1\n.control\nset num_threads=1\nalter v1 dc = 1\nop\nwrite a.raw a\n"
+            "alterparam k=2\nreset\nnoise v(a) v1 lin 1 1 1 1\nsetplot noise1\nwrite n.raw x\n"
+            "noise v(a) v1 lin 1 1 1 1\nsetplot noise3\nwrite m.raw y\n.endc\n.end\n")
     assert trimbench.run_settled(tmp_path, "r", deck) == 2
     fast = "optran 1 1 1 1n 2n 0\n"
-    assert decks[0] == f"t\nr1 a 0 1\n.control\nset num_threads=1\n{fast}op\n.endc\n"
-    assert decks[1] == f"t\nr1 a 0 1\n.option rshunt=1e12\n.control\nset num_threads=1\n{fast}op\n.endc\n"
-    assert decks[2] == ("t\nr1 a 0 1\n.control\nset num_threads=1\noptran 0 1 1 1n 2n 0\n"
-                        "option noopiter\nop\n.endc\n")
+    assert decks[0].startswith(f"t\nr1 a 0 1\n.control\nset num_threads=1\n{fast}alter v1")
+    assert "echo pomna-block-1-begin\nop\n" in decks[0]
+    assert decks[1].startswith("t\nr1 a 0 1\n.option rshunt=1e12\n.control\n")
+    for d in decks[1:]:
+        assert "op\n" not in d.split(".control")[1].replace("noopiter", "")
+        assert "alter v1 dc = 1\nalterparam k=2\nreset\n" in d
+        assert "write n.raw" not in d
+        # the second noise analysis is the repair run's first: its spectrum is noise1
+        assert "setplot noise1\nwrite m.raw y\n" in d
+    assert "option noopiter\n" in decks[2]
 
 
 def test_a_deck_without_its_control_lines_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(trimbench, "_run", lambda *a: None)
     with pytest.raises(modelbench.MeasureError, match="num_threads"):
         trimbench.run_settled(tmp_path, "r", "t\nop\n")
+
+
+def test_a_repair_run_without_its_markers_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trimbench, "_run",
+                        lambda folder, name, text: (folder / f"{name}.log").write_text("x\n"))
+    with pytest.raises(modelbench.MeasureError, match="markers"):
+        trimbench.run_settled(tmp_path, "r", "t\n.control\nset num_threads=1\nop\n.endc\n")

@@ -13,7 +13,9 @@ balun turns the single-ended signal into a differential one for the squarer that
 and a constant-gm reference (a beta multiplier in weak inversion) with its own start-up
 sets every bias, with a 4-bit trim of the amplifier's current set once on the production
 tester at 27 C and 1.2 V; a loop holds the stack current at a trimmed multiple of the
-reference whatever the inductors' DC resistance (design review R-11). The three inductors
+reference whatever the inductors' DC resistance (design review R-11), sized so that
+mismatch moves it about 1 % (R-19) and sensing the island resistor at its own two
+terminals (R-20). The three inductors
 are the specification's lumped models (Q = 10 at 4 GHz) outside the core, with their DC
 resistance as a parameter of its own (0.3 of the 4 GHz loss in the locked rows' runs, 0.25
 to 1.0 held by the spread bench). Its headline is a noise
@@ -39,12 +41,12 @@ extracted IP (`make ip1db-check`, design review R-16). The datasheet is `docs/da
    bench)   ESD diodes      M1 common gate (source = rfin, 120 um)      (drawn)        |
             + 50 fF         |  d1 --L1 13.3 nH-- s2 (AC ground, 10 pF)                 |
                |            M2 common source (100 um, gate from d1 by 1.5 pF) -- out --+--> balun
-         Ls 5.9 nH          out --Ld 2.6 nH-- vddl (core's supply island, 8.6 ohm      |   M4/M5 -> outn
-         to vss             and 20 pF from vdd)                                        |   M6/M7 -> outp
+         Ls 5.9 nH          out --Ld 2.6 nH-- vddl (core's supply island, 17 ohm       |   M4/M5 -> outn
+         to vss             from vdds, 20 pF)                                          |   M6/M7 -> outp
                             gain_switch (drawn): M3 (350 um) from s2 to vddl, low gain |   (drawn; loads on
                             bias (schematic): weak-inversion constant-gm reference,    |   a filtered supply)
   hg, t3..t0 (pins) ------> start-up, 4-bit trim; vb1 from a loop on the island        |--> outp, outn to the
-                            resistor's drop (senses vddl); replicas for vb2, vbn; vbc  |
+                            resistor's drop (senses vdds, vddl); replicas: vb2, vbn    |
                                                                                        |    squarer's pair
   vdd (bond wire 1 nH, 0.2 ohm in benches); vss is the paddle                          |
   +------------------------------------------------------------------------------------+
@@ -118,14 +120,17 @@ Every row of the specification and the project's own, in the run's verdict OPEN.
 the output power of a -40 dBm, 4 GHz tone and the output's reflection S22 at codes 4 and
 12 at 27 C and 1.2 V, and de-embeds each reading to the product's gain (the squarer alone
 on the outputs); `pomna/trim.py` picks the code whose gain on the line through the two
-readings lies nearest the target, **27.85 dB**, never above code 8 (the highest code whose
+readings lies nearest the target, **27.80 dB**, never above code 8 (the highest code whose
 headroom holds at every corner with any DC resistance of the inductors), and refuses a
-target more than 1 dB out of reach (design review R-10; the datasheet, section 5). The
+part whose line misses the target by more than 0.2 dB (a tester reject; design review
+R-10, R-19; the datasheet, section 5). The
 trim bench runs that procedure on the transistors at each corner's process with exactly
 that load and then the tone at the corner's own temperature and supply; the trimcheck
 bench checks NF, S11 and headroom at the pick; the spread bench repeats the trim over the
 inductors' DC resistance (0.25 and 1.0 of their 4 GHz loss) and value (+-5 %) and a
-+-0.3 dB reading error; the model bench runs the procedure on the model.
++-0.3 dB reading error and adds 0.2 ohm to each of the top's two straps; the trimmc bench
+runs the procedure on fixed-seed mismatch samples (10 a corner in CI, 100 in `make
+trim-mismatch`); the model bench runs the procedure on the model.
 In R1 every corner picks code 4, by the transistors and by the model; the trimmed gains
 read 27.70 / 27.10 / 27.03 / 27.53 dB at tt / ss_hot / ss_cold / ff_cold (window 0.00 dB
 above and 0.67 dB under tt).

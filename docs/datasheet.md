@@ -318,12 +318,15 @@ section 5; design review R-6, R-10):
    G = P_out - P_in + 3.01 dB + 20 log10 |2 / (1 - S22)|. The last term, 9.1-10.3 dB
    here, is the product's output voltage over the one on the tester's 100 ohm.
 4. Draw the straight line through the two gains in dB against code, and pick the code
-   0..8 whose line value lies nearest to the target, 27.85 dB (on a tie the lower code).
+   0..8 whose line value lies nearest to the target, 27.80 dB (on a tie the lower code).
    Code 8 is the ceiling: the highest code that keeps M1's and vb2's margins at every
    corner over the inductors' DC resistance range (table below); no reading can make the
    pick pass it. A target beyond the line's values at codes 0 and 8 takes the end code and
-   reports the shortfall; a shortfall above 1.0 dB fails the trim with a clear error (a
-   fixture or calibration fault, or a part out of range: the part is not trimmed).
+   reports the shortfall; a shortfall above 0.2 dB fails the trim with a clear error (a
+   fixture or calibration fault, or a part out of range: the part is not trimmed, a tester
+   reject). 0.2 dB is what the window leaves (design review R-19): the ss corners trim about
+   0.7 dB under the typical part at their own condition, so a part passed with a larger
+   shortfall could land outside the 1.0 dB window.
 5. Write the code to t3..t0 (fuses or the system's register).
 
 The same procedure, `pomna.trim`, runs against the transistors (the trim bench: the two
@@ -344,9 +347,9 @@ runs the procedure on the whole IP's .ac gains at the tester's two codes.
 | De-embedding | the probe tips by the tester's calibration; the load by G = P_out - P_in + 3.01 dB + 20 log10 \|2 / (1 - S22)\| (the product's gain, the squarer alone on the outputs) |
 | Conditions | 27 C, 1.2 V, high gain, -40 dBm at 4 GHz (13 dB under the input compression, so a small-signal reading) |
 | Codes read | 4 and 12 |
-| Target | 27.85 dB, the typical part's gain read the same way at the code the corners' window wants (section 5.1) |
+| Target | 27.80 dB, the typical part's gain read the same way, at code 4.4 on its line (section 5.1) |
 | Clamp | code 8, the highest code that keeps M1's and vb2's margins at every corner with any DC resistance of the inductors' range |
-| Refusal | a target more than 1.0 dB beyond the line over codes 0..8, an S22 not below 1 in magnitude, a missing, non-finite or garbled reading |
+| Refusal | a target more than 0.2 dB beyond the line over codes 0..8 (a tester reject), an S22 not below 1 in magnitude, a missing, non-finite or garbled reading |
 | Reading error held | +-0.3 dB on P_out (the spread bench, section 5.2) |
 
 <!-- sheet:trim -->
@@ -439,6 +442,23 @@ high they pick two codes under the nominal pick, 1.18 dB under tt's nominal (ss_
 three attempts at the ss corners' hold are recorded in failures F58-F60, and the goal
 stays listed in signoff/pending with that figure. Across all cases NF stays at most
 4.43 dB, S11 at most -8.54 dB and M1's margin at least 0.066 V.
+
+### 5.3 Over mismatch (the trimmc bench and make trim-mismatch)
+
+Each part is trimmed once, so the window must hold for every part, not only the nominal
+one (design review R-19). The trimmc bench runs the tester's procedure on one fixed-seed
+mismatch draw of the whole IP at a corner's process (27 C, 1.2 V, the tester's load and
+readings as in the trim bench), then, with the same draw, the small-signal gain at 4 GHz
+at the pick at the corner's own temperature and supply, and the stack current at code 8 in
+high gain. signoff runs it on 10 samples a corner (rows trimmc_gain_low, trimmc_gain_top,
+istack_mismatch_pct; goals trimmc_window_below_db and trimmc_window_above_db against the
+spread bench's nominal trimmed gain at tt, read the same way). `make trim-mismatch` runs
+100 samples a corner (the first 10 are CI's) and pomna.mismatch counts, for each corner,
+the samples trimmed inside the 1.0 dB window, the tester's rejects (the procedure refuses
+a part whose line misses the target by more than 0.2 dB) and the samples that could not be
+simulated (none is dropped); a reject or a failed sample counts against the share.
+
+<!-- trim-mismatch figures: filled from the run below -->
 
 ## 6. The cascade model
 

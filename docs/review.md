@@ -2,8 +2,9 @@
 
 Each finding of the design review of the plan (DR-1 to DR-12, held on the plan by
 reading), of the second review of the plan and specification (case 1), of the review of
-the first cut (R-1 to R-9) and of the review of the drawn core (R-10 to R-17), with the
-test or run in this project that answers it and its result. Each figure names its run and its netlist:
+the first cut (R-1 to R-9), of the review of the drawn core (R-10 to R-17) and of the
+review of the real-inductor landing (R-18 to R-23), with the test or run in this project
+that answers it and its result. Each figure names its run and its netlist:
 
 - "extracted run": `make signoff` on 2026-12-21 on the sources of commit 1e74f1d, the run of
   record when the specification was built (before the inductor model, the stack's loop and
@@ -59,7 +60,9 @@ test or run in this project that answers it and its result. Each figure names it
 
 ## Review of the drawn core
 
-Figures from R1 of the datasheet (section 10) unless a row names another run: the spread
+Figures from the run of record of the real-inductor landing (make signoff on the sources
+of commit 73ced10, then the datasheet's R1; the next landing's R1 reads its own figures)
+unless a row names another run: the spread
 bench's cases are the inductors' DC resistance at 0.25 and 1.0 of their 4 GHz loss, all
 three inductors at -5 % and +5 %, and the tester's readings 0.3 dB low and high, each
 trimmed by the procedure at 27 C / 1.2 V and run at the corner's own condition.
@@ -74,3 +77,21 @@ trimmed by the procedure at 27 C / 1.2 V and run at the corner's own condition.
 | R-15 the bias network sets a wake-up of about 0.2 us | not answered by this landing: the power modes are later work; the stack's loop adds a node that a standby must hold (vb1's 2 pF with the loop's 2.6 uA sinks slews about 1.3 V/us) | | open |
 | R-16 the model's input compression reads optimistic | the model cascades the blocks' measured AM-AM curves from one input-referred stepped plan instead of adding their 1 dB points as 1/P (pomna/model.py; failures F62, F63); `make ip1db-check` runs one stepped transient of the whole extracted IP through the same plan at each corner (bench ip1dbcheck, too long for CI; runs of 2026-12-21 on this landing's circuits); tests of the curve, cascade and compression point in tests/test_model.py | model -26.62 / -26.39 / -26.76 / -27.09 dBm against the whole IP's -26.72 / -26.41 / -26.84 / -27.24 dBm at tt / ss_hot / ss_cold / ff_cold: 0.10 / 0.02 / 0.08 / 0.15 dB above it (within 0.3 dB). No project row holds it: the check is too long for CI, and the datasheet (section 6) states both figures and the run. The review's own case (15 ns records from rest on the earlier circuit) was not rerun; AM-PM is not matched (0.10-0.59 against 1.12-2.24 deg) | answered, extracted |
 | R-17 the balun's imbalance leaves little for mismatch | not answered by this landing: the balun's re-centring comes with the outputs' levelling (later work) | | open |
+
+## Review of the real-inductor landing
+
+Figures from R1 of the datasheet (section 10) unless a row names another run; "trim
+mismatch" is `make trim-mismatch` (the trimmc bench on 100 fixed-seed mismatch samples a
+corner, the datasheet, section 5.3); "scratch" runs are one operating point of the whole
+IP's schematic a mismatch draw, 32 or 64 fixed seeds, made while the loop was sized
+(failures F70). R-18, R-21 and R-22 bear on the power modes, later work, and stay open
+until that work answers them.
+
+| Finding | Test or run that answers it | Result | Status |
+|---|---|---|---|
+| R-18 the stack loop drives vb1 to the rail whenever the stack current stops | not answered by this landing: the standby mode (and with it a loop opened with vb1 held, or a loop on something that stays on) is the power-down work | | open |
+| R-19 the loop's offset is the largest gain spread under mismatch, and the trim does not cover it | the loop compares 43 mV instead of 21 mV (xriso and R_ref 22 um long), its pair is 64 um / 8 um and its sinks 32 um / 16 um, every PMOS unit of the reference mirror 2 um long (ip/bias.sp, ip/lna_core.sp; failures F70); the trimmc bench runs the tester's procedure on each fixed-seed mismatch sample at the corner's process, then the gain at the pick at the corner's own condition with the same draw and the stack current at code 8, every operating point a DC solution (F68); rows istack_mismatch_pct (sigma over mean, at most 0.02), trimmc_gain_low and trimmc_gain_top with the goals trimmc_window_below_db and trimmc_window_above_db (within 1.0 dB of the typical corner's nominal trimmed gain), 10 samples a corner; the procedure's shortfall limit 0.2 dB, a part beyond it a tester reject (pomna/trim.py, tests/test_trim.py); the target 27.80 dB (F71); `make trim-mismatch`, 100 samples a corner | see the datasheet, sections 4.1 and 5.3, for R1's and the trim mismatch run's figures | answered, extracted |
+| R-20 the loop senses 21 mV across metal that the macro adds | lna_core brings the island resistor's supply end out on a port of its own, vdds, beside vddl, and R_ref's top sits on it (ip/lna_core.sp, ip/bias.sp; lna_core redrawn, DRC and LVS clean, signoff/lna_core.toml); the top carries the straps' estimated resistance (0.05 ohm each, ip/pomna.sp) outside the comparison; the spread bench adds 0.2 ohm to the core's supply strap and to the island's strap (row istack_strap_pct, at most 1 %) | see the datasheet, section 4.1 (row istack_strap_pct) | answered, extracted |
+| R-21 the outputs cannot be levelled by sizing alone, and their standby level costs current | not answered by this landing: the power-down work | | open |
+| R-22 the bias block alone spends the standby budget | not answered by this landing: the power-down work; this landing's larger PMOS mirror units (2 um long) do not change the bias block's currents | | open |
+| R-23 supply ripple reaches the squarer larger than it came in | not answered by this landing; the island resistor, now 17 ohm with its 20 pF, filters the core's supply below about 0.5 GHz instead of 0.9 GHz, not measured here | | open |
