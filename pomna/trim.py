@@ -19,10 +19,11 @@ against the incident wave, the squarer alone on the outputs):
     G = P_out - P_in + 3.01 dB + 20 log10 |2 / (1 - S22)|
 
 The de-embedding term is about 9.5 dB for this output (design review R-10: without it
-the line never reaches a target set on the product's gain). The procedure draws the straight line through the two gains in dB against
-code,
+the line never reaches a target set on the product's gain). The procedure draws the
+straight line through the two gains in dB against the logarithm of the trimmed current,
+x(c) = log10(24 + c) (FIXED_UNITS below),
 
-    G(c) = G_a + (G_b - G_a) (c - c_a) / (c_b - c_a),
+    G(c) = G_a + (G_b - G_a) (x(c) - x(c_a)) / (x(c_b) - x(c_a)),
 
 and picks the code of 0..CODE_CEILING whose G(c) lies nearest to the target (on a tie, the
 lower code). CODE_CEILING is the highest code that keeps M1's and vb2's margins at every
@@ -78,14 +79,29 @@ MAX_SHORTFALL_DB = 0.2
 TARGET_GAIN_DB = 27.80
 # The target: the product's gain of the typical part as the tester reads it (extracted core,
 # tt process at 27 C and 1.2 V, de-embedded from the tester's load), at code 4.4 on its
-# line. On the tester's lines (trim bench, codes 4 and 12) the tt part reads 27.71 dB at
-# code 4 and 0.215 dB a code, the ss part 27.96 dB and 0.210, the ff part 27.61 dB and
-# 0.217: 27.80 dB lies at code 4.4 for tt, 3.2 for ss and 4.9 for ff, so tt picks code 4,
-# ss code 3 and ff code 5. Set under the point where the typical part's pick rounds up
-# (27.82 dB, code 4.5): the typical part, the window's centre, lands 0.09 dB under the
-# target, which leaves the most room under the window for the ss corners, which lose about
-# 0.75 dB from the tester's condition to their own (design review R-6, R-12, R-19); 27.85
-# dB put tt on code 5 and ss on code 3, 0.93 dB apart (failures F71).
+# line. The tester reads (trim bench, codes 4 and 12) the tt part at 27.71 and 29.43 dB,
+# the ss part at 27.96 and 29.65 dB, the ff part at 27.61 and 29.34 dB: on their lines
+# (against log10(24 + code)) 27.80 dB lies at code 4.4 for tt, 3.3 for ss and 4.8 for ff,
+# so tt picks code 4, ss code 3 and ff code 5. Set under the point where the typical
+# part's pick rounds up (27.83 dB, code 4.5): the typical part, the window's centre, lands
+# 0.09 dB under the target, which leaves the most room under the window for the ss
+# corners, which lose about 0.7 dB from the tester's condition to their own (design review
+# R-6, R-12, R-19); 27.85 dB put tt on code 5 and ss on code 3, 0.93 dB apart (failures
+# F71).
+
+
+FIXED_UNITS = 24
+# The stack current at code c is (FIXED_UNITS + c) trim units (code 0: 0.75x, code 8: 1.00x,
+# code 15: 1.22x; ip/bias.sp, branch A), and the gain in dB follows the current's
+# logarithm, not the code: the procedure draws its line against log10(FIXED_UNITS + c).
+# Against the code itself, a line through codes 4 and 12 read 0.16 dB above the tester's
+# gain at code 1 and 0.10 dB at code 2 (extracted core, ss_cold; failures F72), where
+# mismatch samples of the ss corners pick; against the current's logarithm, 0.04 and 0.02.
+
+
+def current_scale(code: int) -> float:
+    """The abscissa of the procedure's line: log10 of the trimmed current in trim units."""
+    return math.log10(FIXED_UNITS + code)
 
 
 class TrimError(ValueError):
@@ -99,7 +115,7 @@ class Pick:
     code: int
     gain_line_db: float
     shortfall_db: float
-    slope_db_per_code: float
+    slope_db_per_code: float     # the mean slope between the two codes read
 
 
 def deembed_db(s22) -> float:
@@ -139,11 +155,12 @@ def pick(readings, target_db: float = TARGET_GAIN_DB, p_in_dbm: float = P_IN_DBM
         raise TrimError(f"both readings are at code {c_a}: no line through them")
     g_a, g_b = gain_db(p_a, s_a, p_in_dbm), gain_db(p_b, s_b, p_in_dbm)
     slope = (g_b - g_a) / (c_b - c_a)
+    x_a, x_b = current_scale(c_a), current_scale(c_b)
     if slope == 0.0:
         raise TrimError(f"equal gains at codes {c_a} and {c_b}: the code does not move it")
 
     def line(c: int) -> float:
-        return g_a + slope * (c - c_a)
+        return g_a + (g_b - g_a) * (current_scale(c) - x_a) / (x_b - x_a)
 
     allowed = range(CODES[0], CODE_CEILING + 1)
     code = min(allowed, key=lambda c: (abs(line(c) - target_db), c))

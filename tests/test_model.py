@@ -201,7 +201,9 @@ def test_tester_pick_matches_the_procedure():
     picked = model.tester_pick(g_lo, g_hi)
     assert picked == trim.pick([(lo, trim.p_out_for_gain(g_lo), 0.0),
                                 (hi, trim.p_out_for_gain(g_hi), 0.0)])
-    assert picked.code == lo + 2
+    # 0.4 dB over code 4's reading, 2 dB to code 12's: log10(24 + c) at a fifth of the way
+    # from log10 28 to log10 36, c = 5.44
+    assert picked.code == lo + 1
 
 
 def test_top_split_brings_the_balun_input_out():

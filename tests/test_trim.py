@@ -64,22 +64,32 @@ def test_the_reflection_moves_the_pick():
 
 # --- the line and the pick ------------------------------------------------------------
 
+def test_the_line_is_drawn_against_the_currents_logarithm():
+    # the abscissa is log10(24 + code): code 0 is 24 trim units, code 8 is 32
+    assert trim.current_scale(0) == pytest.approx(1.380211, abs=1e-6)
+    assert trim.current_scale(8) == pytest.approx(1.505150, abs=1e-6)
+    assert trim.FIXED_UNITS == 24
+
+
 def test_rising_curve_known_answer():
-    # 0.25 dB a code, 25.0 dB at code 4, 27.0 dB at code 12: the line meets 25.55 dB at
-    # code 6.2, so code 6 (25.5 dB), 0.05 dB short of it and within reach
+    # 25.0 dB at code 4 (log10 28 = 1.447158), 27.0 dB at code 12 (log10 36 = 1.556303):
+    # 25.55 dB lies at log10(24 + c) = 1.447158 + 0.275 x 0.109144 = 1.477172, c = 6.004;
+    # code 6, whose line value is 25 + 2 (1.477121 - 1.447158) / 0.109144 = 25.5491 dB,
+    # within reach; the mean slope between the two readings 0.25 dB a code
     result = trim.pick([rd(4, 25.0), rd(12, 27.0)], 25.55, P_IN)
     assert result.code == 6
-    assert result.gain_line_db == pytest.approx(25.5)
+    assert result.gain_line_db == pytest.approx(25.5491, abs=1e-4)
     assert result.slope_db_per_code == pytest.approx(0.25)
     assert result.shortfall_db == 0.0
 
 
 def test_falling_curve_known_answer():
-    # a gain that falls with code, -0.3 dB a code: 28.0 dB at code 2, 25.6 at code 10;
-    # 26.6 dB lies at code 6.67, nearest code 7 (26.5 dB)
+    # a gain that falls: 28.0 dB at code 2 (log10 26 = 1.414973), 25.6 at code 10 (log10 34
+    # = 1.531479); 26.6 dB lies at c = 6.40; code 6 reads 28 - 2.4 (1.477121 - 1.414973) /
+    # 0.116506 = 26.7198 dB, code 7 26.4264 dB: code 6 is nearer
     result = trim.pick([rd(2, 28.0), rd(10, 25.6)], 26.6, P_IN)
-    assert result.code == 7
-    assert result.gain_line_db == pytest.approx(26.5)
+    assert result.code == 6
+    assert result.gain_line_db == pytest.approx(26.7198, abs=1e-4)
     assert result.shortfall_db == 0.0
 
 
@@ -90,41 +100,44 @@ def test_readings_in_either_order_give_the_same_pick():
 
 # --- the ceiling and the reach (R-7, R-10) --------------------------------------------
 
+# the rising readings' line at code 0 (log10 24 = 1.380211) and at the ceiling, code 8
+# (log10 32 = 1.505150)
+RISING_C0, RISING_TOP = 23.7732, 26.0627
+
+
 def test_the_pick_never_passes_the_ceiling():
-    # rising 0.25 dB a code from 24.0 dB at code 0: the ceiling's line value is 24 + 0.25 TOP;
-    # a target 0.15 dB above it gets the ceiling and a 0.15 dB shortfall, never a higher
-    # code
-    top_gain = 24.0 + 0.25 * TOP
-    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], top_gain + 0.15, P_IN)
+    # a target 0.15 dB above the ceiling's line value gets the ceiling and a 0.15 dB
+    # shortfall, never a higher code
+    assert TOP == 8
+    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], RISING_TOP + 0.15, P_IN)
     assert result.code == TOP
-    assert result.shortfall_db == pytest.approx(0.15)
+    assert result.shortfall_db == pytest.approx(0.15, abs=1e-4)
 
 
 def test_a_target_far_beyond_the_ceiling_fails():
-    top_gain = 24.0 + 0.25 * TOP
     with pytest.raises(trim.TrimError, match="not trimmed"):
-        trim.pick([rd(4, 25.0), rd(12, 27.0)], top_gain + trim.MAX_SHORTFALL_DB + 0.01, P_IN)
+        trim.pick([rd(4, 25.0), rd(12, 27.0)], RISING_TOP + trim.MAX_SHORTFALL_DB + 0.01, P_IN)
 
 
 def test_a_falling_curve_reaches_its_low_gains_only_up_to_the_ceiling():
-    # falling 0.3 dB a code from 28.6 dB at code 0: a target 0.12 dB under the ceiling's
-    # line value gets the ceiling and a 0.12 dB shortfall
-    top_gain = 28.6 - 0.3 * TOP
-    result = trim.pick([rd(2, 28.0), rd(10, 25.6)], top_gain - 0.12, P_IN)
+    # falling readings (28.0 dB at code 2, 25.6 at code 10): the ceiling's line value is
+    # 28 - 2.4 (1.505150 - 1.414973) / 0.116506 = 26.1424 dB; a target 0.12 dB under it gets
+    # the ceiling and a 0.12 dB shortfall
+    result = trim.pick([rd(2, 28.0), rd(10, 25.6)], 26.1424 - 0.12, P_IN)
     assert result.code == TOP
-    assert result.shortfall_db == pytest.approx(0.12)
+    assert result.shortfall_db == pytest.approx(0.12, abs=1e-4)
 
 
 def test_target_below_reach_of_a_rising_curve_gets_code_zero():
-    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], 23.85, P_IN)
+    result = trim.pick([rd(4, 25.0), rd(12, 27.0)], RISING_C0 - 0.15, P_IN)
     assert result.code == 0
-    assert result.shortfall_db == pytest.approx(0.15)
+    assert result.shortfall_db == pytest.approx(0.15, abs=1e-4)
 
 
 def test_a_shortfall_over_the_limit_is_a_tester_reject():
-    # 0.25 dB under code 0's line value (24.0 dB): past the 0.2 dB limit, the part is refused
+    # 0.25 dB under code 0's line value: past the 0.2 dB limit, the part is refused
     with pytest.raises(trim.TrimError, match="not trimmed"):
-        trim.pick([rd(4, 25.0), rd(12, 27.0)], 23.75, P_IN)
+        trim.pick([rd(4, 25.0), rd(12, 27.0)], RISING_C0 - 0.25, P_IN)
     assert trim.MAX_SHORTFALL_DB == 0.2
 
 
@@ -141,8 +154,9 @@ def offset_pick(offset_db: float, target: float = 25.5):
 
 @pytest.mark.parametrize("offset, moved", [(+0.5, -2), (-0.5, +2)])
 def test_a_half_db_fixture_offset_moves_the_pick_by_the_slope(offset, moved):
-    # the nominal pick is code 6 (25.5 dB); a fixture that reads 0.5 dB high makes the part
-    # look 0.5 dB stronger: 0.5 / 0.25 = 2 codes lower; one that reads low, 2 codes higher
+    # the nominal pick is code 6 (25.55 dB on the line); a fixture that reads 0.5 dB high
+    # makes the part look 0.5 dB stronger: at the mean slope of 0.25 dB a code, 2 codes
+    # lower; one that reads low, 2 codes higher
     assert offset_pick(0.0).code == 6
     assert offset_pick(offset).code == 6 + moved
     assert abs(moved) == round(0.5 / SLOPE)
@@ -223,7 +237,7 @@ def test_command_line_known_answer():
     assert code == 0, err
     got = figures(out)
     assert got["code"] == 6
-    assert got["gain_line_db"] == pytest.approx(25.5)
+    assert got["gain_line_db"] == pytest.approx(25.5491, abs=1e-4)
     assert got["shortfall_db"] == 0.0
 
 

@@ -631,3 +631,16 @@ with other solver settings (F68); the target moved to 27.80 dB, code 4.4 on the 
 line (section 5 of the datasheet): tt picks code 4 and ss code 3, the centre lands 0.09 dB
 under the target and the ss corners keep the most room under the window. Runs: the first
 whole run of this landing, scratch copies of its failing decks, the trim bench's readings.
+
+**F72. Two of 100 mismatch samples at ss_hot trimmed 1.01 dB under the window's centre.**
+Symptom: `make trim-mismatch` (first run, the line drawn against the code) trimmed 98 of
+100 samples at ss_hot inside the window: samples 63 and 94, which read 0.35-0.41 dB
+above the nominal ss part at the tester, picked code 1 and landed 26.70-26.71 dB at 85 C
+and 1.14 V, 1.01 dB under the centre (27.71 dB); tt's 100 samples all lay inside. Cause: the
+gain in dB follows the stack current's logarithm, and the current is 24 + code trim
+units: the line through codes 4 and 12 drawn against the code read 0.16 dB above the
+tester's gain at code 1 and 0.10 dB at code 2 (the trimcheck bench's per-code table at
+ss_cold), so a part that picks a low code lands that much under the target. Fix: the
+procedure draws its line against log10(24 + code) (pomna.trim.current_scale): its error is
+at most 0.05 dB over codes 0 to 15 there. Runs: the trim mismatch run's first pass (tt and
+ss_hot, stopped there); the trimcheck bench at ss_cold.
