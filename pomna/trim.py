@@ -60,10 +60,10 @@ LOAD_OVER_SOURCE_DB = 3.01       # 10 log10 (100 ohm / 50 ohm): P_out on 100, P_
 TESTER_LOAD_OHM = 50.0           # each of outp and outn into one 50 ohm tester channel
 TESTER_CODES = (4, 12)           # the two codes that the tester reads (see below)
 # The two codes sit a quarter in from each end: the gain bends against code (the stack
-# current is linear in code, the gain about logarithmic in it), so a line through codes 4
-# and 12 stays within about 0.1 dB of the tester's gains over the codes where the corners
-# pick, where a line through codes 0 and 15 misses the middle by 0.3 dB (extracted core,
-# tt, the trimcheck bench's per-code table).
+# current is linear in code, the gain about logarithmic in it); a line against the code
+# through codes 0 and 15 missed the middle by 0.3 dB (extracted core, tt, the trimcheck
+# bench's per-code table). The line is now drawn against the current's logarithm
+# (current_scale below), which takes most of the bend out.
 CODE_CEILING = 8
 # The highest code whose M1 and vb2 margins (at least 0.05 V, DR-2, DR-3) hold at every
 # corner in both modes with the inductors' DC resistance anywhere in its range: ss_hot with

@@ -120,7 +120,7 @@ Every row of the specification and the project's own, in the run's verdict OPEN.
 the output power of a -40 dBm, 4 GHz tone and the output's reflection S22 at codes 4 and
 12 at 27 C and 1.2 V, and de-embeds each reading to the product's gain (the squarer alone
 on the outputs); `pomna/trim.py` picks the code whose gain on the line through the two
-readings lies nearest the target, **27.80 dB**, never above code 8 (the highest code whose
+readings (drawn against the logarithm of the trimmed current) lies nearest the target, **27.80 dB**, never above code 8 (the highest code whose
 headroom holds at every corner with any DC resistance of the inductors), and refuses a
 part whose line misses the target by more than 0.2 dB (a tester reject; design review
 R-10, R-19; the datasheet, section 5). The

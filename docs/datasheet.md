@@ -317,7 +317,10 @@ section 5; design review R-6, R-10):
    product's gain (the outputs on the squarer alone), de-embedded from the tester's load:
    G = P_out - P_in + 3.01 dB + 20 log10 |2 / (1 - S22)|. The last term, 9.1-10.3 dB
    here, is the product's output voltage over the one on the tester's 100 ohm.
-4. Draw the straight line through the two gains in dB against code, and pick the code
+4. Draw the straight line through the two gains in dB against log10(24 + code) (the stack
+   current is 24 + code trim units and the gain in dB follows its logarithm; a line
+   against the code itself read up to 0.16 dB high at the low codes, failures F72), and
+   pick the code
    0..8 whose line value lies nearest to the target, 27.80 dB (on a tie the lower code).
    Code 8 is the ceiling: the highest code that keeps M1's and vb2's margins at every
    corner over the inductors' DC resistance range (table below); no reading can make the
