@@ -157,15 +157,19 @@ def _tone_lines(code: int, raw: str, vdd: float) -> str:
             f"write {raw} vsrc voutp voutn\n")
 
 
-def _run(folder: Path, name: str, text: str) -> None:
+class RunTimeout(MeasureError):
+    """An ngspice run that ran over its time."""
+
+
+def _run(folder: Path, name: str, text: str, timeout: float = NGSPICE_TIMEOUT_S) -> None:
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                              capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
+                              capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice on {deck.name} ran over {NGSPICE_TIMEOUT_S} s") from None
+        raise RunTimeout(f"ngspice on {deck.name} ran over {timeout:g} s") from None
     text = log.read_text(errors="replace") if log.exists() else ""
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
@@ -207,6 +211,27 @@ def with_settings(text: str, netlist: str, control: str) -> str:
         raise MeasureError("a run deck without `.control` and `set num_threads=1`")
     return text.replace("\n.control\nset num_threads=1\n",
                         f"\n{netlist}.control\nset num_threads=1\n{control}", 1)
+
+
+# An attempt of run_settled or run_checked may run over ATTEMPT_TIMEOUT_S, or stop on an
+# ngspice error after a transient op (its 2 ns transient can fail with "timestep too
+# small", or stall): either is a fall-back, and the next attempt runs. Any other failure
+# fails the run at once.
+ATTEMPT_TIMEOUT_S = 1200
+
+
+def _attempt(folder: Path, name: str, deck: str) -> bool:
+    """One attempt's run (_run); False where it fell back so that it stopped or ran over."""
+    try:
+        _run(folder, name, deck, ATTEMPT_TIMEOUT_S)
+    except RunTimeout:
+        return False
+    except MeasureError:
+        log = folder / f"{name}.log"
+        if log.exists() and OPTRAN_NOTE in log.read_text(errors="replace"):
+            return False
+        raise
+    return True
 
 
 ANALYSES = {"op", "ac", "noise", "tran", "sp", "dc"}
@@ -291,9 +316,9 @@ def run_settled(folder: Path, name: str, text: str) -> int:
         body = _control(blocks, todo)
         deck = with_settings(f"{head}\n.control\nset num_threads=1\n{body}.endc\n{tail}",
                              netlist, fast_optran(text + settings_) + settings_)
-        _run(folder, name, deck)
-        todo = fallen_blocks((folder / f"{name}.log").read_text(errors="replace"), todo,
-                             f"{name}.sp")
+        if _attempt(folder, name, deck):
+            todo = fallen_blocks((folder / f"{name}.log").read_text(errors="replace"), todo,
+                                 f"{name}.sp")
         if not todo:
             return i
     raise MeasureError(f"{name}.sp: {len(todo)} operating points fell back on the transient op "
@@ -705,8 +730,9 @@ def run_checked(folder: Path, name: str, deck, expected: int) -> int:
     """ngspice on deck(attempt) for each of ATTEMPTS in turn (_run), until one whose
     analyses all converged (checked_log); returns its index. FellBack if none did."""
     for i, attempt in enumerate(ATTEMPTS):
-        _run(folder, name, deck(attempt))
         try:
+            if not _attempt(folder, name, deck(attempt)):
+                raise FellBack(f"{name}.sp: stopped or ran over after the transient op")
             checked_log((folder / f"{name}.log").read_text(errors="replace"), expected,
                         f"{name}.sp")
             return i

@@ -325,7 +325,7 @@ def _marked_log(deck: str, fallen=()) -> str:
 
 
 def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
-    def fake_run(folder, name, text):
+    def fake_run(folder, name, text, timeout=None):
         (folder / f"{name}.log").write_text(_marked_log(text, fallen={0} if name == "bad" else ()))
 
     monkeypatch.setattr(trimbench, "_run", fake_run)
@@ -340,7 +340,7 @@ def test_the_analyses_that_fell_back_run_again_alone_with_other_settings(tmp_pat
     # hold every state line and that analysis alone, and the third settings converge it
     decks = []
 
-    def fake_run(folder, name, text):
+    def fake_run(folder, name, text, timeout=None):
         decks.append(text)
         (folder / f"{name}.log").write_text(_marked_log(text, fallen={4} if len(decks) < 3 else ()))
 
@@ -370,6 +370,6 @@ def test_a_deck_without_its_control_lines_is_refused(tmp_path, monkeypatch):
 
 def test_a_repair_run_without_its_markers_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(trimbench, "_run",
-                        lambda folder, name, text: (folder / f"{name}.log").write_text("x\n"))
+                        lambda folder, name, text, timeout=None: (folder / f"{name}.log").write_text("x\n"))
     with pytest.raises(modelbench.MeasureError, match="markers"):
         trimbench.run_settled(tmp_path, "r", "t\n.control\nset num_threads=1\nop\n.endc\n")

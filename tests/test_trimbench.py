@@ -192,7 +192,7 @@ def test_a_run_that_fell_back_runs_again_with_the_next_attempt(tmp_path, monkeyp
     logs = iter([_log(["Note: Transient op started"], before=()), _log(["x = 1"])])
     decks = []
 
-    def fake_run(folder, name, text):
+    def fake_run(folder, name, text, timeout=None):
         decks.append(text)
         (folder / f"{name}.log").write_text(next(logs))
 
@@ -227,3 +227,30 @@ def test_the_spread_benchs_nominal_case_and_straps_are_the_tops():
     assert params["ind_kdc"] == trimbench.NOMINAL_KDC
     assert params["ind_scale"] == trimbench.NOMINAL_SCALE
     assert params["rw_core"] == params["rw_isl"] == trimbench.STRAP_NOMINAL_OHM
+
+
+def test_an_attempt_that_ran_over_or_stopped_after_the_transient_op_is_a_fall_back(
+        tmp_path, monkeypatch):
+    # the first attempt runs over its time, the second stops on an error after a transient
+    # op, the third converges; an error with no transient op fails at once
+    outcomes = iter(["over", "stopped", "ok"])
+
+    def fake_run(folder, name, text, timeout=None):
+        what = next(outcomes)
+        if what == "over":
+            raise trimbench.RunTimeout("ran over")
+        if what == "stopped":
+            (folder / f"{name}.log").write_text("Note: Transient op started\n")
+            raise MeasureError("ngspice failed: timestep too small")
+        (folder / f"{name}.log").write_text(_log(["x = 1"], before=()))
+
+    monkeypatch.setattr(trimbench, "_run", fake_run)
+    assert trimbench.run_checked(tmp_path, "r", lambda a: "", 1) == 2
+
+    def broken(folder, name, text, timeout=None):
+        (folder / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise MeasureError("ngspice failed: unknown subckt")
+
+    monkeypatch.setattr(trimbench, "_run", broken)
+    with pytest.raises(MeasureError, match="unknown subckt"):
+        trimbench.run_checked(tmp_path, "r", lambda a: "", 1)
