@@ -644,3 +644,12 @@ ss_cold), so a part that picks a low code lands that much under the target. Fix:
 procedure draws its line against log10(24 + code) (pomna.trim.current_scale): its error is
 at most 0.05 dB over codes 0 to 15 there. Runs: the trim mismatch run's first pass (tt and
 ss_hot, stopped there); the trimcheck bench at ss_cold.
+
+**F73. Three deck runs at ss_cold still took their operating point from the transient op.**
+In R1 signoff noted that the ac bench's mismatch samples 16 and 19 at ss_cold and the
+stability bench at ss_cold (two of its eight analyses) converged only by ngspice's
+transient op. Those benches are plain decks that signoff runs once, so the solver
+attempts of the Python benches (F68, F71) do not reach them; sample 16's gain at 4 GHz read
+27.64 dB against 28.02-28.25 dB for its neighbours, a sign of a bias left unsettled, while
+its imbalance (0.43 dB, 1.6 deg) lies inside the other samples' range. Not fixed in this
+landing: listed in signoff/pending (deck-operating-points). Run: R1.
