@@ -213,17 +213,20 @@ def with_settings(text: str, netlist: str, control: str) -> str:
                         f"\n{netlist}.control\nset num_threads=1\n{control}", 1)
 
 
-# An attempt of run_settled or run_checked may run over ATTEMPT_TIMEOUT_S, or stop on an
-# ngspice error after a transient op (its 2 ns transient can fail with "timestep too
-# small", or stall): either is a fall-back, and the next attempt runs. Any other failure
-# fails the run at once.
+# An attempt of run_settled or run_checked may run over its time, or stop on an ngspice
+# error after a transient op (its 2 ns transient can fail with "timestep too small", or
+# stall: one ss_cold draw's sat there for minutes, failures F74): either is a fall-back,
+# and the next attempt runs. Any other failure fails the run at once. run_settled's runs
+# hold whole benches (the spread bench's corner run took 12 minutes at ss_cold on a shared
+# machine); a trimmc run, two or three analyses, takes under a minute.
 ATTEMPT_TIMEOUT_S = 1200
+CHECKED_TIMEOUT_S = 300
 
 
-def _attempt(folder: Path, name: str, deck: str) -> bool:
+def _attempt(folder: Path, name: str, deck: str, timeout: float = ATTEMPT_TIMEOUT_S) -> bool:
     """One attempt's run (_run); False where it fell back so that it stopped or ran over."""
     try:
-        _run(folder, name, deck, ATTEMPT_TIMEOUT_S)
+        _run(folder, name, deck, timeout)
     except RunTimeout:
         return False
     except MeasureError:
@@ -731,7 +734,7 @@ def run_checked(folder: Path, name: str, deck, expected: int) -> int:
     analyses all converged (checked_log); returns its index. FellBack if none did."""
     for i, attempt in enumerate(ATTEMPTS):
         try:
-            if not _attempt(folder, name, deck(attempt)):
+            if not _attempt(folder, name, deck(attempt), CHECKED_TIMEOUT_S):
                 raise FellBack(f"{name}.sp: stopped or ran over after the transient op")
             checked_log((folder / f"{name}.log").read_text(errors="replace"), expected,
                         f"{name}.sp")

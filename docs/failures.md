@@ -653,3 +653,12 @@ attempts of the Python benches (F68, F71) do not reach them; sample 16's gain at
 27.64 dB against 28.02-28.25 dB for its neighbours, a sign of a bias left unsettled, while
 its imbalance (0.43 dB, 1.6 deg) lies inside the other samples' range. Not fixed in this
 landing: listed in signoff/pending (deck-operating-points). Run: R1.
+
+**F74. A fall-back's 2 ns transient op stalled.** Symptom: in the trim mismatch run, ss_cold
+sample 71's corner run sat on "Transient op started" for minutes in its first attempt (the
+transient op cut to 2 ns), twice (a first pass of ss_cold, stopped, and the second). Cause:
+not traced; the cut transient op does not always end quickly. Fix: a trimmc attempt that
+runs over 300 s is a fall-back (CHECKED_TIMEOUT_S), as is one that stops after the
+transient op, and the next attempt runs; run_settled's whole-bench runs keep 1200 s. In
+the run of record its first attempt was stopped after 3.5 minutes, as the 300 s limit
+would have, and the next attempts ran. Run: the trim mismatch run (datasheet, section 10).
