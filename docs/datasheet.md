@@ -434,7 +434,26 @@ the samples trimmed inside the 1.0 dB window, the tester's rejects (the procedur
 a part whose line misses the target by more than 0.2 dB) and the samples that could not be
 simulated (none is dropped); a reject or a failed sample counts against the share.
 
-<!-- trim-mismatch figures: filled from the run below -->
+The trim mismatch run (section 10), as pomna.mismatch printed it (extracted core; window
+centre 27.71 dB, the spread bench's nominal trimmed gain at tt; a negative figure over the
+centre means that every sample lies under it):
+
+| corner | samples | trimmed | inside | rejects | failed | share inside | lowest under centre (dB) | highest over centre (dB) | codes | on code 8 | stack sigma/mean (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 | 100 | 100 | 0 | 0 | 1.00 | 0.02 | 0.22 | 3-7 | 0 | 1.05 |
+| ss_hot | 100 | 100 | 100 | 0 | 0 | 1.00 | 0.85 | -0.31 | 2-6 | 0 | 0.88 |
+| ss_cold | 100 | 100 | 100 | 0 | 0 | 1.00 | 0.77 | -0.34 | 2-6 | 0 | 1.28 |
+| ff_cold | 100 | 100 | 100 | 0 | 0 | 1.00 | 0.44 | 0.05 | 3-7 | 0 | 1.25 |
+
+Every one of the 400 samples was trimmed inside the window: the share is 1.00 at every
+corner (at least 0.99 asked), with no tester reject and no failed sample; the lowest lies
+0.85 dB under the centre (ss_hot) and the highest 0.22 dB over it (tt); no sample picks the
+ceiling, code 8. The stack current spreads 0.88-1.28 % (sigma over mean, code 8, high
+gain), the row istack_mismatch_pct's figure over 100 samples (at most 2 %). One sample's
+operating point needed the third solver attempt (ss_cold sample 71, its corner run;
+failures F74). The run's first pass, with the procedure's line drawn against the code,
+trimmed 2 of ss_hot's 100 samples 1.01 dB under the centre (share 0.98), which moved the
+line onto the current's logarithm (F72).
 
 ## 6. The cascade model
 
@@ -737,7 +756,7 @@ them an earlier version of this loop moved -2.7 / +3.3 % over 1.14..1.26 V.
 |---|---|---|---|
 | R1 | `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `make signoff`: `signoff run` on signoff/pomna.toml (every row of the specification and the project's own rows at the four corners, 30 fixed-seed mismatch samples a corner for the imbalance rows, 10 for the trimmc rows, both circuit faults) and on signoff/lna_core.toml, signoff/balun.toml and signoff/gain_switch.toml (each drawn block's DRC, LVS, extraction and own row, with the layout fault) | lna_core, gain_switch and balun extracted from their layouts (capacitance), the lumped inductors re-attached outside the core at 0.3 of their 4 GHz loss at DC; bias and the inductors from their schematics | 2026-12-21, commit 4efc0ff; every configuration ended SIGNOFF PASS (every row and goal met at every corner, both circuit faults caught, the layout fault caught by LVS); 1558 s wall on 8 cores, 9722 CPU-s |
 | R2 | `make schematic-runs`: the ac, noise and trim benches at the four corners, no mismatch | every block from its schematic | not rerun for this landing's circuits: section 4.4 holds no schematic column (the former landing's R2, on commit 73ced10's circuits, is in that landing's datasheet) |
-| trim mismatch | `make trim-mismatch` (section 5.3): the spread bench at tt and the trimmc bench on 100 fixed-seed mismatch samples a corner | as R1 | 2026-12-21: the spread at tt and tt's and ss_hot's samples on commit 12f129c; ss_cold's and ff_cold's on commit 4efc0ff (that commit only lets a solver attempt that runs over or stops after the transient op count as a fall-back; the bench's figures are the same code's), the first pass of ss_cold having stalled on one sample |
+| trim mismatch | `make trim-mismatch` (section 5.3): the spread bench at tt and the trimmc bench on 100 fixed-seed mismatch samples a corner | as R1 | 2026-12-21: the spread at tt and tt's and ss_hot's samples on commit 12f129c; ss_cold's and ff_cold's on commit 4efc0ff (that commit only lets a solver attempt that runs over or stops after the transient op count as a fall-back; the bench's figures are the same code's), the first pass of ss_cold having stalled on one sample; in this pass that sample's first attempt was stopped after 3.5 minutes as the bench's 300 s limit (F74) would stop it |
 | ip1dbcheck | `make ip1db-check` (section 6) | as R1 | 2026-12-21, on R1's circuits with the model bench of this landing |
 
 The plots (section 7) and the generated tables come from R1. Figures in the design notes (section 9) name their own runs, made
