@@ -201,7 +201,9 @@ uses, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 CI time, `time .ci/run` on a clean clone with an empty HOME, on this 8-core machine on
 2026-12-21: this landing's commit 4efc0ff took 1558 s wall (25 min 58 s) and 9722 CPU-s
 (user + sys), green, every configuration SIGNOFF PASS (its last 3 minutes shared the
-machine with a trimmc run of `make trim-mismatch`); the landed commit d8f8d9a took 8754
+machine with a trimmc run of `make trim-mismatch`; the later commits change the trimmc
+bench's time limit for one solver attempt, F74, and the docs, and were not put through
+a whole CI here); the landed commit d8f8d9a took 8754
 CPU-s and the former landing's cfbdd56 6490 CPU-s on the same machine, so the two thirds
 of issue 11 (5836 CPU-s) stay unmet (`signoff/pending`, ci-cpu-time). Seconds of each bench
 in that run (its runs' wall times added up, all corners and mismatch samples; the former
