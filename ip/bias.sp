@@ -138,7 +138,7 @@ xmns nsx nt vss vss sg13_lv_nmos w=20u l=4u ng=2
 xmnsc vref vcn nsx vss sg13_lv_nmos w=20u l=1u ng=2
 * R_ref: six rsil of 1.25 um x 22 um in series, each 1/7.9 of xriso's 10 um x 22 um at the
 * same length, so that body and heads scale alike and the ratio 47.4 holds over the
-* resistor corners and temperature; 47 mV at code 8 (tt). Its top is vdds, the island
+* resistor corners and temperature; 42 mV at code 8 (tt). Its top is vdds, the island
 * resistor's own supply end (R-20): no strap of the macro lies between the two
 xrr1 vdds rr1 vss rsil w=1.25u l=22u
 xrr2 rr1 rr2 vss rsil w=1.25u l=22u

@@ -587,8 +587,8 @@ transient op may cross, and a run in which one did is run again with other solve
 settings in turn (pomna.trimbench.ATTEMPTS: the first direct Newton try skipped or not, a
 warm-up `op` before each analysis, whose state the analysis's own operating point starts
 from, the benches' gmin or ngspice's own); a draw that none converges is a failed sample
-(tests in tests/test_trimbench.py). The first draw of the run of record that needed it,
-ss_cold sample 9, converged on the second attempt. Skipping the first Newton try
+(tests in tests/test_trimbench.py). In a 10-sample trimmc run at ss_cold before R1,
+sample 9 converged on the second attempt; in R1 none of the 40 samples needed one. Skipping the first Newton try
 (`noopiter`, as the model bench does, F66) cut a trimmc sample's corner run from 39 s to
 12 s. Runs: scratch decks of the schematic (32-64 seeds a corner), the trimmc bench at
 ss_cold with 4 and 10 samples, the first whole run of this landing.
