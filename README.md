@@ -199,20 +199,19 @@ fills the datasheet's generated tables and this README's results table from the 
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 
 CI time, `time .ci/run` on a clean clone with an empty HOME, on this 8-core machine on
-2026-12-21: this landing's commit 4efc0ff took 1558 s wall (25 min 58 s) and 9722 CPU-s
-(user + sys), green, every configuration SIGNOFF PASS (its last 3 minutes shared the
-machine with a trimmc run of `make trim-mismatch`; the later commits change the trimmc
-bench's time limit for one solver attempt, F74, and the docs, and were not put through
-a whole CI here); the landed commit d8f8d9a took 8754
-CPU-s and the former landing's cfbdd56 6490 CPU-s on the same machine, so the two thirds
-of issue 11 (5836 CPU-s) stay unmet (`signoff/pending`, ci-cpu-time). Seconds of each bench
-in that run (its runs' wall times added up, all corners and mismatch samples; the former
-landing's in brackets): spread 1966 (1306: the ss_cold run's analyses that fell back on
-the transient op run again, failures F71), ac 1737 (1759), trimcheck 1103 (834), model
-1100 (853), trimmc 966 (new: 40 samples), stability 896 (124: two analyses at ss_cold on
-the transient op, F73), trim 719 (568), tone 583 (445), startup 186 (169), modelnf 70
-(51), noise 32 (20); the whole IP's spec check 1372 s wall, its two circuit faults 47 s;
-drawing, DRC, LVS and extraction of the three blocks a few seconds each.
+2026-12-21: this landing's commit a9063dd took 1175 s wall (19 min 35 s) and 7690 CPU-s
+(user + sys) on an otherwise idle machine, green, every configuration SIGNOFF PASS, every
+figure (values.csv) equal to R1's (R1: the same CI on commit 4efc0ff, 1558 s wall and 9722
+CPU-s, its last minutes shared with a trimmc run). The landed commit d8f8d9a took 8754
+CPU-s and the former landing's cfbdd56 6490 CPU-s on the same machine, so issue 11's two
+thirds (5836 CPU-s) stay unmet (`signoff/pending`, ci-cpu-time). Seconds of each bench in
+the a9063dd run (its runs' wall times added up, all corners and mismatch samples; the
+former landing's in brackets): spread 1503 (1306: the ss_cold run's analyses that fell back
+on the transient op run again, failures F71), ac 1345 (1759), model 958 (853), trimcheck
+890 (834), stability 782 (124: two analyses at ss_cold on the transient op, F73), trimmc
+745 (new: 40 samples), tone 504 (445), trim 485 (568), startup 144 (169), modelnf 59 (51),
+noise 21 (20); the whole IP's spec check 1057 s wall, its two circuit faults 23 s; drawing,
+DRC, LVS and extraction of the three blocks a few seconds each.
 
 ## Files
 
