@@ -8,6 +8,8 @@ blk_balun: block bench of the active balun, squarer_load on outp/outn
 * finger of M4, M5, M6 and M7, in V, read from bench-side copies: see below).
 
 .include benches/squarer_load.sp
+* Sparse, not a KLU header's solver: KLU breaks .noise
+.option sparse
 
 * supply: bond wire 1 nH, 0.2 ohm; decoupling 10 pF and 35 pF + 10 ohm at the block's vdd
 vsup vsup 0 {vdd}

@@ -5,6 +5,8 @@ noise: Pomna noise bench, high gain, trim code 8, 3.1-4.9 GHz
 * at 290 K from the circuit temperature's output (architecture, section 4), also at 3.1,
 * 4.0 and 4.9 GHz (DR-1).
 .include benches/harness.sp
+* Sparse, not the header's KLU: KLU breaks .noise
+.option sparse
 vs vs 0 dc 0 ac 1
 rsrc vs port 50
 

@@ -19,10 +19,9 @@ rbp p2p 0 1meg
 rbn p2n 0 1meg
 iz 0 vdd dc 0 ac 0
 iloop 0 xdut.vb1 dc 0 ac 0
-* 1e12 ohm from every node to ground (1 pA a volt, no figure moves): without it the first
-* operating point at ss_cold failed gmin and source stepping and the transient op
-* (failures F71)
-.option rshunt=1e12
+* No rshunt: under Sparse it saved the first operating point at ss_cold (failures F71), but
+* under the header's KLU every operating point converges without it, and with it each took
+* about eight times the Newton iterations (F75)
 
 .control
 set num_threads=1

@@ -45,7 +45,8 @@ band's centre):
   tran_ip  (check only) the whole IP on its pad, stepped through PLAN with PLAN's
            timing: its own curve and 1 dB point, against the model's
 
-The runs without .noise use the KLU solver (KLU breaks .noise); every run of the IP skips
+The header's KLU solver runs everything but .noise, which KLU breaks (pomna.trimbench's
+run_settled puts the noise analyses in Sparse runs of their own); every run of the IP skips
 the first direct Newton try of its operating points, which from cold fails on this
 circuit after 100 iterations, gives gmin stepping 200 iterations a step (COLD_OP), and
 fails where an operating point still falls back on ngspice's transient op, which leaves
@@ -88,8 +89,8 @@ import numpy as np
 from pomna import model, rf, trim
 from pomna.measure import MeasureError, format_figures, require_env
 from pomna.raw import RawError, read_plot
-from pomna.trimbench import (OPTRAN_NOTE, TESTER_TEMP_C, TESTER_VDD, _run, deck_text, pins,
-                             run_settled)
+from pomna.trimbench import (OPTRAN_NOTE, SPARSE, TESTER_TEMP_C, TESTER_VDD, _run, deck_text,
+                             pins, run_settled)
 
 F_HZ = rf.F_REF_HZ
 W = 2.0 * math.pi * F_HZ
@@ -127,8 +128,6 @@ MEASURE_CYCLES = 2
 # ps leaves the core's curve within 0.009 dB of gear's at 4 ps, in 40% fewer time points
 TRAN_METHOD = "trap"
 TRAN_MAX_STEP = 8e-12
-KLU = "* the KLU solver: the same solution as Sparse, in fewer seconds (not for .noise)\n" \
-      ".option klu\n"
 # every operating point of the IP: no first direct Newton try (from cold it fails on this
 # circuit, after 100 iterations), and gmin stepping with up to 200 iterations a step
 # (ngspice's 50 let it fail at ss_cold, code 0, in the core's run; source stepping failed
@@ -246,7 +245,8 @@ def run_pad(folder: Path, cond: Cond) -> dict:
             + "xpad port vin vdd 0 rf_pad\nizp 0 vin dc 0 ac 0\n")
     case = f"pad{cond.tag}"
     control = ("" if cond.tester else _noise(case, "vin")) + _ac_z(case, "vin")
-    _run(folder, case, _deck(folder, "model: pad block", cond, body, control, ip="pad"))
+    _run(folder, case, _deck(folder, "model: pad block", cond,
+                             ("" if cond.tester else SPARSE) + body, control, ip="pad"))
     r = _ac(folder, case)
     res = {"h": r["vo_"] / (r["vs_"] / 2.0), "z": r["z"]}     # against V_inc = EMF / 2
     if not cond.tester:
@@ -298,7 +298,7 @@ def run_core(folder: Path, cond: Cond, z_pad: complex, cases, noise: bool) -> di
     for code, hg in cases:
         control += (pins(code, hg, cond.vdd) + f"sp lin 1 {F_HZ!r} {F_HZ!r}\n"
                     f"write {case}_{hg}_{code}_sp.raw z_1_1 z_1_2 z_2_1 z_2_2\n")
-    run_settled(folder, case, _deck(folder, "model: core block", cond, KLU + body, control))
+    run_settled(folder, case, _deck(folder, "model: core block", cond, body, control))
     res = {"core": {}, "z_in": {}}
     for code, hg in cases:
         p = read_plot(folder / f"{case}_{hg}_{code}_sp.raw", "SP Analysis")
@@ -324,7 +324,7 @@ def run_balun(folder: Path, cond: Cond, z_core: complex, noise: bool, ac: bool =
                     f"let vi_ = v(vin)\nlet vp_ = v(outp)\nlet vn_ = v(outn)\n"
                     f"write {case}_ac.raw vs_ va_ vi_ vp_ vn_\n")
     run_settled(folder, case, _deck(folder, "model: balun block", cond,
-                                ("" if noise else KLU) + body, control))
+                                body, control))
     res = {}
     if ac:
         p = read_plot(folder / f"{case}_ac.raw", "AC Analysis")
@@ -356,7 +356,7 @@ def run_ip(folder: Path, cond: Cond, cases) -> dict:
         control += (pins(code, hg, cond.vdd) + f"ac lin 1 {F_HZ!r} {F_HZ!r}\nlet vs_ = v(vs)\n"
                     f"let vp_ = v(outp)\nlet vn_ = v(outn)\nwrite {case}_{hg}_{code}.raw "
                     f"vs_ vp_ vn_\n")
-    run_settled(folder, case, _deck(folder, "model: the whole IP", cond, KLU + body, control,
+    run_settled(folder, case, _deck(folder, "model: the whole IP", cond, body, control,
                                 ip="whole"))
     gains = {}
     for code, hg in cases:
@@ -422,8 +422,7 @@ def _tran_control(name: str, cycles, out: str, cold_op: str) -> str:
             f"let vs_ = v(vs)\nlet vo_ = v({out})\nwrite {name}.raw vs_ vo_\n")
 
 
-TRAN_OPTIONS = (f"* the transient's integration (see TRAN_METHOD)\n.option method={TRAN_METHOD}\n"
-                + KLU)
+TRAN_OPTIONS = f"* the transient's integration (see TRAN_METHOD)\n.option method={TRAN_METHOD}\n"
 
 
 def run_tran(folder: Path, block: str, small_gain: float, steps, body_rest: str, out: str,

@@ -122,6 +122,17 @@ def deck_text(title: str, tester: bool, ip: str, body: str, control: str) -> str
             f"{body}\n.control\nset num_threads=1\n{control}.endc\n.end\n")
 
 
+# The header's solver is KLU (signoff/pomna.toml): Sparse's solution in fewer seconds, but
+# it breaks .noise. A run with a noise analysis selects Sparse (a later .option line wins);
+# run_settled puts a run's noise analyses in a Sparse run of their own.
+SPARSE = "* Sparse, not the header's KLU: KLU breaks .noise\n.option sparse\n"
+
+
+def has_noise(control: str) -> bool:
+    """Whether the control lines hold a noise analysis."""
+    return any(line.split()[:1] == ["noise"] for line in control.splitlines())
+
+
 def corner_vdd() -> float:
     """The corner's own supply, as signoff gives it."""
     return float(os.environ["SIGNOFF_VDD"])
@@ -153,7 +164,7 @@ def pins(code: int, hg: int, vdd: float) -> str:
 
 def _tone_lines(code: int, raw: str, vdd: float) -> str:
     return (f"{pins(code, 1, vdd)}save v(vs) v(outp) v(outn)\n"
-            f"tran 1p 15n 0 4p\nlet vsrc = v(vs)\nlet voutp = v(outp)\nlet voutn = v(outn)\n"
+            f"tran 1p 10n 0 4p\nlet vsrc = v(vs)\nlet voutp = v(outp)\nlet voutn = v(outn)\n"
             f"write {raw} vsrc voutp voutn\n")
 
 
@@ -162,6 +173,9 @@ class RunTimeout(MeasureError):
 
 
 def _run(folder: Path, name: str, text: str, timeout: float = NGSPICE_TIMEOUT_S) -> None:
+    if has_noise(text) and SPARSE not in text:
+        raise MeasureError(f"{name}.sp: a noise analysis under the header's KLU solver "
+                           f"(SPARSE missing)")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -307,18 +321,33 @@ def run_settled(folder: Path, name: str, text: str) -> int:
     and is no answer. Each analysis runs between markers; the analyses that fell back are
     run again, alone with every line that sets their state (alter, alterparam, reset), with
     the next of SETTLE_ATTEMPTS, until each converged (their records overwrite the failed
-    ones); the run fails when one converged with none. Returns the last attempt's index."""
+    ones); the run fails when one converged with none. The noise analyses run apart, with
+    every state line, in a run NAME_noise under Sparse (SPARSE), the others under the
+    header's KLU (F75). Returns the last attempt's index."""
     head, sep, rest = text.partition("\n.control\nset num_threads=1\n")
     control, end_sep, tail = rest.rpartition(".endc\n")
     if not sep or not end_sep:
         raise MeasureError(f"{name}: a run deck without `.control`, `set num_threads=1` and "
                            f"`.endc`")
     blocks = blocks_of(control)
-    todo = {i for i, (kind, _) in enumerate(blocks) if kind == "block"}
+    analyses = {i for i, (kind, _) in enumerate(blocks) if kind == "block"}
+    noise = {i for i in analyses if has_noise(blocks[i][1])}
+    last = 0
+    for run, todo, solver in ((name, analyses - noise, ""),
+                              (f"{name}_noise" if analyses - noise else name, noise, SPARSE)):
+        if todo:
+            last = max(last, _settle(folder, run, head, tail, text, blocks, todo, solver))
+    return last
+
+
+def _settle(folder: Path, name: str, head: str, tail: str, text: str, blocks: list,
+            todo: set, solver: str) -> int:
+    """run_settled's attempts for the analyses `todo` of `blocks`, `solver` added to the
+    netlist."""
     for i, (netlist, settings_) in enumerate(SETTLE_ATTEMPTS):
         body = _control(blocks, todo)
         deck = with_settings(f"{head}\n.control\nset num_threads=1\n{body}.endc\n{tail}",
-                             netlist, fast_optran(text + settings_) + settings_)
+                             solver + netlist, fast_optran(text + settings_) + settings_)
         if _attempt(folder, name, deck):
             todo = fallen_blocks((folder / f"{name}.log").read_text(errors="replace"), todo,
                                  f"{name}.sp")

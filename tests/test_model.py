@@ -336,30 +336,45 @@ def test_a_run_of_the_ip_fails_on_the_transient_op(tmp_path, monkeypatch):
 
 
 def test_the_analyses_that_fell_back_run_again_alone_with_other_settings(tmp_path, monkeypatch):
-    # of three analyses the last falls back with the first two settings; the repair runs
+    # of three analyses the last falls back with the first two settings; the noise
+    # analyses run apart under Sparse, the op under the header's solver; the repair runs
     # hold every state line and that analysis alone, and the third settings converge it
     decks = []
 
     def fake_run(folder, name, text, timeout=None):
-        decks.append(text)
-        (folder / f"{name}.log").write_text(_marked_log(text, fallen={4} if len(decks) < 3 else ()))
+        decks.append((name, text))
+        tries = sum(n == "r_noise" for n, _ in decks)
+        fallen = {4} if name == "r_noise" and tries < 3 else ()
+        (folder / f"{name}.log").write_text(_marked_log(text, fallen=fallen))
 
     monkeypatch.setattr(trimbench, "_run", fake_run)
     deck = ("t\nr1 a 0 1\n.control\nset num_threads=1\nalter v1 dc = 1\nop\nwrite a.raw a\n"
             "alterparam k=2\nreset\nnoise v(a) v1 lin 1 1 1 1\nsetplot noise1\nwrite n.raw x\n"
             "noise v(a) v1 lin 1 1 1 1\nsetplot noise3\nwrite m.raw y\n.endc\n.end\n")
     assert trimbench.run_settled(tmp_path, "r", deck) == 2
+    assert [n for n, _ in decks] == ["r", "r_noise", "r_noise", "r_noise"]
     fast = "optran 1 1 1 1n 2n 0\n"
-    assert decks[0].startswith(f"t\nr1 a 0 1\n.control\nset num_threads=1\n{fast}alter v1")
-    assert "echo pomna-block-1-begin\nop\n" in decks[0]
-    assert decks[1].startswith("t\nr1 a 0 1\n.option rshunt=1e12\n.control\n")
-    for d in decks[1:]:
+    first, noise = decks[0][1], decks[1][1]
+    assert first.startswith(f"t\nr1 a 0 1\n.control\nset num_threads=1\n{fast}alter v1")
+    assert "echo pomna-block-1-begin\nop\n" in first
+    assert "noise v(a)" not in first and trimbench.SPARSE not in first
+    assert noise.startswith(f"t\nr1 a 0 1\n{trimbench.SPARSE}.control\n")
+    assert "op\n" not in noise.split(".control")[1]
+    assert "setplot noise1\nwrite n.raw x\n" in noise and "setplot noise3\nwrite m.raw y\n" in noise
+    assert decks[2][1].startswith(f"t\nr1 a 0 1\n{trimbench.SPARSE}.option rshunt=1e12\n.control\n")
+    for _, d in decks[2:]:
         assert "op\n" not in d.split(".control")[1].replace("noopiter", "")
         assert "alter v1 dc = 1\nalterparam k=2\nreset\n" in d
         assert "write n.raw" not in d
         # the second noise analysis is the repair run's first: its spectrum is noise1
         assert "setplot noise1\nwrite m.raw y\n" in d
-    assert "option noopiter\n" in decks[2]
+    assert "option noopiter\n" in decks[3][1]
+
+
+def test_a_noise_analysis_under_the_headers_klu_is_refused(tmp_path):
+    with pytest.raises(modelbench.MeasureError, match="SPARSE"):
+        trimbench._run(tmp_path, "n", "t\n.control\nset num_threads=1\n"
+                       "noise v(a) v1 lin 1 1 1 1\n.endc\n.end\n")
 
 
 def test_a_deck_without_its_control_lines_is_refused(tmp_path, monkeypatch):

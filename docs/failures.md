@@ -662,3 +662,31 @@ runs over 300 s is a fall-back (CHECKED_TIMEOUT_S), as is one that stops after t
 transient op, and the next attempt runs; run_settled's whole-bench runs keep 1200 s. In
 the run of record its first attempt was stopped after 3.5 minutes, as the 300 s limit
 would have, and the next attempts ran. Run: the trim mismatch run (datasheet, section 10).
+
+**F75. CI over issue 11's CPU budget: every run on ngspice's Sparse solver.** Symptom: the
+clean-clone CI of a9063dd took 7690 CPU-s against issue 11's 5836. Cause, from scratch
+copies of that CI's extracted decks, one at a time on an idle machine: ngspice's default
+solver here is Sparse 1.3, and KLU gives the same answers (the ac bench's figures within
+2e-6 dB, the stability bench's K within 2e-6 relative, NF unchanged only under Sparse:
+KLU stops `.noise` with an error) in fewer seconds: the ac deck at tt 7.9 s against 3.7 s,
+the spread, trimcheck and trim benches' tester runs at tt 93, 84 and 16 s against 34, 36
+and 7 s, their corner runs without `.noise` 310 and 150 s against 154 and 71 s, the tone
+104 s against 81 s. Under KLU the stability deck's `rshunt=1e12` (F71) cost more than it
+saved: one operating point at tt took 1344 Newton iterations with it and 160 without, and
+without it all twelve of the deck's operating points at tt and ss_cold converged under KLU
+(ss_cold's six in 20 s, none on the transient op), where Sparse with rshunt took 266 s for
+ss_cold's six, two on the transient op. The tone's 15 ns record read 0.0009 dB lower at
+tt than a 10 ns one, in half again the seconds. Fix: signoff/pomna.toml's [spice] options
+select KLU; a run with a noise analysis selects Sparse again (benches/noise.sp,
+benches/blk_balun.sp; pomna.trimbench.run_settled runs a deck's noise analyses apart, with
+every state line, in a run NAME_noise under Sparse, and `_run` refuses a noise analysis
+without it); the stability deck has no rshunt; the tone and the trim bench's tone run
+10 ns. Tried and left out: ngspice's gmin-stepping options (`gminfactor`, `gminsteps`,
+`itl1`, `noopiter`), which helped one corner and cost another, and `.nodeset`s taken from
+one code's solution, which did not bring another code's operating point to converge
+without stepping. A whole `signoff run` of pomna.toml on a scratch tree of the change: every
+figure within 0.1 % of the a9063dd CI's (values.csv), SIGNOFF PASS; the stability bench
+took 158 s of bench time (782 s in the a9063dd CI) and fell back nowhere; the ac bench's
+ss_cold samples 7 and 8 fell back on the transient op (16 and 19 in that CI). Runs: the
+scratch decks above; two whole runs on a scratch tree (the first without the stability and
+tone changes).
