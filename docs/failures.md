@@ -667,8 +667,8 @@ would have, and the next attempts ran. Run: the trim mismatch run (datasheet, se
 clean-clone CI of a9063dd took 7690 CPU-s against issue 11's 5836. Cause, from scratch
 copies of that CI's extracted decks, one at a time on an idle machine: ngspice's default
 solver here is Sparse 1.3, and KLU gives the same answers (the ac bench's figures within
-2e-6 dB, the stability bench's K within 2e-6 relative, NF unchanged only under Sparse:
-KLU stops `.noise` with an error) in fewer seconds: the ac deck at tt 7.9 s against 3.7 s,
+3e-6 dB at tt and two mismatch samples, the stability bench's K within 2e-6 of itself at
+tt, the tone's gain within 1e-6 dB; under KLU `.noise` stops with an error) in fewer seconds: the ac deck at tt 7.9 s against 3.7 s,
 the spread, trimcheck and trim benches' tester runs at tt 93, 84 and 16 s against 34, 36
 and 7 s, their corner runs without `.noise` 310 and 150 s against 154 and 71 s, the tone
 104 s against 81 s. Under KLU the stability deck's `rshunt=1e12` (F71) cost more than it
@@ -676,7 +676,7 @@ saved: one operating point at tt took 1344 Newton iterations with it and 160 wit
 without it all twelve of the deck's operating points at tt and ss_cold converged under KLU
 (ss_cold's six in 20 s, none on the transient op), where Sparse with rshunt took 266 s for
 ss_cold's six, two on the transient op. The tone's 15 ns record read 0.0009 dB lower at
-tt than a 10 ns one, in half again the seconds. Fix: signoff/pomna.toml's [spice] options
+tt than a 10 ns one, which ran in 70 s against 81 s (both under KLU, two runs at once). Fix: signoff/pomna.toml's [spice] options
 select KLU; a run with a noise analysis selects Sparse again (benches/noise.sp,
 benches/blk_balun.sp; pomna.trimbench.run_settled runs a deck's noise analyses apart, with
 every state line, in a run NAME_noise under Sparse, and `_run` refuses a noise analysis
