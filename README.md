@@ -90,8 +90,8 @@ Every row of the specification and the project's own, in the run's verdict PASS.
 | imbalance_gain | Balun amplitude imbalance over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 1 dB | 0.71 | dB | ss_cold sample 1 | 0.20 to 0.71 | 0.29 | no | met | extracted core |
 | imbalance_phase | Balun phase imbalance from 180 degrees over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 8 deg | 2.7 | deg | ss_hot sample 8 | 0.6 to 2.7 | 2.7 | no | met | extracted core |
 | power | Supply power in high gain at 1.2 V, 27 C | at most 15 mW | 10.36 | mW | tt | 10.36 to 10.36 | 4.64 | no | met | extracted core |
-| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 950.66 |  | ss_hot | 950.66 to 1125.21 | 949.66 | no | met | extracted core |
-| startup | Reference current after a 1 ms supply ramp from 0 V, as a share of its forced-on operating point | 95 to 105 % | 100.0 | % | ff_cold | 100.0 to 100.0 | 5.0 | no | met | extracted core |
+| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 950.66 |  | ss_hot | 950.66 to 1125.20 | 949.66 | no | met | extracted core |
+| startup | Reference current after a 1 ms supply ramp from 0 V, as a share of its forced-on operating point | 95 to 105 % | 100.0 | % | tt | 100.0 to 100.0 | 5.0 | no | met | extracted core |
 | function_tt | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.54 | dB | tt | 28.54 to 28.54 | 16.54 | no | met | extracted core |
 | function | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.05 | dB | ss_hot | 28.05 to 28.54 | 16.05 | no | met | extracted core |
 | model_nf | Python model against the transistors: noise figure at 4 GHz in high gain, model minus transistors | -0.5 to 0.5 dB | 0.00 | dB | ff_cold | 0.00 to 0.00 | 0.50 | no | met | model |
@@ -161,9 +161,9 @@ the specification and every project row met at the four corners, every goal met 
 spread bench's lower window, open after the former landing at 1.18 dB, now 0.95 dB), both
 circuit faults caught. Each drawn block's configuration ended SIGNOFF PASS too.
 `signoff/pending` keeps only the project's own items: the R-6 hold (the ss corners
-0.63-0.68 dB under their tester readings at one code, against about 0.5 dB), CI's CPU time
-(issue 11's goal, below), and three deck runs at ss_cold whose operating point came from
-ngspice's transient op (signoff noted it; failures F73). The design review's answers and
+0.63-0.68 dB under their tester readings at one code, against about 0.5 dB) and two of the
+ac bench's mismatch samples at ss_cold whose operating point came from ngspice's transient
+op (signoff noted it; failures F73, F75). The design review's answers and
 the failures met on the way are in `docs/review.md` and `docs/failures.md`; `make op
 CORNER=...` prints the operating-point table of the schematic (design review DR-2, DR-3,
 DR-7).
@@ -199,19 +199,29 @@ fills the datasheet's generated tables and this README's results table from the 
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 
 CI time, `time .ci/run` on a clean clone with an empty HOME, on this 8-core machine on
-2026-12-21: this landing's commit a9063dd took 1175 s wall (19 min 35 s) and 7690 CPU-s
-(user + sys) on an otherwise idle machine, green, every configuration SIGNOFF PASS, every
-figure (values.csv) equal to R1's (R1: the same CI on commit 4efc0ff, 1558 s wall and 9722
-CPU-s, its last minutes shared with a trimmc run). The landed commit d8f8d9a took 8754
-CPU-s and the former landing's cfbdd56 6490 CPU-s on the same machine, so issue 11's two
-thirds (5836 CPU-s) stay unmet (`signoff/pending`, ci-cpu-time). Seconds of each bench in
-the a9063dd run (its runs' wall times added up, all corners and mismatch samples; the
-former landing's in brackets): spread 1503 (1306: the ss_cold run's analyses that fell back
-on the transient op run again, failures F71), ac 1345 (1759), model 958 (853), trimcheck
-890 (834), stability 782 (124: two analyses at ss_cold on the transient op, F73), trimmc
-745 (new: 40 samples), tone 504 (445), trim 485 (568), startup 144 (169), modelnf 59 (51),
-noise 21 (20); the whole IP's spec check 1057 s wall, its two circuit faults 23 s; drawing,
-DRC, LVS and extraction of the three blocks a few seconds each.
+2026-12-21. Issue 11 asks for at most two thirds of the landed commit's CPU time (user +
+sys) on the same machine. This machine's speed drifted during the day (one fixed operating
+point took 5.1 s at 18:25 and 7.0-9.1 s from 19:45), so the three CIs ran at the same time,
+each on a clean clone: this landing's commit 5ff954f took 6052 CPU-s and 2876 s wall (R1,
+green, every configuration SIGNOFF PASS); the landed 6ce04ef took 11319 CPU-s and 3777 s
+wall (green); d8f8d9a, the landed commit when issue 11 was written, took 12174 CPU-s in
+4291 s and ended SIGNOFF FAIL: its model bench's ngspice at ss_hot was killed for memory
+(the machine's 24 GB shared by the three runs) and ss_cold's gave no value, so its figure
+is a lower bound. 6052 CPU-s is 0.53 of 6ce04ef's and at most 0.50 of d8f8d9a's. Alone on
+the machine, the same benches took 1110 s wall and 6337 CPU-s in one `signoff run` of
+signoff/pomna.toml on a scratch tree (19:48, machine already slow); a9063dd's CI alone had
+taken 1175 s and 7690 CPU-s earlier the same day. What made it cheaper (failures F75): ngspice's
+KLU solver in every run but the noise analyses (signoff/pomna.toml's [spice] options; noise
+runs select Sparse, which KLU's `.noise` needs), no rshunt in the stability deck, and 10 ns
+tone records instead of 15 ns; no row, corner, case or sample was dropped, and every
+figure moved by under 0.1 %. Seconds of each bench in that lone run (its runs' wall times
+added up, all corners and mismatch samples; a9063dd's CI in brackets): spread 1521 (1503),
+model 1334 (958), ac 1213 (1345), trimmc 797 (745), trimcheck 557 (890), trim 332 (485),
+tone 274 (504), modelnf 103 (59), stability 158 (782), startup 154 (144), noise 35 (21);
+the two runs are hours apart, and the fixed operating point ran 1.4-1.8 times slower in the
+later one. In R1, shared three ways, the whole IP's spec check took 2608 s wall
+and its two circuit faults 90 s; drawing, DRC, LVS and extraction of the three blocks take
+under 30 s each.
 
 ## Files
 

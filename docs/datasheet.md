@@ -155,8 +155,8 @@ Every row of the specification and the project's own, in the run's verdict PASS.
 | imbalance_gain | Balun amplitude imbalance over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 1 dB | 0.71 | dB | ss_cold sample 1 | 0.20 to 0.71 | 0.29 | no | met | extracted core |
 | imbalance_phase | Balun phase imbalance from 180 degrees over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 8 deg | 2.7 | deg | ss_hot sample 8 | 0.6 to 2.7 | 2.7 | no | met | extracted core |
 | power | Supply power in high gain at 1.2 V, 27 C | at most 15 mW | 10.36 | mW | tt | 10.36 to 10.36 | 4.64 | no | met | extracted core |
-| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 950.66 |  | ss_hot | 950.66 to 1125.21 | 949.66 | no | met | extracted core |
-| startup | Reference current after a 1 ms supply ramp from 0 V, as a share of its forced-on operating point | 95 to 105 % | 100.0 | % | ff_cold | 100.0 to 100.0 | 5.0 | no | met | extracted core |
+| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 950.66 |  | ss_hot | 950.66 to 1125.20 | 949.66 | no | met | extracted core |
+| startup | Reference current after a 1 ms supply ramp from 0 V, as a share of its forced-on operating point | 95 to 105 % | 100.0 | % | tt | 100.0 to 100.0 | 5.0 | no | met | extracted core |
 | function_tt | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.54 | dB | tt | 28.54 to 28.54 | 16.54 | no | met | extracted core |
 | function | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.05 | dB | ss_hot | 28.05 to 28.54 | 16.05 | no | met | extracted core |
 | model_nf | Python model against the transistors: noise figure at 4 GHz in high gain, model minus transistors | -0.5 to 0.5 dB | 0.00 | dB | ff_cold | 0.00 to 0.00 | 0.50 | no | met | model |
@@ -202,7 +202,7 @@ Each corner at its own temperature and supply; the benches ran on the whole IP w
 | Flatness over 3.1-4.9 GHz, worse mode, code 8 (dB) | ac bench | 1.69 | 1.77 | 2.15 | 1.61 |
 | Amplitude imbalance, greatest over 3.1-4.9 GHz and 30 mismatch samples, code 8 (dB) | ac bench, row imbalance_gain | 0.41 | 0.59 | 0.71 | 0.69 |
 | Phase imbalance, greatest over 3.1-4.9 GHz and 30 mismatch samples, code 8 (deg) | ac bench, row imbalance_phase | 1.2 | 2.7 | 1.6 | 1.7 |
-| Rollett K, lowest over 0.1-20 GHz, both modes, codes 0, 8, 15 | stability bench | 1001.15 | 950.66 | 1021.27 | 1125.21 |
+| Rollett K, lowest over 0.1-20 GHz, both modes, codes 0, 8, 15 | stability bench | 1001.14 | 950.66 | 1021.26 | 1125.20 |
 | Supply power, high gain, code 8 (mW) | startup bench | 10.36 | 9.95 | 7.88 | 10.86 |
 | Trimmed code (code) | trim bench | 4 | 3 | 3 | 5 |
 | Trimmed gain at 4 GHz, high gain, -40 dBm tone (dB) | trim bench | 27.62 | 26.93 | 26.97 | 27.44 |
@@ -754,10 +754,10 @@ them an earlier version of this loop moved -2.7 / +3.3 % over 1.14..1.26 V.
 
 | Run | What was run | Netlists | When, on what |
 |---|---|---|---|
-| R1 | `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `make signoff`: `signoff run` on signoff/pomna.toml (every row of the specification and the project's own rows at the four corners, 30 fixed-seed mismatch samples a corner for the imbalance rows, 10 for the trimmc rows, both circuit faults) and on signoff/lna_core.toml, signoff/balun.toml and signoff/gain_switch.toml (each drawn block's DRC, LVS, extraction and own row, with the layout fault) | lna_core, gain_switch and balun extracted from their layouts (capacitance), the lumped inductors re-attached outside the core at 0.3 of their 4 GHz loss at DC; bias and the inductors from their schematics | 2026-12-21, commit 4efc0ff; every configuration ended SIGNOFF PASS (every row and goal met at every corner, both circuit faults caught, the layout fault caught by LVS); 1558 s wall on 8 cores, 9722 CPU-s |
+| R1 | `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `make signoff`: `signoff run` on signoff/pomna.toml (every row of the specification and the project's own rows at the four corners, 30 fixed-seed mismatch samples a corner for the imbalance rows, 10 for the trimmc rows, both circuit faults) and on signoff/lna_core.toml, signoff/balun.toml and signoff/gain_switch.toml (each drawn block's DRC, LVS, extraction and own row, with the layout fault) | lna_core, gain_switch and balun extracted from their layouts (capacitance), the lumped inductors re-attached outside the core at 0.3 of their 4 GHz loss at DC; bias and the inductors from their schematics | 2026-12-21, commit 5ff954f; every configuration ended SIGNOFF PASS (every row and goal met at every corner, both circuit faults caught, the layout fault caught by LVS); 2876 s wall and 6052 CPU-s on 8 cores shared with two other clean-clone CIs, of the landed commits 6ce04ef and d8f8d9a, run at the same time for issue 11's CPU comparison (README, Tools and commands); every figure within 0.1 % of the former R1's (commit 4efc0ff, the Sparse solver) |
 | R2 | `make schematic-runs`: the ac, noise and trim benches at the four corners, no mismatch | every block from its schematic | not rerun for this landing's circuits: section 4.4 holds no schematic column (the former landing's R2, on commit 73ced10's circuits, is in that landing's datasheet) |
-| trim mismatch | `make trim-mismatch` (section 5.3): the spread bench at tt and the trimmc bench on 100 fixed-seed mismatch samples a corner | as R1 | 2026-12-21: the spread at tt and tt's and ss_hot's samples on commit 12f129c; ss_cold's and ff_cold's on commit 4efc0ff (that commit only lets a solver attempt that runs over or stops after the transient op count as a fall-back; the bench's figures are the same code's), the first pass of ss_cold having stalled on one sample; in this pass that sample's first attempt was stopped after 3.5 minutes as the bench's 300 s limit (F74) would stop it |
-| ip1dbcheck | `make ip1db-check` (section 6) | as R1 | 2026-12-21, on R1's circuits with the model bench of this landing |
+| trim mismatch | `make trim-mismatch` (section 5.3): the spread bench at tt and the trimmc bench on 100 fixed-seed mismatch samples a corner | as R1, but under ngspice's former Sparse solver (failures F75); not rerun | 2026-12-21: the spread at tt and tt's and ss_hot's samples on commit 12f129c; ss_cold's and ff_cold's on commit 4efc0ff (that commit only lets a solver attempt that runs over or stops after the transient op count as a fall-back; the bench's figures are the same code's), the first pass of ss_cold having stalled on one sample; in this pass that sample's first attempt was stopped after 3.5 minutes as the bench's 300 s limit (F74) would stop it |
+| ip1dbcheck | `make ip1db-check` (section 6) | as R1, but under ngspice's former Sparse solver (failures F75); not rerun | 2026-12-21, on R1's circuits with the model bench of this landing |
 
 The plots (section 7) and the generated tables come from R1. Figures in the design notes (section 9) name their own runs, made
 while each block was designed; they are not R1's unless they say so.

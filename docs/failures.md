@@ -687,6 +687,10 @@ one code's solution, which did not bring another code's operating point to conve
 without stepping. A whole `signoff run` of pomna.toml on a scratch tree of the change: every
 figure within 0.1 % of the a9063dd CI's (values.csv), SIGNOFF PASS; the stability bench
 took 158 s of bench time (782 s in the a9063dd CI) and fell back nowhere; the ac bench's
-ss_cold samples 7 and 8 fell back on the transient op (16 and 19 in that CI). Runs: the
+ss_cold samples 7 and 8 fell back on the transient op (16 and 19 in that CI). The fall-back
+moves a sample's gain at 4 GHz by about 0.014 dB (samples 7, 8 and 19 under the two solvers,
+one of each pair on the transient op); sample 16, which converged directly under KLU, reads
+27.64 dB as it did on the transient op: its low gain is its draw's, not the unsettled bias
+that F73 supposed. The clean-clone CI of this change (R1) gave the same figures. Runs: the
 scratch decks above; two whole runs on a scratch tree (the first without the stability and
-tone changes).
+tone changes); R1.
