@@ -201,28 +201,28 @@ uses, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 CI time, `time .ci/run` on a clean clone with an empty HOME, on this 8-core machine on
 2026-12-21. Issue 11 asks for at most two thirds of the landed commit's CPU time (user +
 sys) on the same machine. This machine's speed drifted during the day (one fixed operating
-point took 5.1 s at 18:25 and 7.0-9.1 s from 19:45), so the three CIs ran at the same time,
-each on a clean clone: this landing's commit 5ff954f took 6052 CPU-s and 2876 s wall (R1,
-green, every configuration SIGNOFF PASS); the landed 6ce04ef took 11319 CPU-s and 3777 s
-wall (green); d8f8d9a, the landed commit when issue 11 was written, took 12174 CPU-s in 4291
-s and ended SIGNOFF FAIL: its model bench's ngspice at ss_hot was killed for memory (the
-machine's 24 GB shared by the three runs) and ss_cold's gave no value, so its figure is a
-lower bound. 6052 CPU-s is 0.53 of 6ce04ef's and at most 0.50 of d8f8d9a's. Alone on the
+point took 5.1 s before 18:15 and 7.0-9.1 s from 19:45), so the three CIs ran at the same
+time, each on a clean clone: this landing's commit 5ff954f took 6052 CPU-s and 2876 s wall
+(R1, green, every configuration SIGNOFF PASS); the landed 6ce04ef took 11319 CPU-s and 3777
+s wall (green); d8f8d9a, the landed commit when issue 11 was written, took 12174 CPU-s in
+4291 s and ended SIGNOFF FAIL: its model bench's ngspice at ss_hot was killed for memory
+(the machine's 24 GB shared by the three runs) and ss_cold's gave no value, so its figure is
+a lower bound. 6052 CPU-s is 0.53 of 6ce04ef's and at most 0.50 of d8f8d9a's. Alone on the
 machine (started at 21:21), the clean-clone CI of 1a46748, which changes only docs after
 5ff954f, took 1098 s wall and 5763 CPU-s, green, every figure equal to R1's; a9063dd's CI
 alone had taken 1175 s and 7690 CPU-s earlier the same day. What made it cheaper (failures
 F75): ngspice's KLU solver in every run but the noise analyses (signoff/pomna.toml's [spice]
-options; the noise runs select Sparse, since KLU stops `.noise` with an error), no rshunt in the stability
-deck, and 10 ns tone records instead of 15 ns; no row, corner, case or sample was dropped,
-and every figure moved by under 0.1 %. Seconds of each bench in a lone `signoff run` of
-signoff/pomna.toml on a scratch tree of 5ff954f's circuits and benches at 19:48 (1110 s
-wall, 6337 CPU-s; its runs' wall times added up, all corners and mismatch samples; a9063dd's
-CI in brackets): spread 1521 (1503), model 1334 (958), ac 1213 (1345), trimmc 797 (745),
-trimcheck 557 (890), trim 332 (485), tone 274 (504), modelnf 103 (59), stability 158 (782),
-startup 154 (144), noise 35 (21); the two runs are hours apart, and the fixed operating
-point ran 1.4-1.8 times slower in the later one. In R1, shared three ways, the whole IP's
-spec check took 2608 s wall and its two circuit faults 90 s; drawing, DRC, LVS and
-extraction of the three blocks take under 30 s each.
+options; the noise runs select Sparse, since KLU stops `.noise` with an error), no rshunt in
+the stability deck, and 10 ns tone records instead of 15 ns; no row, corner, case or sample
+was dropped, and every figure moved by under 0.1 %. Seconds of each bench in a lone `signoff
+run` of signoff/pomna.toml on a scratch tree of 5ff954f's circuits and benches at 19:48
+(1110 s wall, 6337 CPU-s; its runs' wall times added up, all corners and mismatch samples;
+a9063dd's CI in brackets): spread 1521 (1503), model 1334 (958), ac 1213 (1345), trimmc 797
+(745), trimcheck 557 (890), trim 332 (485), tone 274 (504), modelnf 103 (59), stability 158
+(782), startup 154 (144), noise 35 (21); the two runs are hours apart, and the fixed
+operating point ran 1.4-1.8 times slower in the later one. In R1, shared three ways, the
+whole IP's spec check took 2608 s wall and its two circuit faults 90 s; drawing, DRC, LVS
+and extraction of the three blocks take under 30 s each.
 
 ## Files
 
