@@ -27,6 +27,7 @@ HAND_IREF_A = {
     "ss_hot": 20.7e-6,  # Rs 4786 ohm, VT 30.9 mV
     "ss_cold": 15.8e-6, # Rs 4441 ohm, VT 21.8 mV
     "ff_cold": 19.6e-6, # Rs 3587 ohm, VT 21.8 mV
+    "ff_hot": 25.8e-6,  # Rs 3851 ohm, VT 30.9 mV
 }
 
 # ngspice 45 prints "Note: Transient op started", "Note: Transient op finished

@@ -55,7 +55,7 @@ def test_share_rules():
 def test_unknown_corner_fails():
     with pytest.raises(startup.StartupError, match="ss_warm"):
         startup.iref_share_pct(1e-4, 1e-4, "ss_warm", "")
-    assert set(startup.HAND_IREF_A) == {"tt", "ss_hot", "ss_cold", "ff_cold"}
+    assert set(startup.HAND_IREF_A) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"}
 
 
 def test_power_is_a_time_mean():
