@@ -22,7 +22,7 @@
 #                              or make test): the model's input 1 dB compression against one
 #                              stepped transient of the whole extracted IP at each corner
 #                              (bench ip1dbcheck), into build/signoff/pomna.ip1dbcheck.CORNER/;
-#                              make -j4 ip1db-check runs the four corners at once
+#                              make -j5 ip1db-check runs the five corners at once
 
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -91,8 +91,8 @@ datasheet: venv plots
 	$(PY) -m pomna.sheet --run build/signoff/pomna --label "R1 (the datasheet, section 10)" \
 	  --sections rows README.md
 
-# R-16: one signoff sim of bench ip1dbcheck a corner, then the table of the four
-IP1DB_CORNERS := tt ss_hot ss_cold ff_cold
+# R-16: one signoff sim of bench ip1dbcheck a corner, then the table of the five
+IP1DB_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 IP1DB_RUNS := $(addprefix ip1db-check-,$(IP1DB_CORNERS))
 ip1db-check: $(IP1DB_RUNS)
 	@printf '%-8s %18s %18s %14s\n' corner "whole IP (dBm)" "model (dBm)" "model - IP (dB)"
@@ -111,7 +111,7 @@ clean:
 
 # R-19: 100 samples a corner through the tester's procedure (the trimmc bench); a corner
 # whose samples failed still goes on, and pomna.mismatch counts each failed sample
-TM_CORNERS := tt ss_hot ss_cold ff_cold
+TM_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 TM_SAMPLES := 100
 trim-mismatch: venv layout
 	signoff sim signoff/pomna.toml spread --corner tt --out build/signoff/pomna.tm.spread

@@ -3,6 +3,11 @@ ac: Pomna small-signal bench, 3.1-4.9 GHz, both gain modes, trim code 8
 * open-circuit voltage vsrc, the port voltage vport (S11 = 2 vport / vsrc - 1), the
 * outputs, and the inner nodes d1 and out for the per-node gains (DR-6).
 .include benches/harness.sp
+* gmin 1e-10 S (ngspice's default 1e-12): with the header's KLU solver, two of 30 mismatch
+* samples at ss_cold found no operating point (gmin and source stepping failed, then the
+* transient op stopped on "timestep too small"); this gmin converged them directly, moved a
+* converging sample's figures by under 1e-6 dB and costs about 13 % of a run (failures, F77)
+.option gmin=1e-10
 * 50 ohm source, 1 V open-circuit: the incident wave is 0.5 V
 vs vs 0 dc 0 ac 1
 rsrc vs port 50

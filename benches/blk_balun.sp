@@ -25,10 +25,11 @@ vmeas vddb vddblk 0
 vs src 0 dc {vdd-0.05} ac 1
 rs src in 100
 
-* bias, bench side. vbn: diode-connected replica of one M4 finger (2.5 um, l = 0.13 um; M4
-* and M6 are made of such fingers) fed with 150 uA from an ideal current source
+* bias, bench side. vbn: diode-connected replica of two M4 fingers (2.5 um, l = 0.13 um; M4
+* and M6 are made of such fingers) fed with 150 uA from an ideal current source (the bias
+* block's replica carries 133 uA at tt)
 ibn vddb vbn 150u
-xmbn vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
+xmbn vbn vbn 0 0 sg13_lv_nmos w=5u l=0.13u ng=2
 * vbc: a copy of the bias block's vgs multiplier (ip/bias.sp, its vbc section), fed with
 * 51 uA from an ideal current source: about 1.0 V that does not follow vdd (R-6); R1 and R2
 * rppd as there (R-13)
@@ -49,14 +50,14 @@ xr4 r4d r4g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e5g r5g 0 xb.g5 0 1
 e5d r5d 0 outn 0 1
 e5s r5s 0 xb.x 0 1
-xr5 r5d r5g r5s 0 sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
+xr5 r5d r5g r5s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e6g r6g 0 xb.g6 0 1
 e6d r6d 0 xb.y 0 1
 xr6 r6d r6g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e7g r7g 0 vbc 0 1
 e7d r7d 0 outp 0 1
 e7s r7s 0 xb.y 0 1
-xr7 r7d r7g r7s 0 sg13_lv_nmos w=6.5u l=0.13u ng=1 rfmode=1
+xr7 r7d r7g r7s 0 sg13_lv_nmos w=3.25u l=0.13u ng=1 rfmode=1
 
 xsq outp outn vddb 0 squarer_load
 

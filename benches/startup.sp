@@ -24,14 +24,14 @@ xr4 r4d r4g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e5g r5g 0 xdut.xbal.g5 0 1
 e5d r5d 0 outn 0 1
 e5s r5s 0 xdut.xbal.x 0 1
-xr5 r5d r5g r5s 0 sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
+xr5 r5d r5g r5s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e6g r6g 0 xdut.xbal.g6 0 1
 e6d r6d 0 xdut.xbal.y 0 1
 xr6 r6d r6g 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1
 e7g r7g 0 xdut.vbc 0 1
 e7d r7d 0 outp 0 1
 e7s r7s 0 xdut.xbal.y 0 1
-xr7 r7d r7g r7s 0 sg13_lv_nmos w=6.5u l=0.13u ng=1 rfmode=1
+xr7 r7d r7g r7s 0 sg13_lv_nmos w=3.25u l=0.13u ng=1 rfmode=1
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 *   t3..t0  LNA current trim, CMOS levels, t3 the MSB, a pin high = 1; nominal code 8
 *   vb1     gate bias of M1 (the core's common-gate device), through the core's 2 kOhm
 *   vb2     gate bias of M2 (the core's common-source device) and, in low gain, of M3
-*   vbn     the balun's bias: gate of a cascoded replica of one M4 finger, 133 uA at tt
+*   vbn     the balun's bias: gate of a cascoded replica of two M4 fingers, 133 uA at tt
 *   vbc     the balun's cascode gate: about 1.0 V from a vgs multiplier, not following vdd
 *   vddl    sense input: the core's supply island, below the island resistor xriso that
 *           carries the stack current (a PMOS source draws I_b, about 2.6 uA, from it)
@@ -58,27 +58,29 @@ xmnbc vp vcn nb vss sg13_lv_nmos w=64u l=2u ng=8
 * -20 C (gmin stepping, source stepping and the transient op all failed)
 xmpcn vcn vp vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 xmncd vcn vcn vn vss sg13_lv_nmos w=0.5u l=1u ng=1
-* Rs: 3.4 kOhm rppd (12.9 um at 1 um) in series with 0.75 kOhm rsil (53 um at 0.5 um): the
-* rsil share sets the TC of the current, about 0.24 %/K. A third of rsil put tt's gain at
-* -0.33 / -0.33 dB at -20 / 85 C (1.2 V, code 8) but ss_hot 0.2 dB under ss_cold; this fifth
-* puts the two ss corners level (ss_hot and ss_cold 0.87 and 0.89 dB under the ss tester
-* reading, code 3). Both are poly, so the current follows 1/R over the resistor corners
-xrs ns nsm vss rppd w=1u l=12.9u
-xrs2 nsm vss vss rsil w=0.5u l=53u
+* Rs: 2.8 kOhm rppd (10.5 um at 1 um) in series with 1.4 kOhm rsil (97.7 um at 0.5 um): the
+* rsil share sets the TC of the current, about 0.2 %/K. With the balun at half its first
+* current density (F76) its gain rises with temperature: a fifth of rsil left the trimmed
+* gain 1.06 dB under tt at ss_cold; this third puts ss_cold and ss_hot level (F78). Both
+* are poly, so the current follows 1/R over the resistor corners
+xrs ns nsm vss rppd w=1u l=10.5u
+xrs2 nsm vss vss rsil w=0.5u l=97.7u
 * start-up: detector xsb (4 units) against the weak pull-down xsa (0.5 um / 50 um, its gate at
 * vdd: far weaker than the four units); xsu injects from vp into vn while sdet is low
 xsb sdet vp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 xsa sdet vdd vss vss sg13_lv_nmos w=0.5u l=50u ng=1
 xsu vn sdet vp vdd sg13_lv_pmos w=2u l=2u ng=1
 
-* --- vbn: the balun's M4 bias, a cascoded replica of one finger of M4 and of M5 ----------
-* 57 units from the reference mirror (133 uA at tt; M4's 16 fingers carry 16 x that)
+* --- vbn: the balun's M4 bias, a cascoded replica of two fingers of M4 and of M5 ---------
+* 57 units from the reference mirror (133 uA at tt) into two fingers: 67 uA a finger, half
+* the first sizing's density, so that M6 and M7 keep their margins at ff_hot (F76); M4's 16
+* fingers carry 8 x this branch
 xmpbn vbn vp vdd vdd sg13_lv_pmos w=912u l=2u ng=57
-* M5r: one 5 um finger of M5 (80 um at 2.14 mA, 16 x this branch) at M5's current density,
-* gate at vbc as M5's: it holds M4r's drain xr where M5 holds M4's drain X
-xm5r vbn vbc xr vss sg13_lv_nmos w=5u l=0.13u ng=1
-* M4r: one 2.5 um finger of M4, l = 0.13 um; its gate (vbn) on M5r's drain
-xmbn xr vbn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+* M5r: two 2.5 um fingers of M5 (40 um at 1.09 mA, 8 x this branch) at M5's current
+* density, gate at vbc as M5's: it holds M4r's drain xr where M5 holds M4's drain X
+xm5r vbn vbc xr vss sg13_lv_nmos w=5u l=0.13u ng=2
+* M4r: two 2.5 um fingers of M4, l = 0.13 um; its gate (vbn) on M5r's drain
+xmbn xr vbn vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 
 * --- vbc: the balun's cascode gate, a vgs multiplier that does not follow vdd (R-6) -------
 * feed: 22 reference units (51 uA at tt, by hand): 27 uA into MVM, 24 uA into R1 + R2
@@ -90,7 +92,7 @@ xpvc vbc vp vdd vdd sg13_lv_pmos w=352u l=2u ng=22
 * over the resistor corners and temperature
 xrv1 vbc gvm vss rppd w=0.5u l=31.7u
 xrv2 gvm vss vss rppd w=0.5u l=48.9u
-* MVM: 1 um at 27 uA, M5's current density (80 um at 2.14 mA), so that its vgs follows
+* MVM: 1 um at 27 uA, M5's current density (40 um at 1.09 mA), so that its vgs follows
 * vgs5 over process and temperature (source at vss: M5's body effect at X is not copied)
 xmvm vbc gvm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 

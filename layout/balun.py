@@ -7,34 +7,36 @@
 # Floorplan, bottom to top:
 #   bias feeds rb4 / rb6 (two equal 77 um rppd, side by side)
 #   gate buses g4, g6 (Metal3) under the input row
-#   input row: M4 (4 x 4 fingers) and M6 (9 x 3 fingers) interdigitated, every finger 2.5 um,
-#     in the symmetric order B A B B A B B B A B B A B (A = M4, B = M6): both centroids sit on
-#     the row's centre, so a gradient along the row moves gm4 and gm6 alike (balance gm6 kc Z_X)
+#   input row: M4 (4 x 4 fingers) and M6 (5 x 4 fingers) interdigitated, every finger 2.5 um,
+#     in the symmetric order B A B A B A B A B (A = M4, B = M6): both centroids sit on the
+#     row's centre, so a gradient along the row moves gm4 and gm6 alike (balance gm6 kc Z_X)
 #   y bus (Metal4), x bus (Metal3)
 #   cascode row: M5 M5 | M7 M7 side by side, same orientation
 #   outn / outp buses (Metal3)
-#   loads: dummy, RL(outn), RL(outp), dummy, side by side, 20 um wide each, rsil beside them
+#   loads: dummy, RL(outn), RL(outp), dummy, side by side, 20 um wide and L_RL long each,
+#     rsil beside them
 #   supply filter: cfb and cfbb (vddb on TopMetal1, vss on Metal5)
 #   Cin at the left of the rows (its top plate is the port in), Cc at the right of the rows
-#   (its bottom plate on x, right at the end of the x bus; 19 um wide and 26 um tall, it
+#   (its bottom plate on x, right at the end of the x bus; CC_W wide and CC_L tall, it
 #   reaches down beside the bias feeds), cbyp right of Cc (vbc, which reaches it on Metal2
 #   under Cc from Rg5, beside M7's gate strap).
 # The supply (vddb on TopMetal1 above the loads, the vss strap on Metal5 at the right edge)
 # stays clear of the RF nets; vss runs beside them only at the input row (its source band
 # and substrate tie) and where that band passes under Cc on its way to cbyp.
-# M5 and M7 cannot share one finger width without changing the circuit: M5 is 2 x 40 um in
-# 8 fingers (5 um) and M7 2 x 52 um in 8 fingers (6.5 um), twice their first widths (R-6)
-# with the finger count kept, so the row keeps its length and grows in height. A common
-# width would be 0.5 um or less (many more fingers, other junction areas and another
-# per-finger gate resistance on the RF card). They are not a matched pair either: the
-# balance depends on gm6 against gm5, not on M7, which is only M6's cascode. So each keeps
-# its own finger width, and the two pairs sit side by side in one row, in the same
-# orientation.
+# M5 and M7 keep their own finger widths: M5 is 2 x 20 um in 8 fingers (2.5 um) and M7
+# 2 x 26 um in 8 fingers (3.25 um). They are not a matched pair: the balance depends on gm6
+# against gm5, not on M7, which is only M6's cascode. The two pairs sit side by side in one
+# row, in the same orientation.
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import Drawing  # noqa: E402  the kit's layers, via rules and drawing steps
+
+# sizes of ip/balun.sp, tuned on the whole IP with this layout extracted (failures, F76)
+L_RL = 12.0         # the loads RL, rppd 20 um wide
+L_RG5 = 2.5         # Rg5, rppd 4 um wide
+CC_W, CC_L = 19, 20  # Cc, MIM
 
 drawing = Drawing("balun")
 box, vias, stack, label, pcell, gate_strap = (
@@ -43,15 +45,15 @@ mos = drawing.mos
 
 
 # ---------------------------------------------------------------------------------------
-# Input row: M4 (A, 4 fingers) and M6 (B, 3 fingers), all fingers 2.5 um, gates at the
+# Input row: M4 (A) and M6 (B), 4 fingers an instance, all fingers 2.5 um, gates at the
 # bottom towards the gate buses, drains at the top towards x / y.
 GAP = 0.8
-ORDER = "BABBABBBABBAB"
-X0 = 34.74          # the row ends at x 70.17, left of the risers to g4 and g6
+ORDER = "BABABABAB"
+X0 = 34.74          # the row ends left of the risers to g4 and g6 (x 71.8)
 row1 = []
 x = X0
 for t in ORDER:
-    ng = 4 if t == "A" else 3
+    ng = 4
     d = mos(x, 0.0, ng, 2.5, "bot")
     d["t"] = t
     row1.append(d)
@@ -104,8 +106,8 @@ for xe in (R1X1 - 3.0, R1X2 + 1.3):
 YC = 7.2
 cw = 0.51 * 8 + 0.30
 xc0 = (R1X1 + R1X2) / 2 - (4 * cw + 3 * GAP) / 2
-m5 = [mos(xc0, YC, 8, 5.0, "top"), mos(xc0 + cw + GAP, YC, 8, 5.0, "top")]
-m7 = [mos(xc0 + 2 * (cw + GAP), YC, 8, 6.5, "top"), mos(xc0 + 3 * (cw + GAP), YC, 8, 6.5, "top")]
+m5 = [mos(xc0, YC, 8, 2.5, "top"), mos(xc0 + cw + GAP, YC, 8, 2.5, "top")]
+m7 = [mos(xc0 + 2 * (cw + GAP), YC, 8, 3.25, "top"), mos(xc0 + 3 * (cw + GAP), YC, 8, 3.25, "top")]
 for pair in (m5, m7):
     a, b = pair
     box("GatPoly", a["gx1"], a["gy"], b["gx2"], a["gy"] + 0.48)
@@ -135,8 +137,8 @@ g5x = m5[1]["x"] + cw + GAP / 2 - 0.13      # in the gap between the pairs
 box("M1", m5[1]["gx2"] - 0.2, m5[1]["gy"] + 0.11, g5x + 0.26, m5[1]["gy"] + 0.37)
 box("M1", g5x, m5[1]["gy"] + 0.11, g5x + 0.26, 14.86)
 box("M1", g5x, 14.6, 70.6, 14.86)
-pcell("rppd", {"w": "4u", "l": "1.1u"}, 66.6, 12.6)           # Rg5
-box("M1", 66.6, 13.83, 70.6, 14.86)
+pcell("rppd", {"w": "4u", "l": f"{L_RG5}u"}, 66.6, 12.6)     # Rg5
+box("M1", 66.6, 12.6 + L_RG5 + 0.13, 70.6, 14.86)
 vx = m7[1]["gx2"] + 0.8
 box("M1", m7[1]["gx2"] - 0.2, m7[1]["gy"] + 0.11, vx + 0.26, m7[1]["gy"] + 0.37)
 box("M1", vx, 12.17, vx + 0.26, m7[1]["gy"] + 0.37)
@@ -149,15 +151,16 @@ label("M1", "vbc", 70.6, 12.17, 72.0, 12.47)
 # orientation, heads outward to outn/outp below and vddb above. The dummies give both RL
 # the same neighbours; each dummy has both heads on vddb (a shorted dummy)
 YR = 18.3
+YH = YR + L_RL + 0.13          # the loads' upper heads (vddb)
 RX = [13.0, 34.4, 55.8, 77.2]
 for xr in RX:
-    pcell("rppd", {"w": "20u", "l": "7.43u"}, xr, YR)
-    box("M1", xr + 0.02, YR + 7.56, xr + 19.98, YR + 9.6)
-    stack("M1", "TM1", xr + 0.02, YR + 7.6, xr + 19.98, YR + 9.6)
+    pcell("rppd", {"w": "20u", "l": f"{L_RL}u"}, xr, YR)
+    box("M1", xr + 0.02, YH, xr + 19.98, YH + 2.04)
+    stack("M1", "TM1", xr + 0.02, YH + 0.04, xr + 19.98, YH + 2.04)
     box("M1", xr + 0.02, YR - 1.3, xr + 19.98, YR - 0.13)
 for xr in (RX[0], RX[3]):
     stack("M1", "M2", xr + 0.02, YR - 1.3, xr + 19.98, YR - 0.5)
-    box("M2", xr + 0.02, YR - 1.3, xr + 19.98, YR + 9.6)
+    box("M2", xr + 0.02, YR - 1.3, xr + 19.98, YH + 2.04)
 # outn / outp: Metal3 plates from the cascode drains to the loads' lower heads
 stack("M1", "M3", RX[1] + 0.02, YR - 1.3, RX[1] + 19.98, YR - 0.5)
 stack("M1", "M3", RX[2] + 0.02, YR - 1.3, RX[2] + 19.98, YR - 0.5)
@@ -172,12 +175,12 @@ label("M3", "outp", RX[2] + 15.0, YO, RX[2] + 17.0, YO + 1.0)
 # supply filter: rsil (vdd -> vddb) beside the loads, turned so that its heads face left
 # (vddb, to the TopMetal1 strip) and right (the port vdd)
 pcell("rsil", {"w": "10u", "l": "21u"}, 120.5, 16.9, 90)
-stack("M1", "TM1", 97.7, YR + 7.6, 99.43, YR + 9.6)
+stack("M1", "TM1", 97.7, 25.9, 99.43, 27.9)
 box("M1", 120.57, 16.92, 122.0, 17.9)
 label("M1", "vdd", 120.57, 16.92, 122.0, 17.9)
 # vddb: one TopMetal1 strip over the loads' upper heads, into both filter capacitors
-box("TM1", RX[0] + 0.02, YR + 7.6, 99.43, 30.3)
-YF = 29.3
+YF = YH + 3.44
+box("TM1", RX[0] + 0.02, 25.9, 99.43, YF + 1.0)
 pcell("cmim", {"w": "57.74u", "l": "57.74u"}, -3.0, YF)           # cfb
 pcell("cmim", {"w": "57.74u", "l": "57.74u"}, -3.0 + 58.94, YF)   # cfbb: Metal5 (vss) shared
 
@@ -190,7 +193,7 @@ stack("M3", "M5", 32.14, YG4, 33.14, YG4 + 0.8)
 box("M3", 32.14, YG4, R1X2 + 1.0, YG4 + 0.8)
 # Cc at the right of the rows: bottom plate (Metal5) on x at the end of the x bus,
 # top plate (g6) down on a TopMetal1 tab to the g6 bus
-pcell("cmim", {"w": "19u", "l": "26u"}, 74.6, -15.0)
+pcell("cmim", {"w": f"{CC_W}u", "l": f"{CC_L}u"}, 74.6, -15.0)
 box("M3", R1X2, YX, 74.6, YX + 0.8)
 box("M5", 72.9, YX, 74.6, YX + 0.8)
 stack("M3", "M5", 72.9, YX, 74.5, YX + 0.8)

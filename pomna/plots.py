@@ -5,9 +5,9 @@ Draws five small PNGs into OUTDIR (default docs) from a finished run of
 spec/BENCH/CORNER/ with each bench's raw files and its post.log or command.log
 (`name = value` lines):
 
-  plot_gain.png       gain over 3.1-4.9 GHz, both modes, four corners (ac)
-  plot_nf.png         noise figure over the band, four corners, the row's limit (noise)
-  plot_s11.png        S11 over the band, both modes, four corners, the row's limit (ac)
+  plot_gain.png       gain over 3.1-4.9 GHz, both modes, five corners (ac)
+  plot_nf.png         noise figure over the band, five corners, the row's limit (noise)
+  plot_s11.png        S11 over the band, both modes, five corners, the row's limit (ac)
   plot_trim.png       gain at 4 GHz against trim code, the target, each corner's pick
                       (trimcheck, trim; the model bench's series where the run has it)
   plot_imbalance.png  balun imbalance over the band, every mismatch sample (ac)
@@ -45,8 +45,9 @@ from pomna.raw import RawError, read_plot  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pomna.limits.toml"
-COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
-MARKERS = {"tt": "o", "ss_hot": "s", "ss_cold": "^", "ff_cold": "D"}
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green",
+           "ff_hot": "tab:orange"}
+MARKERS = {"tt": "o", "ss_hot": "s", "ss_cold": "^", "ff_cold": "D", "ff_hot": "v"}
 SIZE_IN, DPI = (6.4, 4.2), 100          # 640 x 420 px
 
 

@@ -17,17 +17,17 @@ import numpy as np
 # The weak-inversion beta multiplier of ip/bias.sp by hand: MNb (K = 8 copies of MNa) over
 # Rs carries I_b = n VT ln(K I_a / I_b) / Rs, and MNa carries I_a = 9/8 I_b (MP1's mirror of
 # I_b and one unit of the cascode feed), so iref = I_a = 9/8 n VT ln 9 / Rs, with n = 1.3
-# taken for the kit's NMOS in weak inversion. Rs: 3400 ohm of rppd and 750 ohm of rsil at
+# taken for the kit's NMOS in weak inversion. Rs: 2767 ohm of rppd and 1383 ohm of rsil at
 # tt and 27 C, scaled by the kit's sheet resistance at the corner (rppd 286 / 234 ohm and
 # rsil 7.98 / 6.02 ohm against 260 and 7.0 at wcs / bcs) and by 170 and 3100 ppm/K from
 # 27 C (hand arithmetic, not a simulation). DR-10 withholds iref_pct when the forced-on
 # current is below half of this.
 HAND_IREF_A = {
     "tt": 20.0e-6,      # Rs 4150 ohm, VT 25.9 mV
-    "ss_hot": 20.7e-6,  # Rs 4786 ohm, VT 30.9 mV
-    "ss_cold": 15.8e-6, # Rs 4441 ohm, VT 21.8 mV
-    "ff_cold": 19.6e-6, # Rs 3587 ohm, VT 21.8 mV
-    "ff_hot": 25.8e-6,  # Rs 3851 ohm, VT 30.9 mV
+    "ss_hot": 20.1e-6,  # Rs 4934 ohm, VT 30.9 mV
+    "ss_cold": 16.1e-6, # Rs 4366 ohm, VT 21.8 mV
+    "ff_cold": 20.1e-6, # Rs 3486 ohm, VT 21.8 mV
+    "ff_hot": 25.3e-6,  # Rs 3918 ohm, VT 30.9 mV
 }
 
 # ngspice 45 prints "Note: Transient op started", "Note: Transient op finished

@@ -29,7 +29,7 @@ def write_raw(path, plotname, columns: dict):
 
 @pytest.fixture
 def run(tmp_path):
-    """A run folder with the netlists and the noise bench at the four corners: the output
+    """A run folder with the netlists and the noise bench at every corner: the output
     noise is the source's times sqrt(k), k chosen for F = 2 at the corner's temperature."""
     corners, _ = plots.spec()
     folder = tmp_path / "run"

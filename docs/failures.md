@@ -694,3 +694,82 @@ one of each pair on the transient op); sample 16, which converged directly under
 that F73 supposed. The clean-clone CI of this change (R1) gave the same figures. Runs: the
 scratch decks above; two whole runs on a scratch tree (the first without the stability and
 tone changes); R1.
+
+## The balun at fast, hot, low supply (corner ff_hot)
+
+Runs named "extracted scratch" here were copies of a `signoff sim` run's deck of the whole
+IP (balun, gain_switch and lna_core extracted, bias and inductors schematic) with its
+netlist edited, run by hand and read by the ac bench's post; "schematic scratch" the same
+with every block a schematic. "Run of record" is the datasheet's R1 (section 10).
+
+**F76. Amplitude imbalance 1.31 dB at ff_hot (limit 1.0 dB).**
+- Symptom: the locked limits added ff_hot (ff, bcs, 85 C, 1.14 V). With the circuit as it
+  stood, the ac bench read 1.31 dB nominal and 0.94-1.56 dB over 30 mismatch samples (29
+  over 1.0 dB), outp the lower; M6 kept 0.024 V and M7 0.035 V of vds - vdsat (startup
+  bench, rows balun_m6_margin and balun_m7_margin). Runs: `signoff sim` ac and startup at
+  ff_hot on commit ee4e45a, extracted core.
+- Cause: outp / outn = kc gm6 T_Y / gm5', T_Y the share of M6's current that M7 passes.
+  Extracted scratch, 4 GHz, ff_hot against tt: kc -0.21 dB (the MIM's bcs corner against
+  M6's gate), gm6 RL -0.90 dB, gm5' RL -0.01 dB. M6 carried 171 uA a 2.5 um finger near
+  triode, and M5, twice M4's width at M4's current, ran at half M6's density, so gm6 / gm5'
+  also fell with temperature: on the schematic outp - outn at 4 GHz was +0.71 dB at
+  ss_cold and -0.77 dB at ff_hot.
+- Attempt 1, headroom alone: an ideal 1.0 / 1.5 / 1.9 mA into node Y (extracted scratch,
+  ff_hot) gave M6 0.055-0.086 V and M7 0.10-0.16 V, and 0.98 / 0.89 / 0.85 dB; outp stayed
+  0.69 dB low at 4 GHz, from the density mismatch. Not kept.
+- Attempt 2, kept: M4 and M6 at half the density (the bias block's replica of two fingers,
+  67 uA a finger), M5 at M4's width (40 um), so that M4, M5 and M6 share one density, M7
+  52 um, M6 20 fingers, RL 155 ohm (12 um) for the same gain. Schematic scratch: the corner
+  spread of outp - outn at 4 GHz fell from 1.48 to 0.62 dB; margins 0.10 V or more at
+  every corner. On the extracted core the phase and the tilt over the band trade through
+  Rg5: 1.6 um left 7-9 deg; 2.8 um 3-4 deg with outp 0.5 dB higher at 4.9 than at
+  3.1 GHz. Also tried there and not kept: 5 x 5 um MIM on outp (tilt 0.16 dB, phase to
+  15.6 deg), on outn (tilt 0.9 dB), Cc 19 x 20 to 19 x 34 um, M6 of 19 fingers, and the
+  replica at a third and at two thirds of the first density (76 units: 2.2-3.3 deg, but
+  ff_hot back to 0.81 dB under at 4 GHz with M4 and M6 at 0.05 V). Kept: Rg5 2.5 um, Cc
+  19 x 20 um. The mismatch spread doubled (sigma 0.06-0.11 dB against 0.03 at tt on the
+  schematic): at the lower density a threshold offset moves gm more.
+- Result (run of record, extracted core, 30 samples a corner): amplitude imbalance at
+  most 0.46 / 0.59 / 0.84 / 0.71 / 0.81 dB at tt / ss_hot / ss_cold / ff_cold / ff_hot
+  (nominal 0.26 / 0.42 / 0.60 / 0.47 / 0.65), phase at most 6.50 deg (ss_hot); M6 keeps
+  0.109 V and M7 0.254 V at ff_hot. The balun draws 2.46 mA instead of 5.8 (power 6.45 mW
+  at tt against 10.36 mW). Its noise is higher: NF, worst over the band at code 8, 3.50 /
+  4.20 / 3.30 / 2.97 dB at tt / ss_hot / ss_cold / ff_cold against 3.37 / 3.98 / 3.18 /
+  2.91 in the former run of record (4.67 dB at ss_hot at the trimmed code 2).
+- The balun's block bench at ff_hot (a corner that signoff/balun.toml does not list; its
+  vbn from an ideal 150 uA that does not rise as the bias block's replica does) read
+  0.69 dB and 7.1 deg (scratch `signoff run` with ff_hot added): over its own 7 deg bound.
+  The whole IP reads 3.9 deg there nominal.
+
+**F77. Two ac samples at ss_cold found no operating point.** Symptom: after F78's change of
+Rs, `signoff sim ... ac --corner ss_cold` left samples 3 and 26 without a value: gmin and
+source stepping failed ("singular matrix" at the squarer's internal gate node) and the
+transient op stopped on "timestep too small". Cause: not traced; the path of ngspice's
+operating point moves with every change of the circuit (F61, F68, F71). Tried on those
+decks: Sparse (samples 3 and 26 converged, but a 30-sample run then lost samples 14 and
+another and took 13.5 minutes), `rshunt=1e12` (all four tried converged, four times the
+time), `noopiter` and a longer optran (one of two failed). Fix: `.option gmin=1e-10` in
+the ac deck: all four converged directly, a converging sample's figures moved by under
+1e-6 dB, about 13 % more time a run; every corner's 30 samples then converged with no
+transient op. Runs: extracted scratch copies of the failed samples; `signoff sim` ac at
+every corner.
+
+**F78. The trimmed gain fell 1.06 dB under tt at ss_cold.** Symptom: the first whole run
+after F76 (`signoff run signoff/pomna.toml`, working tree) missed the goals
+gain_window_below_db (1.06), spread_window_below_db (1.33) and trimmc_window_below_db
+(1.07). Cause: at half its first density the balun's gain rises with temperature: its
+share of the gain (ac bench, gain_4g_db - gain_out_db) went from 7.84 / 7.37 dB at ss_cold
+/ ss_hot to 7.89 / 8.05, so the part trimmed at 27 C lost more at -20 C. Fix: Rs with a
+third of rsil instead of a fifth (the reference current's TC about 0.2 %/K instead of
+0.24): the trim bench then read 27.58 / 26.98 / 27.00 / 27.46 / 27.76 dB at tt / ss_hot /
+ss_cold / ff_cold / ff_hot. (The first sizing had found a third of rsil left ss_hot
+0.2 dB under ss_cold, when the balun's gain fell with temperature.) Runs: that whole run;
+`signoff sim` trim at each corner; the run of record.
+
+**F79. M1's headroom at ff_hot with the inductors' full loss at DC.** Symptom: the spread
+bench at ff_hot reads M1's vds - vdsat 0.038 V at its picks and no code above 0.05 V with
+the full loss (spread_m1_margin, spread_ceiling). Cause: the LNA core at fast, hot and
+1.14 V carries the most stack current on the least supply; the circuit before this change
+read 0.032 V and the same ceiling (`signoff sim` spread at ff_hot on commit ee4e45a). Not
+worked on: the issue that brought ff_hot asks for the balun alone; the rows stand in
+signoff/pending.
