@@ -29,7 +29,7 @@ xm5 outn g5 x vss sg13_lv_nmos w=20u l=0.13u ng=8 rfmode=1
 xm5b outn g5 x vss sg13_lv_nmos w=20u l=0.13u ng=8 rfmode=1
 * Rg5, rppd 4 um x 2.5 um (about 160 ohm): with M5's gate resistance it makes M5's source
 * inductive, leading X against node Y's lag C_Y/gm7' (DR-5); 2.5 um puts the phase at
-* 3.8-5.2 deg over the five corners; longer tilts outp up over the band (F76)
+* 3.6-5.4 deg over the five corners (nominal); longer tilts outp up over the band (F76)
 xrg5 vbc g5 vss rppd w=4u l=2.5u
 * RL, 155 ohm rppd: differential gain 7.4 dB (block bench, tt) at 1.09 mA; 20 um wide for
 * matching

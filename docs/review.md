@@ -33,8 +33,8 @@ that answers it and its result. Each figure names its run and its netlist:
 | DR-1 noise worst at 4.9 GHz | noise bench prints NF at 3.1, 4.0 and 4.9 GHz and the worst over the band (extracted run) | worst point 4.9 GHz at every corner: 3.06 / 2.96 / 3.18 dB at tt, 3.61 / 3.50 / 3.76 dB at ss_hot, 2.81 / 2.76 / 2.99 dB at ss_cold, 2.72 / 2.61 / 2.80 dB at ff_cold (3.1 / 4.0 / 4.9 GHz), code 8; at the trimmed codes the worst is 4.13 dB (ss_hot, code 2); limit 5.5 dB | met, extracted |
 | DR-2 headroom and trim reach at the wrong corner and code | the trimcheck bench: M1's vds - vdsat and vb2's distance under vdd at every code in both modes at every corner, from node voltages and a bench-side copy of one M1 finger (trim table); the project's rows trim_m1_margin and trim_vb2_margin at the picked code; the reach row (R-7) | at the trimmed codes M1 keeps 0.069-0.088 V and vb2 0.086-0.289 V (limit 0.05 V). ss_hot: M1 0.053 V at code 7, 0.046 V at code 8, -0.003 V at code 15, so its usable codes stop at 7 (top_code); ss_cold stops at 13 (M1 0.049 V at 14); tt and ff_cold keep every code. The trim picks codes 4 / 2 / 2 / 6 at tt / ss_hot / ss_cold / ff_cold | answered: with the target of pomna.trim every corner's pick lies at least 0.5 dB of gain under its top code (R-7), and the rows at the picked code hold; the first cut's dr2-headroom row is closed |
 | DR-3 headroom left out the inductors' drops and M2's body effect | the inductor model carries its DC resistance into every run; vb2 from a replica of M2 with body effect on a PMOS feed; the gain switch's transmission gate passes vb2 through its PMOS (trim table) | vb2 at least 0.051 V under vdd at every code and corner (ss_hot, code 15), 0.086 V at the picked codes | answered |
-| DR-4 balun M6 without its own bias | M6 AC-coupled from node X and biased from vbn as a replica of M4 (ip/balun.sp); imbalance rows at every corner with 30 mismatch samples (extracted run) | amplitude imbalance worst 0.75 dB (ss_cold), phase worst 2.71 deg (ss_hot) over all corners and samples (limits 1.0 dB, 8 deg; the 2026-12-20 run read 0.80 dB and 2.64 deg: the benches' surroundings moved into benches/surroundings.sp, which changed the order in which the devices take their fixed-seed draws); the balun's own block rows 0.21-0.35 dB and 0.71-2.63 deg nominal (balun block run) | met, extracted |
-| DR-5 a pole only on outp | Rg5 in series with M5's gate gives outn the same lag as node Y (ip/balun.sp), its length set on the extracted block (failures F41); ac bench prints imbalance_deg at 3.1 and 4.9 GHz (extracted run) | 0.88 / 0.36 deg (tt), 0.35 / 2.18 (ss_hot), 0.72 / 0.58 (ss_cold), 1.58 / 0.43 (ff_cold) at 3.1 / 4.9 GHz, code 8, no mismatch | answered, extracted |
+| DR-4 balun M6 without its own bias | M6 AC-coupled from node X and biased from vbn as a replica of M4 (ip/balun.sp), M4, M5 and M6 at one current density since the balun's resizing (failures F76); imbalance rows at every corner with 30 mismatch samples (R1 of the datasheet) | amplitude imbalance at most 0.46 / 0.59 / 0.84 / 0.71 / 0.81 dB and phase at most 5.5 / 6.5 / 6.3 / 4.9 / 4.7 deg at tt / ss_hot / ss_cold / ff_cold / ff_hot over all samples (limits 1.0 dB, 8 deg); the balun's own block rows 0.25-0.45 dB and 4.6-6.0 deg nominal (R1's balun block run) | met, extracted |
+| DR-5 a pole only on outp | Rg5 in series with M5's gate leads node X against node Y's lag (ip/balun.sp), its length set on the extracted IP against the tilt it puts on the amplitude over the band (failures F41, F76); ac bench prints imbalance_deg at 3.1 and 4.9 GHz (R1) | worst of the band 4.3 / 5.4 / 4.8 / 3.6 / 3.9 deg at tt / ss_hot / ss_cold / ff_cold / ff_hot, code 8, no mismatch, at 4.9 GHz in each | answered, extracted |
 | DR-6 gain chain against the balun's sizing | ac bench prints the gain to d1, out, outp and outn at 4 GHz against the incident wave (extracted run) | tt, code 8: d1 16.5 dB, out 21.4 dB, outp 22.8 dB, outn 22.9 dB, differential 28.9 dB: CG +16.5, CS +4.9, balun +7.5 dB | answered; the chain differs from the plan's (the balun was re-sized for noise in the first cut) |
 | DR-7 Ls's DC resistance degenerates M1 | vb1 from a cascoded 1/48 replica of M1 with 48 x R_Ls and 48 x R_L1 (ip/bias.sp); a 1 nF DC block in the bench's source (benches/rf_pad.sp); stack current (op, first cut) | first cut, tt code 8: 2.59 mA against the intended 2.6 mA. The reference was reworked in this issue (R-6); the replica is unchanged, and the stack carries 2.62 mA at tt, code 8 (whole-IP runs of the schematic quoted in ip/bias.sp) | answered at tt |
 | DR-8 stability at code 8 only | stability bench: lowest Rollett K over both modes and codes 0, 8, 15, 0.1-20 GHz, with the bond wire (extracted run) | K at least 497 (ss_hot), mu at least 1.51, at every corner | met, extracted |
@@ -52,7 +52,7 @@ that answers it and its result. Each figure names its run and its netlist:
 | R-2 the trim's common reach 0.5 dB wide | the reference now tracks what the gain needs over process (1/R of the poly; failures F31), so the tester gains of the three processes lie within 0.9 dB at one code (trim table: code 0 reads 26.84 / 27.30 / 26.44 dB at tt / ss / ff); the row trim_reach (extracted run) | the target 27.9 dB lies 0.60 dB inside the reach at ss (above its code-0 gain), 1.06 at tt, 1.46 at ff_cold (limit 0.5 dB) | met, extracted |
 | R-3 five MIM capacitors larger than the kit's largest device | every cap_cmim above 75 x 75 um split into parallel devices in the schematic (lna_core: xcb, xcdec two each, xcdd five, xcisl three; balun: xcfb two), drawn as such; DRC of the drawn blocks (block runs) | zero DRC errors on lna_core, balun and gain_switch | answered |
 | R-4 flatness and the NF corner after extraction | flatness and NF at 4.9 GHz on the extracted core at every corner (extracted run); a sweep of each inductor on the extracted core (failures F38) | flatness 1.19-1.35 dB, NF at 4.9 GHz 2.80-3.76 dB (code 8); the sweep moved NF by at most 0.07 dB, so the inductors and dampings stay as they were | answered, extracted; nothing retuned |
-| R-5 outputs 60-66 mV apart at DC | the datasheet's pin table (section 2) with the AC-coupling requirement, and its generated table of each output's DC level and the supply current at every corner, from the model bench's operating point of the whole IP (extracted run) | outp sits 0.13-0.16 V under outn (code 8, high gain): 0.750 / 0.892 V at tt, 0.618 / 0.776 V at ss_hot, 0.758 / 0.883 V at ss_cold, 0.869 / 0.997 V at ff_cold, wider than the first cut's 60-66 mV since M6 grew to 27 fingers (F41); the squarer must be AC-coupled, as its replica in every bench is | answered, extracted |
+| R-5 outputs 60-66 mV apart at DC | the datasheet's pin table (section 2) with the AC-coupling requirement, and its generated table of each output's DC level and the supply current at every corner, from the model bench's operating point of the whole IP (R1) | outp sits 40-51 mV under outn (code 8, high gain): 0.941 / 0.986 V at tt, 0.838 / 0.889 V at ff_hot; M6 carries 20/16 of M4's current into an equal load; the squarer must be AC-coupled, as its replica in every bench is | answered, extracted |
 | R-6 trimmed once on the tester, planned at each corner's own temperature and supply | the trim bench takes its two readings at 27 C / 1.2 V with the corner's process and runs the tone at the picked code at the corner's own condition; the rows gain_trimmed, gain_trimmed_tt, gain_trimmed_top and both window goals (extracted run); the reworked bias (failures F31-F37) and balun cascode bias (F39-F43) | trimmed gain 27.87 dB at tt (code 4), 27.07 at ss_hot (code 2), 27.07 at ss_cold (code 2), 27.69 at ff_cold (code 6): window 0.00 dB above and 0.80 dB under tt (limit 1.0 dB). At a fixed code the gain against the same process's tester reading: ss_hot -0.92 dB, ss_cold -0.69, ff_cold -0.19 at code 8, and -0.73 / -0.72 / -0.21 dB at the picked codes; -0.29 / +0.23 dB over 1.14 / 1.26 V at tt (failures F44, F45). The review's "about +-0.5 dB" is not reached at the ss corners after three recorded attempts (F31; F39-F44; F45, which kept nothing) | window met, extracted; the +-0.5 dB hold open, in signoff/pending (r6-gain-hold) with its best figures |
 | R-7 the reach counted codes that the headroom forbids | trimcheck prints top_code, the highest code below which every code keeps M1's and vb2's margins in both modes at the corner's own condition, and reach_margin_db against the tester gains of code 0 and of top_code (trim table); tests of top_code and the reach in tests/test_trimbench.py | top_code 15 / 7 / 13 / 15 at tt / ss_hot / ss_cold / ff_cold; reach margin at least 0.60 dB (ss) | met, extracted |
 | R-8 device probes do not survive extraction | every figure of the trim and trimcheck benches comes from node voltages (M1's vdsat from a bench-side copy of one M1 finger held at v(d1), v(vb1), v(rfin)); the trim bench prints the trimmed gain from tones alone, the margins and NF sit in the separate trimcheck bench; the balun's block bench reads its margins from bench-side copies too (failures F28) | both benches ran at every corner with the layout keys set (extracted run) | answered |
@@ -95,3 +95,4 @@ until that work answers them.
 | R-21 the outputs cannot be levelled by sizing alone, and their standby level costs current | not answered by this landing: the power-down work | | open |
 | R-22 the bias block alone spends the standby budget | not answered by this landing: the power-down work; this landing's larger PMOS mirror units (2 um long) do not change the bias block's currents | | open |
 | R-23 supply ripple reaches the squarer larger than it came in | not answered by this landing; the island resistor, now 17 ohm with its 20 pF, filters the core's supply below about 0.5 GHz instead of 0.9 GHz, not measured here | | open |
+| ff_hot (corner the locked limits added) balun imbalance at fast, hot, low supply | startup bench's rows balun_m4_margin to balun_m7_margin; balun resized to half density (failures F76-F78) | 1.56 dB before; 0.81 dB over 30 samples, M6 0.109 V (R1) | met, extracted |
