@@ -213,7 +213,9 @@ alone on this 8-core machine (2026-12-22, started 22:08): 1082 s wall and 6540 C
 user, 244 sys), green (R1). The former landing's lone clean-clone CI took 1098 s and
 5763 CPU-s on 2026-12-21: the fifth corner, ff_hot, adds a quarter to every bench's runs,
 and the ac deck's gmin of 1e-10 S about 13 % to each of its runs (failures F77); no row,
-corner, case or sample was dropped. Seconds of each bench in R1 (each run's wall time from
+corner, case or sample was dropped. The clean-clone CI of 7c53f7b, which changes only docs
+and one comment after ff792bb, took 1099 s wall and 6857 CPU-s right after, green, every
+figure equal to R1's. Seconds of each bench in R1 (each run's wall time from
 its files' times, added up over all corners and mismatch samples): model 1690, spread 1134,
 ac 1072, trimmc 627, trimcheck 500, trim 394, tone 301, stability 173, startup 145, modelnf
 80, noise 43. signoff's spec check of the whole IP took 882 s wall and its two circuit
