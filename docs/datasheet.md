@@ -646,6 +646,9 @@ netlist.
 - **Over process.** The balance still moves with the passives' corners: the MIM's +-10 %
   moves kc, and rppd's moves Rg5 and the output poles, so that outp sits highest at
   ss_cold and lowest at ff_hot; Cc's length centres the two (nominal 0.60 and 0.65 dB, R1).
+  At tt, 85 C and 1.14 V, a crossing that no locked corner holds, the ac bench reads
+  0.30 dB nominal and at most 0.47 dB and 5.85 deg over 30 samples (`signoff sim ... ac
+  --corner tt --at temp=85 --at vdd=1.14`, extracted core, R1's circuits).
 
 ### Bias block
 

@@ -735,7 +735,11 @@ with every block a schematic. "Run of record" is the datasheet's R1 (section 10)
   0.109 V and M7 0.254 V at ff_hot. The balun draws 2.46 mA instead of 5.8 (power 6.45 mW
   at tt against 10.36 mW). Its noise is higher: NF, worst over the band at code 8, 3.50 /
   4.20 / 3.30 / 2.97 dB at tt / ss_hot / ss_cold / ff_cold against 3.37 / 3.98 / 3.18 /
-  2.91 in the former run of record (4.67 dB at ss_hot at the trimmed code 2).
+  2.91 in the former run of record (4.67 dB at ss_hot at the trimmed code 2). At tt,
+  85 C and 1.14 V: 0.30 dB nominal, 0.22-0.47 dB over 30 samples, phase at most 5.85 deg
+  (`signoff sim signoff/pomna.toml ac --corner tt --at temp=85 --at vdd=1.14`, extracted
+  core, the circuits of ff792bb); the report that brought ff_hot gave 0.73 dB and 1.01 dB
+  there for the circuit before this change, a figure not rerun here.
 - The balun's block bench at ff_hot (a corner that signoff/balun.toml does not list; its
   vbn from an ideal 150 uA that does not rise as the bias block's replica does) read
   0.69 dB and 7.1 deg (scratch `signoff run` with ff_hot added): over its own 7 deg bound.
