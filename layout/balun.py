@@ -53,8 +53,7 @@ X0 = 34.74          # the row ends left of the risers to g4 and g6 (x 71.8)
 row1 = []
 x = X0
 for t in ORDER:
-    ng = 4
-    d = mos(x, 0.0, ng, 2.5, "bot")
+    d = mos(x, 0.0, 4, 2.5, "bot")
     d["t"] = t
     row1.append(d)
     x += d["W"] + GAP

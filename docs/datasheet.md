@@ -622,12 +622,17 @@ netlist.
   density: its gm6 / gm5' fell with temperature, and outp - outn at 4 GHz spread 1.5 dB
   over the corners (Design failures, F76).
 - **Current density and headroom.** M4 and M6 carry 67 uA a 2.5 um finger (the replica's
-  57 units into two fingers), half the first sizing's density: vdsat 0.21 V at tt, where
-  171 uA a finger at ff_hot had left M6 0.024 V and M7 0.035 V over vdsat and cost outp
-  1.1 dB. The stack at outp is vddb, RL's drop (0.21 V at tt), M7 and M6; the rows
-  balun_m4_margin to balun_m7_margin hold each at least 0.05 V at every corner (startup
-  bench, bench-side copies of one finger; the least is M4's 0.103 V at ff_hot, R1). The
-  balun draws 2.46 mA (tt), where the first sizing drew 5.8.
+  57 units into two fingers), half the first sizing's density: vdsat 0.21 V at tt (a
+  scratch operating point of the whole IP's schematic). With the first sizing M4 carried
+  171 uA a finger at ff_hot (op bench, schematic, commit ee4e45a), which left M6 0.024 V
+  and M7 0.035 V over vdsat and outp 1.15 dB under outn at 4 GHz (startup and ac benches,
+  extracted core, the same commit). The stack at outp is vddb, RL's drop, M7 and M6; the
+  rows balun_m4_margin to balun_m7_margin hold each at least 0.05 V at every corner
+  (startup bench, bench-side copies of one finger; the least is M4's 0.103 V at ff_hot,
+  R1). The balun draws 2.46 mA at tt, 1.09 mA in M4 and 1.37 mA in M6 (op bench,
+  schematic, before Rs took a third of rsil, which raised the reference 0.4 %), where the
+  first sizing drew 5.8 mA (M4's 2.16 mA and M6's 27/16 of it; op bench, schematic,
+  commit ee4e45a).
 - **Noise** (input-referred, 4 GHz, tt). M4's channel sets the floor, 4kT gamma/gm4 over
   kin^2 (kin = Cin/(Cin + Cg4), 0.83); the loads add 4kT/(2 RL (gm4 kin)^2), M5 and M6 add
   their channel noise at outp only. 16 fingers of M4 behind a 541 fF Cin put 94 fF on the
