@@ -5,6 +5,9 @@
 #   make sim BENCH=ac CORNER=tt   one bench at one corner, while designing
 #   make op CORNER=ss_hot      the operating-point table of DR-2, DR-3 and DR-7
 #   make layout                the drawn blocks' GDS into build/layout/, from layout/*.py
+#   make wide-space            the kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on
+#                              every drawn block: the sign-off command's run of the kit's
+#                              deck passes them unchecked; make signoff runs this too
 #   make layout-png            the layout pictures docs/layout_*.png (committed) from the GDS
 #   make schematic-runs        the ac, noise and trim benches on the schematic (run R2 of the
 #                              datasheet), into build/signoff/pomna.sim.BENCH/
@@ -33,13 +36,14 @@ BENCH   ?= ac
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 # one klayout.db script a drawn block; png.py draws the pictures, kit.py holds the layers,
-# via rules and drawing steps that the balun and gain-switch scripts share
-LAYOUTS := $(filter-out layout/png.py layout/kit.py,$(wildcard layout/*.py))
+# via rules and drawing steps that the balun and gain-switch scripts share, wide_space.py
+# checks the wide-line space rules
+LAYOUTS := $(filter-out layout/png.py layout/kit.py layout/wide_space.py,$(wildcard layout/*.py))
 BLOCKS  := $(patsubst layout/%.py,%,$(LAYOUTS))
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test signoff sim op layout layout-png schematic-runs plots datasheet clean \
+.PHONY: venv test signoff sim op layout wide-space layout-png schematic-runs plots datasheet clean \
 	ip1db-check $(IP1DB_RUNS) trim-mismatch
 
 venv: $(VENV)/.done
@@ -65,8 +69,16 @@ layout-png: layout
 	  $(KLAYOUT_RUN) -r layout/png.py -rd gds=build/layout/$$b.gds -rd png=docs/layout_$$b.png \
 	  || exit 1; done
 
+# the wide-line space rules on every drawn block; status=1 on a violation
+WIDE_SPACE = for b in $(BLOCKS); do echo "== wide-space $$b"; \
+	  $(KLAYOUT_RUN) -rd gds=build/layout/$$b.gds -r layout/wide_space.py || status=1; done
+
+wide-space: layout
+	@status=0; $(WIDE_SPACE); exit $$status
+
 signoff: venv layout
-	@status=0; for c in $(RUNS); do echo "== signoff run $$c"; \
+	@status=0; $(WIDE_SPACE); \
+	for c in $(RUNS); do echo "== signoff run $$c"; \
 	  signoff run $$c || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

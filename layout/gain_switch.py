@@ -55,9 +55,10 @@ for d in row:
     vias("V2", x1, YD, x2, YD + 1.0)
 box("M3", RX1 - 1.0, YD, RX2 + 1.0, YD + 1.0)
 label("M3", "d", RX2 - 2.0, YD, RX2, YD + 1.0)
-# gsw: one Metal2 plate under the gate strap, onto the gsw bus (Metal3)
+# gsw: one Metal2 plate under the gate strap, onto the gsw bus (Metal3); its top edge 0.24
+# from the s band (M2.e)
 YG = -3.4
-box("M2", row[0]["gx1"], YG, row[-1]["gx2"], gy + 0.42)
+box("M2", row[0]["gx1"], YG, row[-1]["gx2"], gy + 0.41)
 vias("V2", row[0]["gx1"], YG, row[-1]["gx2"], YG + 0.8)
 box("M3", row[0]["gx1"], YG, row[-1]["gx2"], YG + 0.8)
 # substrate tie of the row, on vss

@@ -113,7 +113,8 @@ class Drawing:
                 self.vias("V1", xc - 0.105, y + half + 0.1, xc + 0.105, y + wf)
                 dv.append(xc)
         s_band = (y + 0.03, y + half - 0.1)       # Metal2 over the source vias
-        d_band = (y + half + 0.13, y + wf - 0.03)  # Metal2 over the drain vias
+        d_band = (y + half + 0.14, y + wf - 0.03)  # Metal2 over the drain vias, 0.24 from
+        # the source band (M2.e: both are wider than 0.39 um and run side by side)
         self.box("M2", dv[0] - 0.15, d_band[0], dv[-1] + 0.15, d_band[1])
         gx1, gx2 = x + 0.34, x + 0.34 + 0.51 * (ng - 1) + 0.13
         gy = y - 0.62 if gate == "bot" else y + wf + 0.14

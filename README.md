@@ -159,6 +159,11 @@ ideal current):
 | balun | 13,735 um2 | clean, match; layout fault caught by LVS | imbalance alone 0.25-0.45 dB (at most 0.8), 4.55-6.00 deg (at most 7) |
 | gain_switch | 3,970 um2 | clean, match | M3's share of the stack current, low gain less high gain: 0.778 (0.68 to 0.82) |
 
+DRC here is the kit's KLayout deck as `signoff run` runs it, and `make wide-space` (run by
+`make signoff`): the kit's wide-line space rules M1.e, M1.f and Mn.e, Mn.f, which that run of
+the deck passes unchecked (design failures, F80), by `layout/wide_space.py` on each block's
+GDS.
+
 The core's three blocks take 87,461 um2, decoupling included; the inductors lie outside.
 Pictures of each (`make layout-png`, by layout/png.py from the GDS that the scripts draw):
 docs/layout_lna_core.png, docs/layout_balun.png, docs/layout_gain_switch.png.
@@ -185,7 +190,10 @@ DR-7).
 The project needs `signoff`, the sign-off command installed on this kind of machine
 (`signoff help`): it runs the benches at every corner, holds each figure to the locked
 limits and prints a verdict as its last line. **Only SIGNOFF PASS is signed off**; SIGNOFF
-OPEN means that everything failing is listed in `signoff/pending`. It also needs ngspice 45,
+OPEN means that everything failing is listed in `signoff/pending`. Its DRC runs the kit's
+KLayout deck, which checks the wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) in a way that
+passes a gap beside a wide line; `make signoff` first runs `layout/wide_space.py` on every
+drawn block for those rules alone, and fails on any violation (design failures, F80). It also needs ngspice 45,
 the IHP SG13G2 kit under `PDK_ROOT`, GNU make and Python 3 with venv; the Python packages
 (numpy, scipy, scikit-rf, matplotlib, pillow, pytest) install into `build/venv` from
 `requirements.txt`.
@@ -226,7 +234,8 @@ faults 40 s; drawing, DRC, LVS and extraction of the three blocks take under 30 
 - `ip/` the circuits, one block a file; `ip/pomna.sp` the top.
 - `layout/` one klayout.db script a drawn block (`lna_core.py`, `balun.py`,
   `gain_switch.py`), `kit.py` (the kit's layers, via rules and drawing steps that the
-  balun and gain-switch scripts share) and `png.py` (the pictures).
+  balun and gain-switch scripts share), `png.py` (the pictures) and `wide_space.py` (the
+  kit's wide-line space rules on a block's GDS, `make wide-space`).
 - `benches/` plain ngspice decks (`ac`, `noise`, `stability`, `startup`, `tone`, `op`, and
   the blocks' own `blk_core`, `blk_balun`, `blk_gsw`, `blk_bias`), the shared surroundings
   `surroundings.sp` (supply, pins, the squarer's pair) and `harness.sp` (the whole IP on

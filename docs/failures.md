@@ -777,3 +777,22 @@ the full loss (spread_m1_margin, spread_ceiling). Cause: the LNA core at fast, h
 read 0.032 V and the same ceiling (`signoff sim` spread at ff_hot on commit ee4e45a). Not
 worked on: the issue that brought ff_hot asks for the balun alone; the rows stand in
 signoff/pending.
+
+## Layout rules that the sign-off command's DRC passed
+
+**F80. Metal2 0.23 um beside wide lines in the balun and the gain switch (rule M2.e).**
+Symptom: a DRC run on a clean checkout of commit 3b64fbe, reported in an issue, listed
+13 places in the balun and 5 in the gain switch where Metal2 lies 0.23 um beside a line
+wider than 0.39 um over more than 1.0 um (M2.e asks 0.24 um), while `signoff run` on
+signoff/balun.toml and signoff/gain_switch.toml passed DRC. Cause: the shared MOS drawing
+step (layout/kit.py) put every drain bar 0.23 um above its source band, and both are wider
+than 0.39 um (the balun's input and cascode rows, the gain switch's M3 row); the gain
+switch's gate plate stopped 0.23 um under its source band. The kit's deck checks M2.e as a
+shielded separation between the metal and its own wide part, in which the wide line's
+own edge hides the gap: run alone on this machine (`run_drc.py`, deep and flat, no
+density) it passed both GDS too, and KLayout's separation check with shielding off found
+the 13 and 5. Fix: drain bars 0.24 um from the source band, the gate plate 0.24 um from
+the band; `layout/wide_space.py` (`make wide-space`, run by `make signoff`) checks M1.e,
+M1.f and Mn.e, Mn.f on every drawn block and found the same 13 and 5 places in the old
+GDS, none in the new. Runs: the kit's deck and the check on the GDS of 3b64fbe and of this
+change; `signoff run` on the two block configurations (SIGNOFF PASS); the run of record.
