@@ -19,9 +19,12 @@ rbp p2p 0 1meg
 rbn p2n 0 1meg
 iz 0 vdd dc 0 ac 0
 iloop 0 xdut.vb1 dc 0 ac 0
-* No rshunt: under Sparse it saved the first operating point at ss_cold (failures F71), but
-* under the header's KLU every operating point converges without it, and with it each took
-* about eight times the Newton iterations (F75)
+* No rshunt: under Sparse it saved the first operating point at ss_cold (failures F71), and
+* with it each took about eight times the Newton iterations (F75)
+* gmin 1e-10 S (ngspice's default 1e-12), as in the ac deck: at ss_cold the first operating
+* point failed gmin and source stepping and the transient op stopped on "timestep too
+* small"; with it every operating point converges directly (failures F81)
+.option gmin=1e-10
 
 .control
 set num_threads=1

@@ -796,3 +796,15 @@ the band; `layout/wide_space.py` (`make wide-space`, run by `make signoff`) chec
 M1.f and Mn.e, Mn.f on every drawn block and found the same 13 and 5 places in the old
 GDS, none in the new. Runs: the kit's deck and the check on the GDS of 3b64fbe and of this
 change; `signoff run` on the two block configurations (SIGNOFF PASS); the run of record.
+
+**F81. The stability bench lost its first operating point at ss_cold after F80.** Symptom:
+the first clean-clone CI of F80's change ended SIGNOFF FAIL: at ss_cold the stability
+deck's first operating point (high gain, code 0) failed gmin and source stepping (a
+singular matrix at the squarer's gate node) and the transient op stopped on "timestep too
+small", so stability and loop_peaking had no value there. Cause: not traced; F80 moved no
+device, only Metal2 by 10 nm, and which deck's operating point needs ngspice's fall-backs
+moves with every change of the extracted netlist (F73, F75, F77). Fix: gmin 1e-10 S in
+the stability deck, as in the ac deck (F77): that run's deck converged every operating
+point directly, in 15 s instead of 101 s, and `signoff sim` stability at the other four
+corners gave every figure equal to the CI's to five digits. Runs: that CI; the failed run's
+deck copied and run with and without the option; `signoff sim` stability at each corner.
