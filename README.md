@@ -80,9 +80,9 @@ Every row of the specification and the project's own, in the run's verdict OPEN.
 |---|---|---|---|---|---|---|---|---|---|---|
 | nf | Noise figure in high gain, worst point over 3.1-4.9 GHz, from .noise | 0 to 5.5 dB | 4.20 | dB | ss_hot | 2.97 to 4.20 | 1.30 | no | met | extracted core |
 | nf_stretch | Noise figure in high gain, stretch | at most 4.5 dB | 4.20 | dB | ss_hot | 2.97 to 4.20 | 0.30 | yes | met | extracted core |
-| gain_trimmed | Differential gain at 4 GHz in high gain, after trim (lowest over corners) | at least 14 dB | 26.98 | dB | ss_hot | 26.98 to 27.76 | 12.98 | no | met | extracted core |
+| gain_trimmed | Differential gain at 4 GHz in high gain, after trim (lowest over corners) | at least 14 dB | 27.24 | dB | ss_hot | 27.24 to 27.76 | 13.24 | no | met | extracted core |
 | gain_trimmed_tt | Trimmed gain at the typical corner: the centre of the 1.0 dB window | none (printed) | 27.58 | dB | tt | 27.58 to 27.58 |  | yes | measured | extracted core |
-| gain_trimmed_top | Trimmed gain, highest over corners (its bound only makes the worst the highest) | at most 60 dB | 27.76 | dB | ff_hot | 26.98 to 27.76 | 32.24 | yes | met | extracted core |
+| gain_trimmed_top | Trimmed gain, highest over corners (its bound only makes the worst the highest) | at most 60 dB | 27.76 | dB | ff_hot | 27.24 to 27.76 | 32.24 | yes | met | extracted core |
 | gain_untrimmed | Differential gain at 4 GHz in high gain at the nominal trim code: the spread before trim | none (printed) | 28.86 | dB | tt | 28.47 to 28.98 |  | yes | measured | extracted core |
 | flatness | Gain over 3.1-4.9 GHz, largest departure from its 4 GHz value, worse mode | 0 to 3 dB | 2.33 | dB | ss_cold | 1.82 to 2.33 | 0.67 | no | met | extracted core |
 | s11 | S11 over 3.1-4.9 GHz with the input pad in the bench, worse mode | at most -7 dB | -8.96 | dB | ss_hot | -11.00 to -8.96 | 1.96 | no | met | extracted core |
@@ -91,16 +91,16 @@ Every row of the specification and the project's own, in the run's verdict OPEN.
 | imbalance_gain | Balun amplitude imbalance over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 1 dB | 0.84 | dB | ss_cold sample 20 | 0.21 to 0.84 | 0.16 | no | met | extracted core |
 | imbalance_phase | Balun phase imbalance from 180 degrees over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 8 deg | 6.5 | deg | ss_hot sample 25 | 2.6 to 6.5 | 1.5 | no | met | extracted core |
 | power | Supply power in high gain at 1.2 V, 27 C | at most 15 mW | 6.45 | mW | tt | 6.45 to 6.45 | 8.55 | no | met | extracted core |
-| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 1139.91 |  | ss_hot | 1139.91 to 1310.50 | 1138.91 | no | met | extracted core |
+| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 1141.38 |  | ss_hot | 1141.38 to 1312.46 | 1140.38 | no | met | extracted core |
 | startup | Reference current after a 1 ms supply ramp from 0 V, as a share of its forced-on operating point | 95 to 105 % | 100.0 | % | tt | 100.0 to 100.0 | 5.0 | no | met | extracted core |
 | function_tt | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.75 | dB | tt | 28.75 to 28.75 | 16.75 | no | met | extracted core |
 | function | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.37 | dB | ss_hot | 28.37 to 28.88 | 16.37 | no | met | extracted core |
 | model_nf | Python model against the transistors: noise figure at 4 GHz in high gain, model minus transistors | -0.5 to 0.5 dB | 0.00 | dB | ff_cold | 0.00 to 0.00 | 0.50 | no | met | model |
-| ip1db | Input 1-dB compression from the model, high gain, 4 GHz | none (printed) | -26.98 | dBm | tt | -27.40 to -26.76 |  | yes | measured | model |
-| trim_nf | Noise figure in high gain at the trimmed code, worst over 3.1-4.9 GHz | 0 to 5.5 dB | 4.67 | dB | ss_hot | 3.27 to 4.67 | 0.83 | no | met | extracted core |
-| trim_s11 | S11 over 3.1-4.9 GHz at the trimmed code, worse mode | at most -7 dB | -8.70 | dB | ss_hot | -11.32 to -8.70 | 1.70 | no | met | extracted core |
+| ip1db | Input 1-dB compression from the model, high gain, 4 GHz | none (printed) | -26.98 | dBm | tt | -27.39 to -26.76 |  | yes | measured | model |
+| trim_nf | Noise figure in high gain at the trimmed code, worst over 3.1-4.9 GHz | 0 to 5.5 dB | 4.58 | dB | ss_hot | 3.27 to 4.58 | 0.92 | no | met | extracted core |
+| trim_s11 | S11 over 3.1-4.9 GHz at the trimmed code, worse mode | at most -7 dB | -8.77 | dB | ss_hot | -11.32 to -8.77 | 1.77 | no | met | extracted core |
 | trim_m1_margin | M1 vds - vdsat at the trimmed code, worse mode (DR-2) | at least 0.05 V | 0.133 | V | ff_hot | 0.133 to 0.168 | 0.083 | no | met | extracted core |
-| trim_vb2_margin | vb2 under vdd at the trimmed code, worse mode (DR-3) | at least 0.05 V | 0.123 | V | ss_hot | 0.123 to 0.289 | 0.073 | no | met | extracted core |
+| trim_vb2_margin | vb2 under vdd at the trimmed code, worse mode (DR-3) | at least 0.05 V | 0.116 | V | ss_hot | 0.116 to 0.289 | 0.066 | no | met | extracted core |
 | trim_reach | Target inside the tester gains of code 0 and of the highest code that keeps the margins (R-7) | at least 0.5 dB | 0.72 | dB | ss_hot | 0.72 to 0.97 | 0.22 | no | met | extracted core |
 | loop_peaking | Stack loop: closed-loop peaking of the stack current's response to a current into vb1, 1 kHz-1 GHz | 0 to 0.4 dB | 0.00 | dB | tt | 0.00 to 0.00 | 0.00 | no | met | extracted core |
 | balun_m4_margin | Balun M4 vds - vdsat, high gain, code 8 | at least 0.05 V | 0.103 | V | ff_hot | 0.103 to 0.166 | 0.053 | no | met | extracted core |
@@ -140,10 +140,12 @@ inductors' DC resistance (0.25 and 1.0 of their 4 GHz loss) and value (+-5 %) an
 +-0.3 dB reading error and adds 0.2 ohm to each of the top's two straps; the trimmc bench
 runs the procedure on fixed-seed mismatch samples (10 a corner in CI, 100 in `make
 trim-mismatch`); the model bench runs the procedure on the model.
-In R1 the transistors pick code 3 at tt, ff_cold and ff_hot and 2 at ss_hot and ss_cold (the
-model the same but for tt, code 4: row model_pick allows one code); the trimmed gains read
-27.58 / 26.98 / 27.00 / 27.46 / 27.76 dB at tt / ss_hot / ss_cold / ff_cold / ff_hot
-(window 0.18 dB above and 0.60 dB under tt). Over the trimmc bench's 10 fixed-seed
+In R1 the transistors pick code 3 at every corner (the model the same but for tt, code 4:
+row model_pick allows one code); the trimmed gains read 27.58 / 27.24 / 27.27 / 27.46 /
+27.76 dB at tt / ss_hot / ss_cold / ff_cold / ff_hot (window 0.18 dB above and 0.34 dB
+under tt). At the ss process the tester's line meets the target halfway between codes 2
+and 3, so the pick there turns on a few ten-thousandths of a dB (the datasheet, section
+5.1): the layout before design failures F80 picked code 2 there, 0.60 dB under tt. Over the trimmc bench's 10 fixed-seed
 mismatch samples a corner the trimmed gains lie 0.64 dB under and 0.31 dB over the typical
 corner's nominal, and the stack current spreads 0.9-1.6 % (sigma over mean). `make
 trim-mismatch` (100 samples a corner, the datasheet, section 5.3) was not rerun on this
@@ -156,7 +158,7 @@ ideal current):
 | Block | Area | DRC, LVS | Its own row |
 |---|---|---|---|
 | lna_core | 69,756 um2 (342 x 204 um) | clean, match | gain to out at 4 GHz, inductors re-attached (0.3 of their loss at DC): 21.18-21.75 dB (at least 19.8) |
-| balun | 13,735 um2 | clean, match; layout fault caught by LVS | imbalance alone 0.25-0.45 dB (at most 0.8), 4.55-6.00 deg (at most 7) |
+| balun | 13,735 um2 | clean, match; layout fault caught by LVS | imbalance alone 0.25-0.45 dB (at most 0.8), 4.55-5.99 deg (at most 7) |
 | gain_switch | 3,970 um2 | clean, match | M3's share of the stack current, low gain less high gain: 0.778 (0.68 to 0.82) |
 
 DRC here is the kit's KLayout deck as `signoff run` runs it, and `make wide-space` (run by
@@ -175,10 +177,11 @@ limits added, 0.81 dB; 1.56 dB before the balun was resized, design failures F76
 goal met; both circuit faults caught. Each drawn block's configuration ended SIGNOFF PASS.
 Two project rows miss at ff_hot and stand in `signoff/pending`: spread_m1_margin (0.038 V
 against 0.05 V) and spread_ceiling (-9 codes), M1's headroom with the inductors' full loss
-at DC, which the circuit before this change missed too (F79). `signoff/pending` also keeps
-the R-6 hold (the ss corners 0.54-0.57 dB under their tester readings at one code, against
-about 0.5 dB) and the stability deck's operating point at ss_cold that came from ngspice's
-transient op (signoff noted it; F73, F75, F77). The design review's answers and
+at DC, which the circuit before the balun's resizing missed too (F79). `signoff/pending`
+also keeps the R-6 hold (the ss corners 0.54-0.58 dB under their tester readings at one
+code, against about 0.5 dB). No plain deck's operating point in R1 came from ngspice's
+transient op: the stability deck has the ac deck's gmin of 1e-10 S since its first
+operating point at ss_cold failed (F81). The design review's answers and
 the failures met on the way are in `docs/review.md` and `docs/failures.md`; `make op
 CORNER=...` prints the operating-point table of the schematic (design review DR-2, DR-3,
 DR-7).
@@ -216,18 +219,18 @@ fills the datasheet's generated tables and this README's results table from the 
 (`pomna.sheet`) and redraws the plots (`make plots`, `pomna.plots`). CI is `.ci/run`: it installs what it
 uses, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 
-CI time, `/usr/bin/time .ci/run` on a clean clone of commit ff792bb with an empty HOME,
-alone on this 8-core machine (2026-12-22, started 22:08): 1082 s wall and 6540 CPU-s (6295
-user, 244 sys), green (R1). The former landing's lone clean-clone CI took 1098 s and
-5763 CPU-s on 2026-12-21: the fifth corner, ff_hot, adds a quarter to every bench's runs,
-and the ac deck's gmin of 1e-10 S about 13 % to each of its runs (failures F77); no row,
-corner, case or sample was dropped. The clean-clone CI of 7c53f7b, which changes only docs
-and one comment after ff792bb, took 1099 s wall and 6857 CPU-s right after, green, every
-figure equal to R1's. Seconds of each bench in R1 (each run's wall time from
-its files' times, added up over all corners and mismatch samples): model 1690, spread 1134,
-ac 1072, trimmc 627, trimcheck 500, trim 394, tone 301, stability 173, startup 145, modelnf
-80, noise 43. signoff's spec check of the whole IP took 882 s wall and its two circuit
-faults 40 s; drawing, DRC, LVS and extraction of the three blocks take under 30 s each.
+CI time, `/usr/bin/time .ci/run` on a clean clone of commit a02e5f2 with an empty HOME,
+alone on this 8-core machine (2026-12-24, started 04:10): 526 s wall and 3288 CPU-s (3109
+user, 179 sys), green (R1). The clean-clone CI of ff792bb took 1082 s and 6540 CPU-s on
+2026-12-22 with the same runs (35 items, 155 ac runs, 50 trimmc samples, both circuit
+faults); on 2026-12-24 every bench took about half its seconds of that day, a change of
+the machine's speed whose cause was not traced. Seconds of each bench in R1 (each run's
+wall time from its files' times, added up over all corners and mismatch samples): model
+787, spread 606, ac 508, trimmc 351, trimcheck 288, trim 161, tone 162, stability 79,
+startup 74, modelnf 46, noise 18. signoff's spec check of the whole IP took 416 s wall and
+its two circuit faults 21 s; drawing, DRC, LVS and extraction of the three blocks take
+under 30 s each, and `make wide-space`'s check of the three about 10 s (timed in the
+working tree).
 
 ## Files
 

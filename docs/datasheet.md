@@ -145,9 +145,9 @@ Every row of the specification and the project's own, in the run's verdict OPEN.
 |---|---|---|---|---|---|---|---|---|---|---|
 | nf | Noise figure in high gain, worst point over 3.1-4.9 GHz, from .noise | 0 to 5.5 dB | 4.20 | dB | ss_hot | 2.97 to 4.20 | 1.30 | no | met | extracted core |
 | nf_stretch | Noise figure in high gain, stretch | at most 4.5 dB | 4.20 | dB | ss_hot | 2.97 to 4.20 | 0.30 | yes | met | extracted core |
-| gain_trimmed | Differential gain at 4 GHz in high gain, after trim (lowest over corners) | at least 14 dB | 26.98 | dB | ss_hot | 26.98 to 27.76 | 12.98 | no | met | extracted core |
+| gain_trimmed | Differential gain at 4 GHz in high gain, after trim (lowest over corners) | at least 14 dB | 27.24 | dB | ss_hot | 27.24 to 27.76 | 13.24 | no | met | extracted core |
 | gain_trimmed_tt | Trimmed gain at the typical corner: the centre of the 1.0 dB window | none (printed) | 27.58 | dB | tt | 27.58 to 27.58 |  | yes | measured | extracted core |
-| gain_trimmed_top | Trimmed gain, highest over corners (its bound only makes the worst the highest) | at most 60 dB | 27.76 | dB | ff_hot | 26.98 to 27.76 | 32.24 | yes | met | extracted core |
+| gain_trimmed_top | Trimmed gain, highest over corners (its bound only makes the worst the highest) | at most 60 dB | 27.76 | dB | ff_hot | 27.24 to 27.76 | 32.24 | yes | met | extracted core |
 | gain_untrimmed | Differential gain at 4 GHz in high gain at the nominal trim code: the spread before trim | none (printed) | 28.86 | dB | tt | 28.47 to 28.98 |  | yes | measured | extracted core |
 | flatness | Gain over 3.1-4.9 GHz, largest departure from its 4 GHz value, worse mode | 0 to 3 dB | 2.33 | dB | ss_cold | 1.82 to 2.33 | 0.67 | no | met | extracted core |
 | s11 | S11 over 3.1-4.9 GHz with the input pad in the bench, worse mode | at most -7 dB | -8.96 | dB | ss_hot | -11.00 to -8.96 | 1.96 | no | met | extracted core |
@@ -156,16 +156,16 @@ Every row of the specification and the project's own, in the run's verdict OPEN.
 | imbalance_gain | Balun amplitude imbalance over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 1 dB | 0.84 | dB | ss_cold sample 20 | 0.21 to 0.84 | 0.16 | no | met | extracted core |
 | imbalance_phase | Balun phase imbalance from 180 degrees over 3.1-4.9 GHz, untrimmed, worst of the mismatch runs | 0 to 8 deg | 6.5 | deg | ss_hot sample 25 | 2.6 to 6.5 | 1.5 | no | met | extracted core |
 | power | Supply power in high gain at 1.2 V, 27 C | at most 15 mW | 6.45 | mW | tt | 6.45 to 6.45 | 8.55 | no | met | extracted core |
-| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 1139.91 |  | ss_hot | 1139.91 to 1310.50 | 1138.91 | no | met | extracted core |
+| stability | Rollett K from 0.1 to 20 GHz, lowest over both gain modes and trim codes 0, 8 and 15 | at least 1 | 1141.38 |  | ss_hot | 1141.38 to 1312.46 | 1140.38 | no | met | extracted core |
 | startup | Reference current after a 1 ms supply ramp from 0 V, as a share of its forced-on operating point | 95 to 105 % | 100.0 | % | tt | 100.0 to 100.0 | 5.0 | no | met | extracted core |
 | function_tt | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.75 | dB | tt | 28.75 to 28.75 | 16.75 | no | met | extracted core |
 | function | Whole IP in transient: differential gain of a -40 dBm 4 GHz tone, high gain, nominal code | at least 12 dB | 28.37 | dB | ss_hot | 28.37 to 28.88 | 16.37 | no | met | extracted core |
 | model_nf | Python model against the transistors: noise figure at 4 GHz in high gain, model minus transistors | -0.5 to 0.5 dB | 0.00 | dB | ff_cold | 0.00 to 0.00 | 0.50 | no | met | model |
-| ip1db | Input 1-dB compression from the model, high gain, 4 GHz | none (printed) | -26.98 | dBm | tt | -27.40 to -26.76 |  | yes | measured | model |
-| trim_nf | Noise figure in high gain at the trimmed code, worst over 3.1-4.9 GHz | 0 to 5.5 dB | 4.67 | dB | ss_hot | 3.27 to 4.67 | 0.83 | no | met | extracted core |
-| trim_s11 | S11 over 3.1-4.9 GHz at the trimmed code, worse mode | at most -7 dB | -8.70 | dB | ss_hot | -11.32 to -8.70 | 1.70 | no | met | extracted core |
+| ip1db | Input 1-dB compression from the model, high gain, 4 GHz | none (printed) | -26.98 | dBm | tt | -27.39 to -26.76 |  | yes | measured | model |
+| trim_nf | Noise figure in high gain at the trimmed code, worst over 3.1-4.9 GHz | 0 to 5.5 dB | 4.58 | dB | ss_hot | 3.27 to 4.58 | 0.92 | no | met | extracted core |
+| trim_s11 | S11 over 3.1-4.9 GHz at the trimmed code, worse mode | at most -7 dB | -8.77 | dB | ss_hot | -11.32 to -8.77 | 1.77 | no | met | extracted core |
 | trim_m1_margin | M1 vds - vdsat at the trimmed code, worse mode (DR-2) | at least 0.05 V | 0.133 | V | ff_hot | 0.133 to 0.168 | 0.083 | no | met | extracted core |
-| trim_vb2_margin | vb2 under vdd at the trimmed code, worse mode (DR-3) | at least 0.05 V | 0.123 | V | ss_hot | 0.123 to 0.289 | 0.073 | no | met | extracted core |
+| trim_vb2_margin | vb2 under vdd at the trimmed code, worse mode (DR-3) | at least 0.05 V | 0.116 | V | ss_hot | 0.116 to 0.289 | 0.066 | no | met | extracted core |
 | trim_reach | Target inside the tester gains of code 0 and of the highest code that keeps the margins (R-7) | at least 0.5 dB | 0.72 | dB | ss_hot | 0.72 to 0.97 | 0.22 | no | met | extracted core |
 | loop_peaking | Stack loop: closed-loop peaking of the stack current's response to a current into vb1, 1 kHz-1 GHz | 0 to 0.4 dB | 0.00 | dB | tt | 0.00 to 0.00 | 0.00 | no | met | extracted core |
 | balun_m4_margin | Balun M4 vds - vdsat, high gain, code 8 | at least 0.05 V | 0.103 | V | ff_hot | 0.103 to 0.166 | 0.053 | no | met | extracted core |
@@ -207,13 +207,13 @@ Each corner at its own temperature and supply; the benches ran on the whole IP w
 | Flatness over 3.1-4.9 GHz, worse mode, code 8 (dB) | ac bench | 1.89 | 1.92 | 2.33 | 1.82 | 1.93 |
 | Amplitude imbalance, greatest over 3.1-4.9 GHz and 30 mismatch samples, code 8 (dB) | ac bench, row imbalance_gain | 0.46 | 0.59 | 0.84 | 0.71 | 0.81 |
 | Phase imbalance, greatest over 3.1-4.9 GHz and 30 mismatch samples, code 8 (deg) | ac bench, row imbalance_phase | 5.5 | 6.5 | 6.3 | 4.9 | 4.7 |
-| Rollett K, lowest over 0.1-20 GHz, both modes, codes 0, 8, 15 | stability bench | 1194.03 | 1139.91 | 1242.74 | 1310.50 | 1162.58 |
+| Rollett K, lowest over 0.1-20 GHz, both modes, codes 0, 8, 15 | stability bench | 1195.67 | 1141.38 | 1244.51 | 1312.46 | 1164.03 |
 | Supply power, high gain, code 8 (mW) | startup bench | 6.45 | 6.03 | 4.98 | 6.95 | 7.78 |
-| Trimmed code (code) | trim bench | 3 | 2 | 2 | 3 | 3 |
-| Trimmed gain at 4 GHz, high gain, -40 dBm tone (dB) | trim bench | 27.58 | 26.98 | 27.00 | 27.46 | 27.76 |
+| Trimmed code (code) | trim bench | 3 | 3 | 3 | 3 | 3 |
+| Trimmed gain at 4 GHz, high gain, -40 dBm tone (dB) | trim bench | 27.58 | 27.24 | 27.27 | 27.46 | 27.76 |
 | Model NF at 4 GHz, high gain, code 8 (dB) | model bench | 3.13 | 3.75 | 2.92 | 2.66 | 3.35 |
 | Model NF minus the whole IP's at 4 GHz (dB) | model bench | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Input 1-dB compression at 4 GHz, high gain, from the model (dBm) | model bench | -26.98 | -26.76 | -27.34 | -27.40 | -27.35 |
+| Input 1-dB compression at 4 GHz, high gain, from the model (dBm) | model bench | -26.98 | -26.76 | -27.34 | -27.39 | -27.35 |
 
 <!-- /sheet:corners -->
 
@@ -265,7 +265,7 @@ Figures that the specification prints without a limit, from R1 (section 10): the
 | Input 1-dB compression at 4 GHz, high gain, code 8 (dBm) | tt | -26.98 | model bench |
 | Input 1-dB compression at 4 GHz, high gain, code 8 (dBm) | ss_hot | -26.76 | model bench |
 | Input 1-dB compression at 4 GHz, high gain, code 8 (dBm) | ss_cold | -27.34 | model bench |
-| Input 1-dB compression at 4 GHz, high gain, code 8 (dBm) | ff_cold | -27.40 | model bench |
+| Input 1-dB compression at 4 GHz, high gain, code 8 (dBm) | ff_cold | -27.39 | model bench |
 | Input 1-dB compression at 4 GHz, high gain, code 8 (dBm) | ff_hot | -27.35 | model bench |
 | Area of the drawn block lna_core (um2) |  | 69756 | lna_core's own run, lvs check, verdict PASS |
 | Area of the drawn block gain_switch (um2) |  | 3970 | gain_switch's own run, lvs check, verdict PASS |
@@ -341,48 +341,53 @@ The tester's target: 27.80 dB at 4 GHz, high gain; its codes: 4 and 12, read wit
 | Tester reading at code 12, output power on its 50 ohm channels (dBm) | trim | -25.86 | -26.28 | -26.28 | -25.00 | -25.00 |
 | Tester reading at code 12, output reflection S22 (dB) | trim | -5.31 | -4.77 | -4.77 | -5.98 | -5.98 |
 | Tester reading at code 12, de-embedded gain (dB) | trim | 29.65 | 29.85 | 29.85 | 29.83 | 29.83 |
-| Transistors' pick (code) | trim | 3 | 2 | 2 | 3 | 3 |
+| Transistors' pick (code) | trim | 3 | 3 | 3 | 3 | 3 |
 | Shortfall of the line from the target (dB) | trim | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Trimmed gain, corner's own condition, -40 dBm tone (dB) | trim | 27.58 | 26.98 | 27.00 | 27.46 | 27.76 |
+| Trimmed gain, corner's own condition, -40 dBm tone (dB) | trim | 27.58 | 27.24 | 27.27 | 27.46 | 27.76 |
 | Model's gain at code 4, tester's condition (dB) | model | 27.92 | 28.15 | 28.15 | 28.11 | 28.11 |
 | Model's gain at code 12, tester's condition (dB) | model | 29.64 | 29.83 | 29.83 | 29.84 | 29.84 |
 | Model's pick (code) | model | 4 | 3 | 3 | 3 | 3 |
-| Model's trimmed gain, corner's own condition, small signal (dB) | model | 27.93 | 27.32 | 27.37 | 27.55 | 27.85 |
-| Model's pick minus the transistors' (codes) | model, trim | 1 | 1 | 1 | 0 | 0 |
+| Model's trimmed gain, corner's own condition, small signal (dB) | model | 27.93 | 27.32 | 27.36 | 27.55 | 27.85 |
+| Model's pick minus the transistors' (codes) | model, trim | 1 | 0 | 0 | 0 | 0 |
 
 Gain at 4 GHz, high gain, against the trim code: "tester" is the whole IP at the tester's condition (trimcheck bench, .ac), "own" the whole IP at the corner's own temperature and supply (model bench, .ac), "model" the model's.
 
 | Code | tt tester (dB) | tt own (dB) | tt model (dB) | ss_hot tester (dB) | ss_hot own (dB) | ss_hot model (dB) | ss_cold tester (dB) | ss_cold own (dB) | ss_cold model (dB) | ff_cold tester (dB) | ff_cold own (dB) | ff_cold model (dB) | ff_hot tester (dB) | ff_hot own (dB) | ff_hot model (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 26.83 | 26.83 | 26.83 | 27.08 | 26.51 | 26.50 | 27.08 | 26.53 | 26.53 | 27.03 | 26.72 | 26.72 | 27.03 | 27.03 | 27.02 |
+| 0 | 26.83 | 26.83 | 26.83 | 27.08 | 26.51 | 26.50 | 27.08 | 26.53 | 26.52 | 27.03 | 26.72 | 26.72 | 27.03 | 27.03 | 27.02 |
 | 1 | 27.12 | 27.12 | 27.12 | 27.37 | 26.80 | 26.79 | 27.37 | 26.82 | 26.82 | 27.32 | 27.01 | 27.01 | 27.32 | 27.32 | 27.31 |
 | 2 | 27.40 | 27.40 | 27.40 | 27.64 | 27.07 | 27.06 | 27.64 | 27.10 | 27.10 | 27.59 | 27.29 | 27.29 | 27.59 | 27.60 | 27.59 |
-| 3 | 27.67 | 27.67 | 27.67 | 27.91 | 27.33 | 27.32 | 27.91 | 27.37 | 27.37 | 27.86 | 27.56 | 27.55 | 27.86 | 27.86 | 27.85 |
+| 3 | 27.67 | 27.67 | 27.67 | 27.91 | 27.33 | 27.32 | 27.91 | 27.37 | 27.36 | 27.86 | 27.56 | 27.55 | 27.86 | 27.86 | 27.85 |
 | 4 | 27.93 | 27.93 | 27.93 | 28.16 | 27.58 | 27.57 | 28.16 | 27.63 | 27.62 | 28.12 | 27.81 | 27.81 | 28.12 | 28.11 | 28.10 |
 | 5 | 28.18 | 28.18 | 28.17 | 28.40 | 27.81 | 27.81 | 28.40 | 27.87 | 27.87 | 28.36 | 28.06 | 28.05 | 28.36 | 28.34 | 28.34 |
 | 6 | 28.41 | 28.41 | 28.41 | 28.63 | 28.04 | 28.03 | 28.63 | 28.11 | 28.10 | 28.60 | 28.29 | 28.29 | 28.60 | 28.57 | 28.56 |
 | 7 | 28.64 | 28.64 | 28.64 | 28.86 | 28.26 | 28.25 | 28.86 | 28.33 | 28.33 | 28.83 | 28.52 | 28.51 | 28.83 | 28.78 | 28.77 |
 | 8 | 28.86 | 28.86 | 28.85 | 29.07 | 28.47 | 28.46 | 29.07 | 28.55 | 28.54 | 29.05 | 28.73 | 28.73 | 29.05 | 28.98 | 28.98 |
-| 9 | 29.07 | 29.07 | 29.06 | 29.27 | 28.67 | 28.66 | 29.27 | 28.76 | 28.75 | 29.26 | 28.94 | 28.93 | 29.26 | 29.18 | 29.17 |
+| 9 | 29.07 | 29.07 | 29.06 | 29.27 | 28.67 | 28.66 | 29.27 | 28.76 | 28.75 | 29.26 | 28.94 | 28.93 | 29.26 | 29.17 | 29.17 |
 | 10 | 29.27 | 29.27 | 29.26 | 29.47 | 28.86 | 28.85 | 29.47 | 28.95 | 28.95 | 29.46 | 29.14 | 29.13 | 29.46 | 29.36 | 29.35 |
 | 11 | 29.46 | 29.46 | 29.46 | 29.66 | 29.05 | 29.04 | 29.66 | 29.15 | 29.14 | 29.66 | 29.33 | 29.33 | 29.66 | 29.53 | 29.52 |
 | 12 | 29.65 | 29.65 | 29.65 | 29.84 | 29.22 | 29.22 | 29.84 | 29.33 | 29.33 | 29.85 | 29.52 | 29.51 | 29.85 | 29.70 | 29.69 |
 | 13 | 29.83 | 29.83 | 29.83 | 30.02 | 29.39 | 29.39 | 30.02 | 29.51 | 29.50 | 30.03 | 29.70 | 29.69 | 30.03 | 29.85 | 29.85 |
 | 14 | 30.00 | 30.00 | 30.00 | 30.18 | 29.56 | 29.55 | 30.18 | 29.68 | 29.68 | 30.20 | 29.87 | 29.87 | 30.20 | 30.00 | 30.00 |
-| 15 | 30.17 | 30.17 | 30.17 | 30.35 | 29.72 | 29.71 | 30.35 | 29.85 | 29.84 | 30.37 | 30.04 | 30.03 | 30.37 | 30.15 | 30.14 |
+| 15 | 30.17 | 30.17 | 30.17 | 30.35 | 29.71 | 29.71 | 30.35 | 29.85 | 29.84 | 30.37 | 30.04 | 30.03 | 30.37 | 30.15 | 30.14 |
 
 <!-- /sheet:trim -->
 
 ### 5.1 The two picks
 
-In R1 the transistors pick code 3 at tt, ff_cold and ff_hot and 2 at ss_hot and ss_cold; the
-model picks one code higher at tt and at the ss corners (table above; the project's row
-model_pick compares the model's pick with the whole IP's own .ac readings, and reads 0 at
-every corner but tt, 1). The tester reads the ss part 0.23 dB over tt at code 4 and the ff
+In R1 the transistors pick code 3 at every corner; the model picks one code higher at tt
+(table above; the project's row model_pick compares the model's pick with the whole IP's
+own .ac readings, and reads 0 at every corner but tt, 1). At the ss process the line
+through the tester's two readings meets the target halfway between codes 2 and 3: in R1 it
+reads 0.1262 dB under the target at code 2 and 0.1261 dB over it at code 3, so the pick is
+3; the layout before the Metal2 spacing of design failures F80 read 0.0002-0.0003 dB more
+on that line (0.1260 under, 0.1264 over), and picked 2 (trim bench at ss_hot on commit
+3b64fbe). Either code keeps the window: code 2 left ss_hot 0.60 dB under tt, code 3 leaves
+it 0.34 dB under. The tester reads the ss part 0.23 dB over tt at code 4 and the ff
 part 0.18 dB over it (27.93 / 28.17 / 28.10 dB for tt / ss / ff; 0.26 dB over and 0.10 dB
-under before the balun's change). The ss corners lose 0.54-0.57 dB from the tester's
+under before the balun's change). The ss corners lose 0.54-0.58 dB from the tester's
 condition to their own at one code, ff_cold 0.30 dB and ff_hot none. The locked window
-(section 4.1) then reads 0.18 dB above tt (ff_hot) and 0.60 dB under it (ss_hot).
+(section 4.1) then reads 0.18 dB above tt (ff_hot) and 0.34 dB under it (ss_hot).
 
 ### 5.2 Over what a build varies (the spread bench)
 
@@ -392,14 +397,14 @@ The spread bench (design review R-11, R-12) at each corner's own temperature and
 
 | Case or figure | From | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| nominal: code, gain at 4 GHz (dB) | spread | 3, 27.67 | 2, 27.07 | 2, 27.10 | 3, 27.56 | 3, 27.86 |
+| nominal: code, gain at 4 GHz (dB) | spread | 3, 27.67 | 3, 27.33 | 3, 27.37 | 3, 27.56 | 3, 27.86 |
 | inductors' DC resistance 0.25 of R4: code, gain at 4 GHz (dB) | spread | 3, 27.68 | 2, 27.08 | 2, 27.11 | 3, 27.57 | 3, 27.88 |
 | inductors' DC resistance 1.0 of R4: code, gain at 4 GHz (dB) | spread | 4, 27.74 | 3, 27.12 | 3, 27.23 | 4, 27.62 | 4, 27.68 |
 | inductors 5 % low: code, gain at 4 GHz (dB) | spread | 4, 27.77 | 3, 27.17 | 3, 27.22 | 3, 27.39 | 3, 27.69 |
 | inductors 5 % high: code, gain at 4 GHz (dB) | spread | 3, 27.84 | 2, 27.23 | 2, 27.27 | 2, 27.47 | 2, 27.76 |
 | tester's readings 0.3 dB low: code, gain at 4 GHz (dB) | spread | 5, 28.18 | 4, 27.58 | 4, 27.63 | 4, 27.81 | 4, 28.11 |
 | tester's readings 0.3 dB high: code, gain at 4 GHz (dB) | spread | 2, 27.40 | 1, 26.80 | 1, 26.82 | 2, 27.29 | 2, 27.60 |
-| NF, high gain, worst over the band and the cases (dB) | spread bench | 3.93 | 4.77 | 3.82 | 3.34 | 4.11 |
+| NF, high gain, worst over the band and the cases (dB) | spread bench | 3.93 | 4.77 | 3.81 | 3.34 | 4.11 |
 | S11, worse mode, worst over the band and the cases (dB) | spread bench | -9.63 | -8.47 | -9.50 | -10.94 | -9.29 |
 | M1 vds - vdsat, worse mode, least over the cases (V) | spread bench | 0.089 | 0.075 | 0.097 | 0.092 | 0.038 |
 | Stack current at code 8, DC resistance 0.25 of R4 (mA) | spread bench | 2.47 | 2.43 | 2.02 | 2.55 | 3.19 |
@@ -410,10 +415,11 @@ The spread bench (design review R-11, R-12) at each corner's own temperature and
 <!-- /sheet:spread -->
 
 What the spread shows (R1): the inductors' DC resistance moves the stack current by
-0.1-0.2 % and the trimmed gain by at most 0.18 dB (the pick moves by one code with the
-full loss); 5 % of inductance is taken back by the trim within 0.17 dB of the nominal case;
-the tester's reading error of 0.3 dB moves the pick by one or two codes (about 0.26 dB a
-code) and the gain by 0.25-0.53 dB. Over all cases and corners the trimmed gain lies
+0.1-0.2 % and the trimmed gain by at most 0.26 dB (the pick moves by one code: with the
+full loss at tt and the ff corners, with a quarter of it at the ss corners, whose nominal
+pick lies on the edge between codes 2 and 3, section 5.1); 5 % of inductance is taken back
+by the trim within 0.17 dB of the nominal case; the tester's reading error of 0.3 dB moves
+the pick by one or two codes (about 0.26 dB a code) and the gain by 0.25-0.55 dB. Over all cases and corners the trimmed gain lies
 0.88 dB under and 0.50 dB over tt's nominal (ss_hot with the readings 0.3 dB high, code 1;
 tt with them 0.3 dB low, code 5; the goals spread_window_below_db and
 spread_window_above_db, at most 1.0 dB each, both met). Across all cases NF stays at most
@@ -526,12 +532,12 @@ The model bench at each corner's own temperature and supply, 4 GHz, code 8 (the 
 | Model: gain, low gain (dB) | 21.02 | 20.87 | 20.68 | 20.70 | 21.18 |
 | Whole IP: gain, low gain, .ac (dB) | 21.02 | 20.88 | 20.69 | 20.70 | 21.19 |
 | Model: largest gain error over codes 0-15, high gain (dB) | 0.00 | 0.01 | 0.01 | 0.01 | 0.01 |
-| Model: amplitude imbalance at 4 GHz, no mismatch (dB) | 0.03 | 0.18 | 0.34 | 0.25 | 0.47 |
+| Model: amplitude imbalance at 4 GHz, no mismatch (dB) | 0.03 | 0.18 | 0.34 | 0.26 | 0.47 |
 | Model: phase imbalance at 4 GHz, no mismatch (deg) | 3.0 | 3.8 | 3.3 | 2.5 | 2.7 |
 | Pad's 1 dB compression, referred to the input (dBm) | 14.37 | 13.52 | 14.66 | 15.28 | 13.94 |
 | Core's 1 dB compression, referred to the input (dBm) | -23.78 | -23.16 | -24.69 | -24.26 | -22.88 |
-| Balun's 1 dB compression, referred to the input (dBm) | -24.91 | -24.90 | -24.83 | -25.35 | -25.94 |
-| Model: input 1 dB compression (dBm) | -26.98 | -26.76 | -27.34 | -27.40 | -27.35 |
+| Balun's 1 dB compression, referred to the input (dBm) | -24.90 | -24.90 | -24.83 | -25.35 | -25.94 |
+| Model: input 1 dB compression (dBm) | -26.98 | -26.76 | -27.34 | -27.39 | -27.35 |
 
 <!-- /sheet:model -->
 
@@ -565,7 +571,9 @@ Drawn by `pomna.plots` from the run's own output (R1); each plot says so in its 
 ## 8. Layout
 
 The three drawn blocks, one klayout.db script each (`layout/`), DRC clean and LVS matched
-in their own configurations (R1's block runs); areas in section 4.5. The images are drawn
+in their own configurations (R1's block runs), and clean in the kit's wide-line space rules
+M1.e, M1.f, Mn.e and Mn.f, which signoff's run of the kit's deck passes unchecked
+(`make wide-space` in R1; design failures, F80); areas in section 4.5. The images are drawn
 by `layout/png.py` from the GDS that `make layout` writes.
 
 ![lna_core](layout_lna_core.png)
@@ -794,7 +802,7 @@ them an earlier version of this loop moved -2.7 / +3.3 % over 1.14..1.26 V.
 
 | Run | What was run | Netlists | When, on what |
 |---|---|---|---|
-| R1 | `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `make signoff`: `signoff run` on signoff/pomna.toml (every row of the specification and the project's own rows at the five corners, 30 fixed-seed mismatch samples a corner for the imbalance rows, 10 for the trimmc rows, both circuit faults) and on signoff/lna_core.toml, signoff/balun.toml and signoff/gain_switch.toml (each drawn block's DRC, LVS, extraction and own row at tt, ss_hot and ff_cold, with the layout fault) | lna_core, gain_switch and balun extracted from their layouts (capacitance), the lumped inductors re-attached outside the core at 0.3 of their 4 GHz loss at DC; bias and the inductors from their schematics | 2026-12-22, commit ff792bb, alone on the 8-core machine: 1082 s wall, 6540 CPU-s; pomna ended SIGNOFF OPEN (every row of the specification and every goal met at every corner, both circuit faults caught; the project rows spread_m1_margin and spread_ceiling missed at ff_hot and listed in signoff/pending), each drawn block's configuration SIGNOFF PASS (the layout fault caught by LVS); a `signoff run` of the same circuits on the working tree gave every figure equal |
+| R1 | `.ci/run` on a clean clone with an empty HOME, which runs `make test` and `make signoff`: `make wide-space` on the three drawn blocks (the kit's wide-line space rules, section 8), `signoff run` on signoff/pomna.toml (every row of the specification and the project's own rows at the five corners, 30 fixed-seed mismatch samples a corner for the imbalance rows, 10 for the trimmc rows, both circuit faults) and on signoff/lna_core.toml, signoff/balun.toml and signoff/gain_switch.toml (each drawn block's DRC, LVS, extraction and own row at tt, ss_hot and ff_cold, with the layout fault) | lna_core, gain_switch and balun extracted from their layouts (capacitance), the lumped inductors re-attached outside the core at 0.3 of their 4 GHz loss at DC; bias and the inductors from their schematics | 2026-12-24, commit a02e5f2, alone on the 8-core machine: 526 s wall, 3288 CPU-s; no wide-line space violation; pomna ended SIGNOFF OPEN (every row of the specification and every goal met at every corner, both circuit faults caught; the project rows spread_m1_margin and spread_ceiling missed at ff_hot and listed in signoff/pending), each drawn block's configuration SIGNOFF PASS (the layout fault caught by LVS) |
 | R2 | `make schematic-runs`: the ac, noise and trim benches at every corner, no mismatch | every block from its schematic | not rerun for this landing's circuits: section 4.4 holds no schematic column (the former landing's R2, on commit 73ced10's circuits, is in that landing's datasheet) |
 | trim mismatch | `make trim-mismatch` (section 5.3): the spread bench at tt and the trimmc bench on 100 fixed-seed mismatch samples a corner | the former landing's circuits (the balun's first sizing, a fifth of rsil in Rs), under ngspice's former Sparse solver (failures F75), at the four corners of that time; not rerun | 2026-12-21: the spread at tt and tt's and ss_hot's samples on commit 12f129c; ss_cold's and ff_cold's on commit 4efc0ff (that commit only lets a solver attempt that runs over or stops after the transient op count as a fall-back; the bench's figures are the same code's), the first pass of ss_cold having stalled on one sample; in this pass that sample's first attempt was stopped after 3.5 minutes as the bench's 300 s limit (F74) would stop it |
 | ip1dbcheck | `make ip1db-check` (section 6) | the former landing's circuits (the balun's first sizing), under ngspice's former Sparse solver (failures F75), at the four corners of that time; not rerun | 2026-12-21 |

@@ -794,8 +794,11 @@ density) it passed both GDS too, and KLayout's separation check with shielding o
 the 13 and 5. Fix: drain bars 0.24 um from the source band, the gate plate 0.24 um from
 the band; `layout/wide_space.py` (`make wide-space`, run by `make signoff`) checks M1.e,
 M1.f and Mn.e, Mn.f on every drawn block and found the same 13 and 5 places in the old
-GDS, none in the new. Runs: the kit's deck and the check on the GDS of 3b64fbe and of this
-change; `signoff run` on the two block configurations (SIGNOFF PASS); the run of record.
+GDS, none in the new. The 10 nm moved the ss process's tester readings by 0.0002-0.0003 dB,
+where the line meets the target halfway between codes 2 and 3: the ss corners' pick went
+from 2 to 3 (the datasheet, section 5.1; trim bench at ss_hot on 3b64fbe against the run of
+record). Runs: the kit's deck and the check on the GDS of 3b64fbe and of this change;
+`signoff run` on the two block configurations (SIGNOFF PASS); the run of record.
 
 **F81. The stability bench lost its first operating point at ss_cold after F80.** Symptom:
 the first clean-clone CI of F80's change ended SIGNOFF FAIL: at ss_cold the stability
@@ -806,5 +809,7 @@ device, only Metal2 by 10 nm, and which deck's operating point needs ngspice's f
 moves with every change of the extracted netlist (F73, F75, F77). Fix: gmin 1e-10 S in
 the stability deck, as in the ac deck (F77): that run's deck converged every operating
 point directly, in 15 s instead of 101 s, and `signoff sim` stability at the other four
-corners gave every figure equal to the CI's to five digits. Runs: that CI; the failed run's
-deck copied and run with and without the option; `signoff sim` stability at each corner.
+corners gave every figure equal to the CI's to five digits. In the run of record no plain
+deck's operating point came from the transient op, and the row deck-operating-points
+(F73) left signoff/pending. Runs: that CI; the failed run's deck copied and run with and
+without the option; `signoff sim` stability at each corner; the run of record.

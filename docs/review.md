@@ -90,9 +90,9 @@ until that work answers them.
 | Finding | Test or run that answers it | Result | Status |
 |---|---|---|---|
 | R-18 the stack loop drives vb1 to the rail whenever the stack current stops | not answered by this landing: the standby mode (and with it a loop opened with vb1 held, or a loop on something that stays on) is the power-down work | | open |
-| R-19 the loop's offset is the largest gain spread under mismatch, and the trim does not cover it | the loop compares 43 mV instead of 21 mV (xriso and R_ref 22 um long), its pair is 64 um / 8 um and its sinks 32 um / 16 um, every PMOS unit of the reference mirror 2 um long (ip/bias.sp, ip/lna_core.sp; failures F70); the trimmc bench runs the tester's procedure on each fixed-seed mismatch sample at the corner's process, then the gain at the pick at the corner's own condition with the same draw and the stack current at code 8, every operating point a DC solution (F68); rows istack_mismatch_pct (sigma over mean, at most 0.02), trimmc_gain_low and trimmc_gain_top with the goals trimmc_window_below_db and trimmc_window_above_db (within 1.0 dB of the typical corner's nominal trimmed gain), 10 samples a corner; the procedure's shortfall limit 0.2 dB, a part beyond it a tester reject (pomna/trim.py, tests/test_trim.py); the target 27.80 dB (F71); `make trim-mismatch`, 100 samples a corner | R1, 10 samples a corner: the stack current's sigma over mean 0.0097 / 0.0081 / 0.0122 / 0.0118 at tt / ss_hot / ss_cold / ff_cold (row istack_mismatch_pct, at most 0.02; 4.4 % as landed, scratch); trimmed gains 27.03-27.91 dB, 0.68 dB under and 0.20 dB over the centre 27.71 dB (goals trimmc_window_below_db and trimmc_window_above_db, at most 1.0 dB); picks codes 3-7, none on the ceiling, no reject, no failed sample. Trim mismatch run, 100 samples a corner: every sample trimmed inside the window at every corner (share 1.00; the lowest 0.85 dB under the centre at ss_hot, the highest 0.22 dB over it at tt), no reject, no failed sample, the stack current's spread 0.88-1.28 % (the datasheet, section 5.3); the first pass, with the line drawn against the code, left 2 of ss_hot's 100 samples 1.01 dB under (F72) | met, extracted |
-| R-20 the loop senses 21 mV across metal that the macro adds | lna_core brings the island resistor's supply end out on a port of its own, vdds, beside vddl, and R_ref's top sits on it (ip/lna_core.sp, ip/bias.sp; lna_core redrawn, DRC and LVS clean, signoff/lna_core.toml); the top carries the straps' estimated resistance (0.05 ohm each, ip/pomna.sp) outside the comparison; the spread bench adds 0.2 ohm to the core's supply strap and to the island's strap (row istack_strap_pct, at most 1 %) | R1: the stack current moves 0.0027-0.0030 % at the four corners with 0.2 ohm added in each strap (row istack_strap_pct, at most 1 %); the review's case, a strap shared by the island resistor's top and R_ref's top, moved it 1 % per 26 mohm (not rerun here) | met, extracted |
+| R-19 the loop's offset is the largest gain spread under mismatch, and the trim does not cover it | the loop compares 43 mV instead of 21 mV (xriso and R_ref 22 um long), its pair is 64 um / 8 um and its sinks 32 um / 16 um, every PMOS unit of the reference mirror 2 um long (ip/bias.sp, ip/lna_core.sp; failures F70); the trimmc bench runs the tester's procedure on each fixed-seed mismatch sample at the corner's process, then the gain at the pick at the corner's own condition with the same draw and the stack current at code 8, every operating point a DC solution (F68); rows istack_mismatch_pct (sigma over mean, at most 0.02), trimmc_gain_low and trimmc_gain_top with the goals trimmc_window_below_db and trimmc_window_above_db (within 1.0 dB of the typical corner's nominal trimmed gain), 10 samples a corner; the procedure's shortfall limit 0.2 dB, a part beyond it a tester reject (pomna/trim.py, tests/test_trim.py); the target 27.80 dB (F71); `make trim-mismatch`, 100 samples a corner | R1, 10 samples a corner: the stack current's sigma over mean 0.0128 / 0.0103 / 0.0159 / 0.0156 / 0.0092 at tt / ss_hot / ss_cold / ff_cold / ff_hot (row istack_mismatch_pct, at most 0.02; 4.4 % as landed, scratch); trimmed gains 27.03-27.98 dB, 0.64 dB under and 0.31 dB over the centre 27.67 dB (goals trimmc_window_below_db and trimmc_window_above_db, at most 1.0 dB); picks codes 0-6, none on the ceiling, no reject, no failed sample. Trim mismatch run, 100 samples a corner: every sample trimmed inside the window at every corner (share 1.00; the lowest 0.85 dB under the centre at ss_hot, the highest 0.22 dB over it at tt), no reject, no failed sample, the stack current's spread 0.88-1.28 % (the datasheet, section 5.3); the first pass, with the line drawn against the code, left 2 of ss_hot's 100 samples 1.01 dB under (F72) | met, extracted |
+| R-20 the loop senses 21 mV across metal that the macro adds | lna_core brings the island resistor's supply end out on a port of its own, vdds, beside vddl, and R_ref's top sits on it (ip/lna_core.sp, ip/bias.sp; lna_core redrawn, DRC and LVS clean, signoff/lna_core.toml); the top carries the straps' estimated resistance (0.05 ohm each, ip/pomna.sp) outside the comparison; the spread bench adds 0.2 ohm to the core's supply strap and to the island's strap (row istack_strap_pct, at most 1 %) | R1: the stack current moves 0.0027-0.0056 % at the five corners with 0.2 ohm added in each strap (row istack_strap_pct, at most 1 %); the review's case, a strap shared by the island resistor's top and R_ref's top, moved it 1 % per 26 mohm (not rerun here) | met, extracted |
 | R-21 the outputs cannot be levelled by sizing alone, and their standby level costs current | not answered by this landing: the power-down work | | open |
 | R-22 the bias block alone spends the standby budget | not answered by this landing: the power-down work; this landing's larger PMOS mirror units (2 um long) do not change the bias block's currents | | open |
 | R-23 supply ripple reaches the squarer larger than it came in | not answered by this landing; the island resistor, now 17 ohm with its 20 pF, filters the core's supply below about 0.5 GHz instead of 0.9 GHz, not measured here | | open |
-| ff_hot (corner the locked limits added) balun imbalance at fast, hot, low supply | startup bench's rows balun_m4_margin to balun_m7_margin; balun resized to half density (failures F76-F78) | 1.56 dB before; 0.81 dB over 30 samples, M6 0.109 V (R1) | met, extracted |
+| ff_hot (corner the locked limits added) balun imbalance at fast, hot, low supply | startup bench's rows balun_m4_margin to balun_m7_margin; balun resized to half density (failures F76-F78) | 1.56 dB before; 0.81 dB over 30 samples, M6 0.108 V (R1) | met, extracted |
